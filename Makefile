@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlists test signoff tone clean
+.PHONY: all netlists test tone clean
 
 all: netlists
 
@@ -23,3 +23,19 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 
 clean:
 	rm -rf build
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# unit tests, every sign-off configuration, then the open items
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# transistor tone run at typical, with its spectrum
+tone: netlists
+	signoff sim signoff/hemdsm.toml tone --corner typical
+	$(PYTHON) benches/plot_tone.py build/signoff/hemdsm.sim.tone/spec/tone/typical doc/plots/tone_spectrum.png

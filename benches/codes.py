@@ -1,0 +1,176 @@
+"""Modulator code measurements"""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+PERIOD = 15.625e-9
+SAMPLE_BEFORE_EDGE = 1e-9
+BITS = 15
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load_table(path, columns):
+    # read a wrdata table with one scale column
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    rows = []
+    with open(path) as table:
+        for number, line in enumerate(table, 1):
+            words = line.split()
+            if not words or not re.match(r"^[-+0-9.]", words[0]):
+                continue
+            if len(words) != columns + 1:
+                raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {columns + 1}")
+            try:
+                rows.append([float(word) for word in words])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: garbled time axis or values")
+    return data[:, 0], data[:, 1:]
+
+
+def sample_codes(time, bits, count, period=PERIOD):
+    # count the high bits just before each rising edge from the second on
+    high = bits.max(initial=0.0) / 2
+    if high <= 0:
+        raise MeasureError("no bit ever rises")
+    edges = period * np.arange(1, count + 1) - SAMPLE_BEFORE_EDGE
+    if edges[-1] > time[-1]:
+        raise MeasureError(f"record ends at {time[-1]:.4g} s, before cycle {count}")
+    levels = np.column_stack([np.interp(edges, time, bits[:, column]) for column in range(bits.shape[1])])
+    return edges, (levels > high).sum(axis=1).astype(float)
+
+
+def mean_error(codes, start, count, ideal):
+    # mean code over a window against its ideal value
+    window = codes[start:start + count]
+    if len(window) != count:
+        raise MeasureError(f"only {len(window)} of {count} codes after cycle {start}")
+    return float(window.mean() - ideal)
+
+
+def settle_time(times, codes, ideal, start_time, window=16, tolerance=0.5):
+    # find when the running mean enters the band for good
+    if len(codes) < window:
+        raise MeasureError("record shorter than the running mean")
+    running = np.convolve(codes, np.ones(window) / window, mode="valid")
+    ends = times[window - 1:]
+    outside = np.nonzero(np.abs(running - ideal) > tolerance)[0]
+    if len(outside) == 0:
+        settled = 0
+    elif outside[-1] == len(running) - 1:
+        raise MeasureError("running mean still outside the band at the end of the record")
+    else:
+        settled = outside[-1] + 1
+    return max(0.0, float(ends[settled] - start_time))
+
+
+def sndr_db(codes, signal_bin, band_bins):
+    # in-band signal over noise and distortion of a coherent record
+    if not 0 < signal_bin <= band_bins < len(codes) // 2:
+        raise MeasureError("signal bin outside the band")
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    signal = spectrum[signal_bin]
+    noise = spectrum[1:band_bins + 1].sum() - signal
+    if signal <= 0:
+        raise MeasureError("no signal in the record")
+    if noise <= 0:
+        return math.inf
+    return float(10 * math.log10(signal / noise))
+
+
+def mean_over(time, values, start, stop):
+    # time average on the simulator's uneven steps
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2 or time[inside][-1] - time[inside][0] < 0.9 * (stop - start):
+        raise MeasureError("averaging window not covered by the record")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def simulator_cost(log_path):
+    # read CPU seconds and accepted timepoints from the ngspice log
+    if not os.path.exists(log_path):
+        raise MeasureError(f"{log_path}: missing")
+    text = open(log_path, errors="replace").read()
+    seconds = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", text)
+    points = re.findall(r"Accepted timepoints\s*=\s*([0-9]+)", text)
+    if not seconds or not points:
+        raise MeasureError(f"{log_path}: no rusage lines")
+    return float(seconds[-1]), int(points[-1])
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["dc", "tone", "wake", "idle"])
+    parser.add_argument("--ideal", type=float, help="ideal mean code")
+    parser.add_argument("--release", type=float, default=0.0, help="power-down release time, s")
+    parser.add_argument("--settle", type=int, default=32, help="cycles of settling after the loop is released")
+    parser.add_argument("--count", type=int, default=64, help="cycles averaged or recorded")
+    parser.add_argument("--loop-start", type=int, default=17, help="cycles from release to the release of int1")
+    parser.add_argument("--signal-bin", type=int, default=3)
+    parser.add_argument("--band-bins", type=int, default=8)
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    options = parser.parse_args(argv)
+    folder = options.folder
+
+    try:
+        if options.mode == "idle":
+            # supply currents in power-down, each pin by magnitude
+            time, currents = load_table(os.path.join(folder, "currents.txt"), 3)
+            stop = time[-1]
+            total = sum(abs(mean_over(time, currents[:, pin], stop / 2, stop)) for pin in range(3))
+            report("idd_ua", total * 1e6)
+            return 0
+
+        time, bits = load_table(os.path.join(folder, "codes.txt"), BITS)
+        cycles = int((time[-1] + SAMPLE_BEFORE_EDGE) / PERIOD)
+        edges, codes = sample_codes(time, bits, cycles)
+        first = int(math.ceil(options.release / PERIOD)) + options.loop_start + options.settle
+        print(f"read {cycles} cycles, record from cycle {first}", flush=True)
+
+        if options.mode == "dc":
+            report("err_lsb", mean_error(codes, first, options.count, options.ideal))
+        elif options.mode == "wake":
+            report("settle_us", settle_time(edges, codes, options.ideal, options.release) * 1e6)
+        else:
+            record = codes[first:first + options.count]
+            if len(record) != options.count:
+                raise MeasureError(f"only {len(record)} of {options.count} codes in the record")
+            report("sndr_db", sndr_db(record, options.signal_bin, options.band_bins))
+            ptime, supply = load_table(os.path.join(folder, "supply.txt"), 2)
+            if not math.isfinite(options.vdd):
+                raise MeasureError("supply voltage unknown")
+            drawn = -(supply[:, 0] + supply[:, 1])
+            start, stop = first * PERIOD, (first + options.count) * PERIOD
+            report("p_mw", options.vdd * mean_over(ptime, drawn, start, stop) * 1e3)
+
+        seconds, points = simulator_cost(os.path.join(folder, "run.log"))
+        report("cpu_s", seconds)
+        report("timepoints", points)
+        report("cpu_s_per_cycle", seconds / cycles)
+        report("points_per_cycle", points / cycles)
+    except MeasureError as error:
+        print(f"codes: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

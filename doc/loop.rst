@@ -1,0 +1,49 @@
+Loop coefficients
+=================
+
+The loop filter is a second-order CIFB chain with a direct path for the excess loop delay. Normalised to the clock period T and to full scale (so the quantizer and the DAC together have a gain of one), the filter seen by the DAC is
+
+.. math::
+
+   L(s) = \frac{k_1}{(sT)^2} + \frac{k_2}{sT} + k_0
+
+and it must give the sampled response of the discrete-time loop filter of the NTF :math:`(1 - z^{-1})^2`, that is :math:`l[n] = n + 1` for :math:`n \ge 1`.
+
+Derivation
+----------
+
+The DAC holds each code for one period, starting :math:`t_d = 0.5 T + \delta` after the sampling edge, where :math:`\delta` is the extra delay of the latches, the DAC drivers and op-amp 2. Sampling the response of each path to that pulse at :math:`t = nT` gives, for :math:`n \ge 2`,
+
+.. math::
+
+   k_1 (n - 1.5 - \delta/T + 0.5) + k_2 = n + 1
+
+so :math:`k_1 = 1` and :math:`k_2 = 2 + \delta/T`. At :math:`n = 1` the pulse is still on and the direct path adds its whole step:
+
+.. math::
+
+   k_0 = 2 - \tfrac{1}{2}(0.5 - \delta/T)^2 - k_2 (0.5 - \delta/T)
+
+With no extra delay this gives the textbook :math:`k_0 = 0.875`, :math:`k_2 = 2`. The first cut is sized for :math:`\delta = 0.1 T` (1.6 ns), which gives :math:`k_2 = 2.1` and :math:`k_0 = 1.08`. The measured delays are in the datasheet.
+
+Component values
+----------------
+
+Both integrators sit at the ideal-NTF time constant (RC scale 1.0), so :math:`R_{in} C_1 = R_2 C_2 = T` and :math:`k_1 = 1`.
+
+=========================  ======================================  ==================
+Element                    Value at typical                        Sets
+=========================  ======================================  ==================
+Rin                        9.88 kohm (15 DAC1 unit resistors)      input scale
+Ru1                        148 kohm, 16 units a side               one unit = FS / 15
+C1                         1.58 pF                                 :math:`R_{in} C_1 = T`
+R2                         9.94 kohm                               \
+C2                         1.57 pF                                 :math:`R_2 C_2 = T`
+Ru2                        71 kohm, 15 units a side                :math:`k_2 = 15 R_2 / R_{u2} = 2.1`
+ELD unit                   113 fF, 15 units a side                 :math:`k_0 = 15 C_{u} / C_2 = 1.08`
+Rg                         760 kohm                                :math:`g = R_{in} / R_g = 0.013`
+=========================  ======================================  ==================
+
+The ELD capacitors see the full 0.5 V swing of a driver, so one unit moves y2 by :math:`0.5\,C_u / C_2` a side, against one unit of the input (16.7 mV a side). Ru2 works the same way, which is where the factor 15 in both ratios comes from.
+
+The resonator resistor Rg feeds y2 back into the first summing node. With both integrators at scale 1.0 it places the NTF zeros at :math:`\sqrt{g} f_s / 2\pi = 1.16` MHz, near the optimum of :math:`f_B / \sqrt{3}` for a 2 MHz band.
