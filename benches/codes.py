@@ -111,6 +111,19 @@ def simulator_cost(log_path):
     return float(seconds[-1]), int(points[-1])
 
 
+def read_codes(folder):
+    # codes at every rising edge of a modulator run
+    time, bits = load_table(os.path.join(folder, "codes.txt"), BITS)
+    cycles = int((time[-1] + SAMPLE_BEFORE_EDGE) / PERIOD)
+    edges, values = sample_codes(time, bits, cycles)
+    return edges, values
+
+
+def record_start(release, loop_start=17, settle=32):
+    # first cycle of the record, after int1 is released and the loop settles
+    return int(math.ceil(release / PERIOD)) + loop_start + settle
+
+
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
@@ -139,10 +152,9 @@ def main(argv=None):
             report("idd_ua", total * 1e6)
             return 0
 
-        time, bits = load_table(os.path.join(folder, "codes.txt"), BITS)
-        cycles = int((time[-1] + SAMPLE_BEFORE_EDGE) / PERIOD)
-        edges, codes = sample_codes(time, bits, cycles)
-        first = int(math.ceil(options.release / PERIOD)) + options.loop_start + options.settle
+        edges, codes = read_codes(folder)
+        cycles = len(codes)
+        first = record_start(options.release, options.loop_start, options.settle)
         print(f"read {cycles} cycles, record from cycle {first}", flush=True)
 
         if options.mode == "dc":
