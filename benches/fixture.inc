@@ -28,8 +28,8 @@ rclk clks clk 50
 vpd pds 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 200p} 0)
 rpd pds pd 1k
 
-* test bit toggles every cycle, 3 ns after the rising edge, into the test unit
-vtst tsts 0 pulse(0 {vdd} 3n 100p 100p {period - 100p} {2 * period})
+* test bit toggles every cycle, 0.4 ns after the rising edge, into the test unit
+vtst tsts 0 pulse(0 {vdd} 0.4n 100p 100p {period - 100p} {2 * period})
 rtst tsts tst 1k
 rsel15 vdd sel15 1k
 rsel0 sel0 0 1k
@@ -70,4 +70,5 @@ cq12 q12 0 10f
 cq13 q13 0 10f
 cq14 q14 0 10f
 
-.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5
+* a reltol of 2e-3 cuts the CPU time a cycle by a fifth; KLU was faster still but hit singular matrices
+.options method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5
