@@ -71,4 +71,5 @@ cq13 q13 0 10f
 cq14 q14 0 10f
 
 * a reltol of 2e-3 cuts the CPU time a cycle by a fifth; KLU was faster still but hit singular matrices
-.options method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5
+* rshunt (1 Tohm on every node) keeps the Newton steps from stalling at vcm during large first-stage swings
+.options method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12

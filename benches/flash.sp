@@ -6,7 +6,7 @@
 .param vstep=3m nstep=24 nlead=4 nwin=15
 .param ncode='nlead+nwin*nstep'
 .param tclkstop='(ncode+1)*tper+0.3n' tpd='tclkstop+2n'
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 minbreak=1e-13
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -72,7 +72,8 @@ let cin = imag(i(vacp)/v(y2p))/(2*pi*10e6) - 1.5e-12
 let cin_ff = real(cin)*1e15
 echo "cin_ff = $&cin_ff"
 
-tran 20p 5.9u 0 1n
+* Cap the step at 0.5 ns. With 1 ns the slow corner stopped on 'timestep too small' at y2p.
+tran 20p 5.9u 0 0.5n
 let vs = v(vdd)[0]
 let half = vs/2
 let tper = 15.625e-9

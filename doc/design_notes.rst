@@ -2,3 +2,51 @@ Design notes
 ============
 
 Each failure met while designing is kept here with its symptom, its cause and its fix.
+
+Op-amp
+------
+
+First-stage gain stuck near 23
+   The kit's nmos gm/gds is only 25 to 40 at any length, and the pmos loads pulled the stage gain down further. A small cross-coupled pmos pair across the first-stage outputs now raises its gain.
+
+Common-mode loop unstable at about -4 deg
+   The CMFB mirror node had its pole near 7 MHz because of large, long loads. Shorter loads with a 4x mirror ratio moved it out, and loads at L = 0.5 um then gave 49 to 56 deg at every corner.
+
+Common-mode bench read 52 to 81 deg while the loop had 42
+   The first bench drove the vcm pin and assumed that the CMFB pair answered vcm - cms, but its reference side steered no current. The reference side is now split over both first-stage outputs, and the bench breaks the loop at a series resistor in the sense line by Tian's method.
+
+Output common mode 87 to 153 mV high after the reference side was split
+   The loads carried about 20 % less than the first-stage current. The diode ratio was raised, and the output common mode is now within 11 mV of vcm.
+
+Noise and DC gain lost to the common-mode fix
+   Halving the load length raised the load flicker noise about fourfold and cost gain, so op-amp 1 alone is 18 nV/rtHz averaged over the band at slow and 85 C against a budget of 14, and its DC gain is 48.7 dB there against 50. The whole first integrator and DAC still meet the input noise row (69 uV against 80).
+
+Second operating state with both outputs near 0.35 V
+   With the summing nodes tied to the outputs (reset switches closed), the first CMFB had a stable low state. The split reference pair pulls both first-stage outputs down directly in that state, and every start-up after power-down now comes up at 0.59 to 0.61 V.
+
+Noise ten times too high at 1 kHz
+   A trial bench left the op-amp inputs floating, so gate-current noise appeared as voltage. The noise bench drives the inputs from a source.
+
+DAC driver and wake sequencer
+-----------------------------
+
+rst2 fell right after power-down release
+   The counter masters were cleared by a NOR on pd, so a transparent slave carried a one that appeared when pd fell. The masters are now set through a NAND on pdb, so every storage node agrees with a count of zero on release.
+
+Release count read 24 at the slow corner
+   Bit 3 missed its toggle because its master flipped within the single time step that carried the ripple clock edge (trapezoidal integration, 0.5 ns step). Every flop storage node now carries a 1 fF wire load, and the count is right at 0.25 ns and 1 ns steps.
+
+Power-down current of the DAC driver 1.44 uA at the fast corner
+   The nodes before the clock gate still toggle with clk running. Those devices are now minimum size with 0.5 fF local loads, which gives 0.92 uA.
+
+Multiplexer bench counted stray zeros
+   In ngspice's control language ``>`` and ``<`` inside ``let`` are file redirections, so the comparisons wrote files and left counts at zero without an error. The bench uses ``gt`` and ``lt`` and counts right answers against a fixed total, so a failed expression reads as wrong.
+
+Units at the edges of a select slot read wrong
+   sel changed mid-cycle and the multiplexer follows sel at once. In the bench sel now changes 0.6 ns before a falling edge.
+
+Whole modulator
+---------------
+
+Tone run stopped with "timestep too small" at 1.33 us
+   The first runs used KLU to save CPU time, and KLU met singular matrices at the summing nodes and the ladder. The modulator decks now use the default sparse solver with gear integration and a reltol of 2e-3.

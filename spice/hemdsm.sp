@@ -33,7 +33,9 @@ xflash y2p y2n vrefp vrefn clkg pd
 xbias ib1 ib2 pd pdb vdd vss bias
 xwake clkg pd rst1 rst1b rst2 rst2b vdd vss wakeseq
 
-* reference decoupling
+* reference and common-mode decoupling
+* vcm is decoupled as well, because the first-stage swing at start-up kicks it through the CMFB gates
 xdcp vrefp vss cap_cmim w=50e-6 l=50e-6 m=1
 xdcn vrefn vss cap_cmim w=50e-6 l=50e-6 m=1
+xdcm vcm vss cap_cmim w=25e-6 l=25e-6 m=1
 .ends hemdsm
