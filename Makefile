@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlists test tone clean
+.PHONY: all netlists test tone flash clean
 
 all: netlists
 
@@ -39,3 +39,7 @@ test: netlists
 tone: netlists
 	signoff sim signoff/hemdsm.toml tone --corner typical
 	$(PYTHON) benches/plot_tone.py build/signoff/hemdsm.sim.tone/spec/tone/typical doc/plots/tone_spectrum.png
+
+# flash quantizer sweep at every corner, about 13 minutes each
+flash: netlists
+	for corner in typical slow fast; do signoff sim benches/blocks.toml flash --corner $$corner || exit 1; done

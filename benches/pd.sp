@@ -6,7 +6,7 @@ hemdsm power-down current with the clock running
 set num_threads=1
 set wr_singlescale
 save i(vdd) i(vrefp) i(vrefn)
-tran 1n 0.5u
+tran 0.5n 0.5u
 wrdata currents.txt i(vdd) i(vrefp) i(vrefn)
 .endc
 .end

@@ -45,8 +45,23 @@ Multiplexer bench counted stray zeros
 Units at the edges of a select slot read wrong
    sel changed mid-cycle and the multiplexer follows sel at once. In the bench sel now changes 0.6 ns before a falling edge.
 
+Flash quantizer
+---------------
+
+Latch kept its previous state at 5 mV of overdrive
+   The StrongARM outputs drove the top nmos of each NAND, whose gate capacitance depends on q, so the two sides were loaded unequally. The outputs now drive the bottom nmos, and a 1 mV decision takes 0.8 ns at the slow corner.
+
+End thresholds off by up to 73 mV
+   At the rising edge the shared source node falls about 0.8 V and kicks the bare taps by up to 240 mV, while y2 behind op-amp 2 kicks far less, and the high pair compares y2 directly with its tap. A plain 0.2 pF tap capacitor overshot the other way. Each odd tap now has an isolation rsil and 0.17 pF, so that it kicks like y2, and the worst threshold error is 9 mV at typical and 6 mV at slow. The taps therefore settle in about 3 ns rather than the 0.5 ns of the block budget, and are within 2 mV before the next sample.
+
+Offset above its budget at the end thresholds
+   At an end threshold one pair is nearly cut off, so half the input gm remains and the latch mismatch counts double. Thirty mismatch draws give about 13.5 mV sigma (6.6 mV in the middle, 16 mV at the ends) against a budget of 8 mV. The calibration does not correct comparator offsets, but the loop shapes them like quantization noise.
+
 Whole modulator
 ---------------
 
 Tone run stopped with "timestep too small" at 1.33 us
    The first runs used KLU to save CPU time, and KLU met singular matrices at the summing nodes and the ladder. The modulator decks now use the default sparse solver with gear integration and a reltol of 2e-3.
+
+DC runs at the slow corner stopped with "timestep too small" at vcm
+   With the step limit raised from 0.5 ns to 1 ns, Newton stalled at vcm during the large first-stage swings after power-down release (the CMFB reference gates sit on vcm). A 1 pF decoupling capacitor on vcm and rshunt did not cure it alone. The step limit is back at 0.5 ns, which cost no CPU time, and rshunt stays.
