@@ -94,7 +94,7 @@ C {lab_pin.sym} 20 520 0 0 {name=l52 lab=vss}
 T {CMFB pair, sense side, wide for headroom} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 520 0 0 {name=M12 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 490 0 0 {name=l53 lab=dp}
-C {lab_pin.sym} 340 520 0 0 {name=l54 lab=vcm}
+C {lab_pin.sym} 340 520 0 0 {name=l54 lab=vcmg}
 C {lab_pin.sym} 380 550 0 0 {name=l55 lab=sb}
 C {lab_pin.sym} 380 520 0 0 {name=l56 lab=vss}
 T {CMFB reference half into dp, direct path pulls outputs up from a low state} 400 560 0 0 0.2 0.2 {}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 1100 520 0 0 {name=l64 lab=vdd}
 T {CMFB diode, ratio 4.85 balances dp at cms = vcm} 1120 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 520 0 0 {name=M15 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 490 0 0 {name=l65 lab=dn}
-C {lab_pin.sym} 1420 520 0 0 {name=l66 lab=vcm}
+C {lab_pin.sym} 1420 520 0 0 {name=l66 lab=vcmg}
 C {lab_pin.sym} 1460 550 0 0 {name=l67 lab=sb}
 C {lab_pin.sym} 1460 520 0 0 {name=l68 lab=vss}
 T {CMFB reference half into dn, matches M12} 1480 560 0 0 0.2 0.2 {}
@@ -224,3 +224,7 @@ C {sg13g2_pr/rppd.sym} 1800 1560 0 0 {name=R9 w=1u l=1u model=rppd body=vss spic
 C {lab_pin.sym} 1800 1530 0 0 {name=l125 lab=cms}
 C {lab_pin.sym} 1800 1590 0 0 {name=l126 lab=cmg}
 T {gate feed, gives the CM loop a break point for testbenches} 1840 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2160 1560 0 0 {name=R10 w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2160 1530 0 0 {name=l200 lab=vcm}
+C {lab_pin.sym} 2160 1590 0 0 {name=l201 lab=vcmg}
+T {vcm gate feed, keeps first-stage kick off the shared vcm line} 2200 1600 0 0 0.2 0.2 {}

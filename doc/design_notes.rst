@@ -63,5 +63,5 @@ Whole modulator
 Tone run stopped with "timestep too small" at 1.33 us
    The first runs used KLU to save CPU time, and KLU met singular matrices at the summing nodes and the ladder. The modulator decks now use the default sparse solver with gear integration and a reltol of 2e-3.
 
-DC runs at the slow corner stopped with "timestep too small" at vcm
-   With the step limit raised from 0.5 ns to 1 ns, Newton stalled at vcm during the large first-stage swings after power-down release (the CMFB reference gates sit on vcm). A 1 pF decoupling capacitor on vcm and rshunt did not cure it alone. The step limit is back at 0.5 ns, which cost no CPU time, and rshunt stays.
+Modulator runs stopped with "timestep too small" at vcm
+   Runs at every corner stopped at random times between 33 ns and 1.6 us, always at vcm. The CMFB reference pair of each op-amp had its gates on the shared vcm line and its drains on the first-stage outputs, which swing hard in the Newton iterations, so the gate charge of four devices kicked vcm. A 1 pF decoupling capacitor, rshunt, a shorter step and a tighter reltol did not cure it. Each op-amp now feeds its reference gates through its own 10 kohm rppd, and the failing runs complete. The decks keep rshunt and a 0.5 ns step limit.

@@ -24,7 +24,23 @@ so :math:`k_1 = 1` and :math:`k_2 = 2 + \delta/T`. At :math:`n = 1` the pulse is
 
    k_0 = 2 - \tfrac{1}{2}(0.5 - \delta/T)^2 - k_2 (0.5 - \delta/T)
 
-With no extra delay this gives the textbook :math:`k_0 = 0.875`, :math:`k_2 = 2`. The first cut is sized for :math:`\delta = 0.1 T` (1.6 ns), which gives :math:`k_2 = 2.1` and :math:`k_0 = 1.08`. The measured delays are in the datasheet.
+With no extra delay this gives the textbook :math:`k_0 = 0.875`, :math:`k_2 = 2`. The first cut is sized for :math:`\delta = 0.1 T` (1.6 ns), which gives :math:`k_2 = 2.1` and :math:`k_0 = 1.08`.
+
+Measured delay
+--------------
+
+The comparators sample on the gated clock, which lags clk by the clock gate and its buffers, and the DAC bits follow the falling edge of clk through the latches and the multiplexer. The multiplexer testbench (``benches/mux.sp``, run by ``signoff sim`` at each corner) gives:
+
+===========================================  =======  =====  =====
+Delay (ns)                                   typical  slow   fast
+===========================================  =======  =====  =====
+rising clk to rising gated clock             0.59     0.95   0.41
+falling clk to the latest DAC1 bit           0.74     1.24   0.51
+falling clk to the latest DAC2 bit           0.55     0.89   0.38
+DAC1 update after the sample, less T/2       0.15     0.30   0.10
+===========================================  =======  =====  =====
+
+The digital part of :math:`\delta` is therefore 0.1 to 0.3 ns. The larger part is op-amp 2, whose closed-loop bandwidth with the ELD capacitors (feedback factor near 0.5, unity-gain frequency 160 to 290 MHz from ``benches/ac2.sp``) is 80 to 145 MHz, a time constant of 1.1 to 2 ns. The sum lies at 0.08 to 0.15 T, around the design value of 0.1 T.
 
 Component values
 ----------------
