@@ -71,6 +71,6 @@ cq13 q13 0 10f
 cq14 q14 0 10f
 
 * a reltol of 2e-3 cuts the CPU time a cycle by a fifth; KLU was faster still but hit singular matrices
-* rshunt (1 Tohm on every node) and a 0.5 ns step limit keep the Newton steps from stalling at vcm
-* during large first-stage swings; with a 1 ns limit the slow corner stopped with 'timestep too small'
-.options method=gear reltol=2e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
+* abstol and vntol stay at their defaults, because looser ones let Newton accept poor points
+* that later ended in 'timestep too small'; rshunt (1 Tohm on every node) and a 0.5 ns step limit stay
+.options method=gear reltol=2e-3 rshunt=1e12
