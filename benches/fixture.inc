@@ -70,7 +70,6 @@ cq12 q12 0 10f
 cq13 q13 0 10f
 cq14 q14 0 10f
 
-* a reltol of 2e-3 cuts the CPU time a cycle by a fifth; KLU was faster still but hit singular matrices
-* abstol and vntol stay at their defaults, because looser ones let Newton accept poor points
-* that later ended in 'timestep too small'; rshunt (1 Tohm on every node) and a 0.5 ns step limit stay
-.options method=gear reltol=2e-3 rshunt=1e12
+* rshunt (1 Tohm on every node), a 0.5 ns step limit and a reltol of 1e-3 keep Newton from the
+* breakdowns ('timestep too small') that looser tolerances met at every corner
+.options method=gear reltol=1e-3 rshunt=1e12

@@ -63,5 +63,5 @@ Whole modulator
 Tone run stopped with "timestep too small" at 1.33 us
    The first runs used KLU to save CPU time, and KLU met singular matrices at the summing nodes and the ladder. The modulator decks now use the default sparse solver with gear integration and a reltol of 2e-3.
 
-Modulator runs stopped with "timestep too small" at vcm
-   Runs at every corner stopped at random times between 33 ns and 1.6 us, always at vcm. The CMFB reference pair of each op-amp had its gates on the shared vcm line and its drains on the first-stage outputs, which swing hard in the Newton iterations, so the gate charge of four devices kicked vcm. A 1 pF decoupling capacitor, rshunt, a shorter step and a tighter reltol did not cure it. Each op-amp now feeds its reference gates through its own 10 kohm rppd, and the failing runs complete. The decks keep rshunt and a 0.5 ns step limit.
+Modulator runs stopped with "timestep too small" at vcm or vrefp
+   Runs at every corner stopped at reproducible times between 33 ns and 1.6 us, and the kit's rppd model warned of internal voltages above 1e10 V just before, so the Newton solution had blown up. The decks had loosened reltol to 2e-3, abstol to 1e-10 and vntol to 10 uV to save time. With reltol at 1e-3 and abstol and vntol at their defaults, every failing case that was rerun completes. Two changes made on the way stay: each op-amp feeds its CMFB reference gates through its own 10 kohm rppd, so that the first-stage swing does not kick the shared vcm line, and the decks keep rshunt and a 0.5 ns step limit. KLU, trapezoidal integration, a larger itl4, maxord=2, gmin and pivrel were tried, and none cured every case.
