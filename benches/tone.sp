@@ -3,6 +3,10 @@ hemdsm -3 dBFS tone, 256-cycle record
 .param vd=0 amp=0.35355 fin=750k tpd=10n
 .include benches/fixture.inc
 
+* At the fixture's reltol of 1e-3 the integration error alone left a flat floor near -60 dB a bin
+* in band (51 dB SNDR), so the tone record runs at 1e-4.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 set wr_singlescale
