@@ -1,6 +1,6 @@
 * Modulator testbench fixture
 * The including deck sets vd (DC differential input), amp (tone peak,
-* differential), fin, and tpd (power-down release).
+* differential), fin, tpd (power-down release) and tstdelay (test-bit change after the rising edge).
 .include spice/hemdsm.sp
 
 .param period=15.625n vcmval=0.6
@@ -28,8 +28,8 @@ rclk clks clk 50
 vpd pds 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 200p} 0)
 rpd pds pd 1k
 
-* test bit toggles every cycle, 0.4 ns after the rising edge, into the test unit
-vtst tsts 0 pulse(0 {vdd} 0.4n 100p 100p {period - 100p} {2 * period})
+* test bit toggles every cycle, tstdelay after the rising edge, into the test unit
+vtst tsts 0 pulse(0 {vdd} {tstdelay} 100p 100p {period - 100p} {2 * period})
 rtst tsts tst 1k
 rsel15 vdd sel15 1k
 rsel0 sel0 0 1k

@@ -1,11 +1,8 @@
 hemdsm -3 dBFS tone, 256-cycle record
 * 3 periods in 256 cycles puts the tone on bin 3 (750 kHz) of a coherent record
-.param vd=0 amp=0.35355 fin=750k tpd=10n
+* tst changes 3 ns after the rising edge, clear of the tst latch, which closes about 0.5 ns after it
+.param vd=0 amp=0.35355 fin=750k tpd=10n tstdelay=3n
 .include benches/fixture.inc
-
-* At the fixture's reltol of 1e-3 the integration error alone left a flat floor near -60 dB a bin
-* in band (51 dB SNDR), so the tone record runs at 1e-4.
-.options reltol=1e-4
 
 .control
 set num_threads=1

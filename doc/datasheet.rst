@@ -8,7 +8,7 @@ Operation
 
 The comparators sample y2 on the rising clock edge. The latches in the DAC driver pass the decisions on the falling edge, so every DAC updates half a period after the sample. The code q is stable at the rising edge, and its mean is 7.5 + 15 vd / 1.0 V for a differential input vd. One LSB is 66.7 mV at the input. The test unit moves the DAC by half an LSB.
 
-sel must be one-hot and static while the loop runs. With sel15 high the test unit carries tst and every code unit carries its own code bit. With sel_i high (i < 15) unit i carries tst and the test unit carries q_i, so the DAC sum is always the code plus the test bit.
+tst is held by a latch that closes up to 1 ns after the rising clock edge at the slow corner, so tst must not change within 1.5 ns after a rising edge, nor within 0.5 ns before a falling edge. sel must be one-hot and static while the loop runs. With sel15 high the test unit carries tst and every code unit carries its own code bit. With sel_i high (i < 15) unit i carries tst and the test unit carries q_i, so the DAC sum is always the code plus the test bit.
 
 Power-down and wake-up
 ----------------------
@@ -27,7 +27,7 @@ vrefp, vrefn  input      references at vcm +/- 0.25 V, decoupled on chip
 vinp, vinn    input      differential input, 1.0 V peak-to-peak full scale around vcm
 clk           input      64 MHz, 50 % duty cycle
 pd            input      power-down, active high
-tst           input      test bit, sampled on the falling clock edge
+tst           input      test bit, passed to the DAC on the falling clock edge
 sel[15:0]     input      one-hot unit under test, sel15 selects the test unit itself
 q[14:0]       output     thermometer code, changes after the falling edge
 ============  =========  ================================================================
@@ -35,4 +35,29 @@ q[14:0]       output     thermometer code, changes after the falling edge
 Performance
 -----------
 
-PERFORMANCE_TABLE
+All figures are from the schematic with estimated wire loads and the kit's junction areas, from the CI run of 2026-12-20 (``signoff run signoff/hemdsm.toml`` in a clean clone), except the SNDR and the active power, which come from a later tone run alone (``signoff sim``) after its test-bit timing was corrected. The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+==============================================  ==================  ==========================  =======================
+Parameter                                       Limit               Result                      Conditions
+==============================================  ==================  ==========================  =======================
+SNDR, -3 dBFS tone at 750 kHz, 256 cycles        >= 60 dB            57.3 dB (missed)            typical
+Active power, vdd x (I(vdd) + I(vrefp))          <= 4 mW             1.68 mW                     typical
+Wake-up, 16-cycle mean within 0.5 LSB            <= 1.5 us           0.50 us                     typical, fast
+Mean code error, -0.5, 0, +0.5 of full scale     +/-0.5 LSB          -0.02 to 0.38 LSB           every corner
+Op-amp 1 unity-gain frequency, in place          >= 150 MHz          167 to 301 MHz              every corner, -40/85 C
+Differential phase margin, int1 and int2         >= 45 deg           63.8 to 77.2 deg            every corner, -40/85 C
+Common-mode phase margin                         >= 45 deg           48.7 to 55.3 deg            every corner, -40/85 C
+Input-referred noise, 1 kHz to 2 MHz (estimate)  <= 80 uV            69.0 uV                     slow, 85 C
+Power-down current, vdd, vrefp and vrefn         <= 5 uA             5.01 uA (missed)            fast, clock running
+==============================================  ==================  ==========================  =======================
+
+The wake-up at the slow corner and the +0.5 code at the fast corner have no figure yet, because ngspice stops there with "timestep too small". The open items are listed in ``signoff/pending``.
+
+.. image:: plots/tone_spectrum.png
+   :alt: spectrum of the -3 dBFS tone record at the typical corner
+
+Loop coefficients
+-----------------
+
+The derivation of the loop coefficients and the measured loop delays are given in the Loop coefficients document.
+

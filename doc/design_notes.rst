@@ -67,4 +67,4 @@ Modulator runs stopped with "timestep too small" at vcm or vrefp
    Runs at every corner stopped at reproducible times between 33 ns and 1.6 us, and the kit's rppd model warned of internal voltages above 1e10 V just before, so the Newton solution had blown up. The decks had loosened reltol to 2e-3, abstol to 1e-10 and vntol to 10 uV to save time. With reltol at 1e-3 and abstol and vntol at their defaults, every failing case that was rerun completes. Two changes made on the way stay: each op-amp feeds its CMFB reference gates through its own 10 kohm rppd, so that the first-stage swing does not kick the shared vcm line, and the decks keep rshunt and a 0.5 ns step limit. KLU, trapezoidal integration, a larger itl4, maxord=2, gmin and pivrel were tried, and none cured every case.
 
 Tone record at 51 dB with a flat in-band floor
-   The first tone run in CI gave 51.4 dB. The spectrum was shaped above 2 MHz but flat at about -60 dB a bin below it, which is the mark of an error entering at the first integrator. The decks ran at a reltol of 1e-3, and on nodes that sit near 0.6 V the allowed truncation error is about 0.6 mV a step, close to the 0.67 mV rms that the floor implies. The tone deck now runs at a reltol of 1e-4. The DC and wake-up decks keep 1e-3, because a 64-cycle mean is not disturbed by this error.
+   The first tone run in CI gave 51.4 dB. The spectrum was shaped above 2 MHz but flat at about -60 dB a bin below it, which is the mark of an error entering at the first integrator. A run at a reltol of 3e-4 gave 51.6 dB, so integration error is not the cause. The bench changed tst 0.4 ns after the rising edge, which is where the tst latch in the DAC driver closes (its clock follows clk by about 0.5 ns), so the test unit took the new bit in some cycles and not in others, and its DAC1 pulse wandered by half a period. The tone deck now changes tst 3 ns after the rising edge. The corrected run gives 57.3 dB. That is still short of 60 dB, so the floor has a second cause, which is not found yet.
