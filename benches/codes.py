@@ -78,12 +78,20 @@ def settle_time(times, codes, ideal, start_time, window=16, tolerance=0.5):
 
 
 def sndr_db(codes, signal_bin, band_bins):
-    # in-band signal over noise and distortion of a coherent record
-    if not 0 < signal_bin <= band_bins < len(codes) // 2:
-        raise MeasureError("signal bin outside the band")
-    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    signal = spectrum[signal_bin]
-    noise = spectrum[1:band_bins + 1].sum() - signal
+    # in-band signal over noise and distortion of a coherent record, through a periodic Hann window:
+    # without it the shaped noise near fs/2, which is not periodic in the record, leaks into the band
+    # through the sidelobes of the rectangular window. The mean removed is the window-weighted one,
+    # which empties the DC bin of the windowed record; a plain mean carries the noise at the record's
+    # ends into DC, and the window spreads that DC into bin 1. The tone fills bins signal_bin - 1 to
+    # + 1; the noise under them is taken as the mean of the other in-band bins.
+    if not 1 < signal_bin < band_bins < len(codes) // 2:
+        raise MeasureError("signal bins outside the band")
+    window = np.hanning(len(codes) + 1)[:-1]
+    level = (window * codes).sum() / window.sum()
+    spectrum = np.abs(np.fft.rfft((codes - level) * window)) ** 2
+    signal = spectrum[signal_bin - 1:signal_bin + 2].sum()
+    others = [k for k in range(1, band_bins + 1) if abs(k - signal_bin) > 1]
+    noise = spectrum[others].sum() * band_bins / len(others)
     if signal <= 0:
         raise MeasureError("no signal in the record")
     if noise <= 0:

@@ -1,6 +1,6 @@
 * Modulator testbench fixture
 * The including deck sets vd (DC differential input), amp (tone peak,
-* differential), fin, tpd (power-down release) and tstdelay (test-bit change after the rising edge).
+* differential), fin and tpd (power-down release).
 .include spice/hemdsm.sp
 
 .param period=15.625n vcmval=0.6
@@ -28,8 +28,9 @@ rclk clks clk 50
 vpd pds 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 200p} 0)
 rpd pds pd 1k
 
-* test bit toggles every cycle, tstdelay after the rising edge, into the test unit
-vtst tsts 0 pulse(0 {vdd} {tstdelay} 100p 100p {period - 100p} {2 * period})
+* test bit toggles every cycle into the test unit, 3 ns after the rising edge: clear of the tst
+* latch, which closes about 0.5 ns after the edge, and well before it opens at the falling edge
+vtst tsts 0 pulse(0 {vdd} 3n 100p 100p {period - 100p} {2 * period})
 rtst tsts tst 1k
 rsel15 vdd sel15 1k
 rsel0 sel0 0 1k
@@ -70,6 +71,6 @@ cq12 q12 0 10f
 cq13 q13 0 10f
 cq14 q14 0 10f
 
-* rshunt (1 Tohm on every node), a 0.5 ns step limit and a reltol of 1e-3 keep Newton from the
-* breakdowns ('timestep too small') that looser tolerances met at every corner
-.options method=gear reltol=1e-3 rshunt=1e12
+* rshunt (1 Tohm on every node), a 0.5 ns step limit, a reltol of 3e-4 and an abstol of 0.1 pA keep
+* Newton from the breakdowns ('timestep too small') that looser tolerances met at every corner
+.options method=gear reltol=3e-4 abstol=1e-13 rshunt=1e12

@@ -1,5 +1,5 @@
 hemdsm power-down current with the clock running
-.param vd=0 amp=0 fin=1meg tpd=1 tstdelay=0.4n
+.param vd=0 amp=0 fin=1meg tpd=1
 .include benches/fixture.inc
 
 .control

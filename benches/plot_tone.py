@@ -25,8 +25,9 @@ def main(run_folder, output):
     sndr = codes.sndr_db(record, 3, 8)
     print(f"sndr_db = {sndr:.2f}")
 
-    # scale the spectrum to full scale
-    spectrum = np.abs(np.fft.rfft(record - record.mean())) / (RECORD / 2) / 7.5
+    # scale the spectrum to full scale, through the Hann window of the measurement
+    window = np.hanning(RECORD + 1)[:-1]
+    spectrum = np.abs(np.fft.rfft((record - record.mean()) * window)) / (window.sum() / 2) / 7.5
     frequency = np.arange(len(spectrum)) * 64e6 / RECORD / 1e6
     level = 20 * np.log10(np.maximum(spectrum, 1e-9))
 
@@ -36,7 +37,7 @@ def main(run_folder, output):
     axes.axvline(2.0, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xscale("log")
     axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("dBFS")
+    axes.set_ylabel("dBFS, Hann window")
     axes.set_ylim(-110, 5)
     axes.set_title(f"{os.path.normpath(run_folder)}: SNDR {sndr:.1f} dB in 2 MHz", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)

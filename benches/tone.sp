@@ -1,7 +1,6 @@
 hemdsm -3 dBFS tone, 256-cycle record
 * 3 periods in 256 cycles puts the tone on bin 3 (750 kHz) of a coherent record
-* tst changes 3 ns after the rising edge, clear of the tst latch, which closes about 0.5 ns after it
-.param vd=0 amp=0.35355 fin=750k tpd=10n tstdelay=3n
+.param vd=0 amp=0.35355 fin=750k tpd=10n
 .include benches/fixture.inc
 
 .control

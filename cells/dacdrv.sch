@@ -434,7 +434,7 @@ C {lab_pin.sym} 1080 -90 0 0 {name=l270 lab=e14}
 C {lab_pin.sym} 920 -30 0 0 {name=l271 lab=vdd}
 C {lab_pin.sym} 920 -10 0 0 {name=l272 lab=vss}
 C {dacdrv_latch.sym} 1300 -50 0 0 {name=xl15}
-C {lab_pin.sym} 1220 -90 0 0 {name=l273 lab=tst}
+C {lab_pin.sym} 1220 -90 0 0 {name=l273 lab=tstg}
 C {lab_pin.sym} 1220 -70 0 0 {name=l274 lab=ck}
 C {lab_pin.sym} 1220 -50 0 0 {name=l275 lab=ckb}
 C {lab_pin.sym} 1380 -90 0 0 {name=l276 lab=t}
@@ -561,3 +561,36 @@ C {lab_pin.sym} 1080 660 0 0 {name=l380 lab=d14}
 C {lab_pin.sym} 1080 680 0 0 {name=l381 lab=d15}
 C {lab_pin.sym} 920 720 0 0 {name=l382 lab=vdd}
 C {lab_pin.sym} 920 740 0 0 {name=l383 lab=vss}
+T {hold the test bit low in power-down, so a test bit that keeps toggling stays out of the open tst latch and the test unit} 1600 -1210 0 0 0.2 0.2 {}
+T {NAND of tst and pdb, minimum: one gate load on the tst pin} 1600 -1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1100 0 0 {name=M41 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -1130 0 0 {name=l600 lab=vdd}
+C {lab_pin.sym} 1580 -1100 0 0 {name=l601 lab=tst}
+C {lab_pin.sym} 1620 -1070 0 0 {name=l602 lab=tstn}
+C {lab_pin.sym} 1620 -1100 0 0 {name=l603 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -1100 0 0 {name=M42 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1860 -1130 0 0 {name=l604 lab=vdd}
+C {lab_pin.sym} 1820 -1100 0 0 {name=l605 lab=pdb}
+C {lab_pin.sym} 1860 -1070 0 0 {name=l606 lab=tstn}
+C {lab_pin.sym} 1860 -1100 0 0 {name=l607 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -1000 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -1030 0 0 {name=l608 lab=tstn}
+C {lab_pin.sym} 1580 -1000 0 0 {name=l609 lab=tst}
+C {lab_pin.sym} 1620 -970 0 0 {name=l610 lab=tsts}
+C {lab_pin.sym} 1620 -1000 0 0 {name=l611 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 -1000 0 0 {name=M44 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1860 -1030 0 0 {name=l612 lab=tsts}
+C {lab_pin.sym} 1820 -1000 0 0 {name=l613 lab=pdb}
+C {lab_pin.sym} 1860 -970 0 0 {name=l614 lab=vss}
+C {lab_pin.sym} 1860 -1000 0 0 {name=l615 lab=vss}
+T {inverter, drives one latch input} 2080 -1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -1100 0 0 {name=M45 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 -1130 0 0 {name=l616 lab=vdd}
+C {lab_pin.sym} 2060 -1100 0 0 {name=l617 lab=tstn}
+C {lab_pin.sym} 2100 -1070 0 0 {name=l618 lab=tstg}
+C {lab_pin.sym} 2100 -1100 0 0 {name=l619 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -1000 0 0 {name=M46 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 -1030 0 0 {name=l620 lab=tstg}
+C {lab_pin.sym} 2060 -1000 0 0 {name=l621 lab=tstn}
+C {lab_pin.sym} 2100 -970 0 0 {name=l622 lab=vss}
+C {lab_pin.sym} 2100 -1000 0 0 {name=l623 lab=vss}

@@ -13,7 +13,7 @@ tst is held by a latch that closes up to 1 ns after the rising clock edge at the
 Power-down and wake-up
 ----------------------
 
-While pd is high the bias mirrors are pulled to their rails, the ladder and the DAC reference rails are opened, both integrating capacitors are shorted, and one clock gate at the clk input holds every internal clock low, so nothing toggles even with clk running. The clock must keep running during wake-up. After pd falls the bias and the op-amps start, int2 is released on the 16th gated clock edge and int1 on the 17th, and the loop settles within about 20 cycles.
+While pd is high the bias mirrors are pulled to their rails, the ladder and the DAC reference rails are opened, both integrating capacitors are shorted, one clock gate at the clk input holds every internal clock low, and the test bit is held at zero ahead of its latch, so nothing toggles even with clk and tst running. The clock must keep running during wake-up. After pd falls the bias and the op-amps start, int2 is released on the 16th gated clock edge and int1 on the 17th, and the loop settles within about 20 cycles.
 
 Ports
 -----
@@ -27,7 +27,7 @@ vrefp, vrefn  input      references at vcm +/- 0.25 V, decoupled on chip
 vinp, vinn    input      differential input, 1.0 V peak-to-peak full scale around vcm
 clk           input      64 MHz, 50 % duty cycle
 pd            input      power-down, active high
-tst           input      test bit, passed to the DAC on the falling clock edge
+tst           input      test bit, passed to the DAC on the falling clock edge, held at zero while pd is high
 sel[15:0]     input      one-hot unit under test, sel15 selects the test unit itself
 q[14:0]       output     thermometer code, changes after the falling edge
 ============  =========  ================================================================

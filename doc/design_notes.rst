@@ -39,6 +39,9 @@ Release count read 24 at the slow corner
 Power-down current of the DAC driver 1.44 uA at the fast corner
    The nodes before the clock gate still toggle with clk running. Those devices are now minimum size with 0.5 fF local loads, which gives 0.92 uA.
 
+Power-down current 5.01 uA at the fast corner, with a test bit that kept toggling
+   The gated clock stops low, so the tst latch stays transparent in power-down and passed the bench's toggling test bit to the test unit driver, its wire and the multiplexer: 2.6 uA of the 5.01 uA, found by rerunning the deck with tst held. A longer comparator tail, the first guess, raised the static current of the whole modulator (3.4 uA with 16/0.3 um tails against 1.7 uA with 8/0.13 um). A NAND of tst and pdb, with an inverter, now feeds the tst latch, so the test unit holds a zero in power-down whatever the calibration logic does.
+
 Multiplexer bench counted stray zeros
    In ngspice's control language ``>`` and ``<`` inside ``let`` are file redirections, so the comparisons wrote files and left counts at zero without an error. The bench uses ``gt`` and ``lt`` and counts right answers against a fixed total, so a failed expression reads as wrong.
 
@@ -68,3 +71,8 @@ Modulator runs stopped with "timestep too small" at vcm or vrefp
 
 Tone record at 51 dB with a flat in-band floor
    The first tone run in CI gave 51.4 dB. The spectrum was shaped above 2 MHz but flat at about -60 dB a bin below it, which is the mark of an error entering at the first integrator. A run at a reltol of 3e-4 gave 51.6 dB, so integration error is not the cause. The bench changed tst 0.4 ns after the rising edge, which is where the tst latch in the DAC driver closes (its clock follows clk by about 0.5 ns), so the test unit took the new bit in some cycles and not in others, and its DAC1 pulse wandered by half a period. The tone deck now changes tst 3 ns after the rising edge. The corrected run gives 57.3 dB. That is still short of 60 dB, so the floor has a second cause, which is not found yet.
+
+Tone figure set by the analysis, not by the circuit
+   The 57.3 dB record kept a flat in-band floor whose cause could not be found in the circuit, and a behavioural simulation of the loop equations in Loop coefficients, section Derivation (ideal blocks, the same 256-cycle record from cycle 50; a scratch script, not kept, until the Python model exists) read 48.8 dB through the same analysis, below the transistors. The analysis used a rectangular window. The shaped quantization noise near fs/2 is not periodic in a 256-cycle record, and the sidelobes of a rectangular window fall only 6 dB an octave, so that noise leaked into the eight band bins and set a floor that moved by 15 dB with the start cycle or the tone amplitude. The earlier reading of the floor as an error entering at the first integrator was wrong. The analysis now uses a periodic Hann window, takes the tone from bins 2 to 4, and counts the noise under them at the mean of the other in-band bins.
+
+   With the Hann window alone, the behavioural loop still read 61.0 dB or less in 5 % of 256-cycle records taken from a long steady run (median 68.6 dB, against 73.6 dB on a 4,096-cycle record), and the low records all carried a large bin 0 and bin 1. Removing the plain mean of the record leaves a DC term of about one code step over 256 from the noise at the record's ends, and the window spreads that DC into bin 1. The analysis now removes the window-weighted mean, which empties the DC bin of the windowed record; the behavioural loop then reads 65.7 dB at 5 %, 70.8 dB at the median. Even so a 256-cycle figure of the ideal loop spreads over about 8 dB from record to record, and comparator threshold errors of 0.27 LSB, about the kickback error of the flash at typical, lower its median by up to 6 dB in the same behavioural loop, so the tone row has less margin than the long-record figure suggests. Two transistor tone runs at typical (signoff sim, 2026-12-20), whose decks differ only by the gate that holds the test bit low in power-down, read 68.4 and 59.1 dB with the Hann window and a plain mean, and 71.3 and 63.2 dB with the weighted mean; the first also read 57.3 dB with the rectangular window.

@@ -67,12 +67,46 @@ def test_settle_time_fails_when_never_settled():
 
 def test_sndr_of_known_tone_and_spur():
     n = np.arange(256)
+    # a spur on bin 6 counts at the mean of the five noise bins times eight: 10 log10(8 / 5) more
     for signal, spur in ((5.0, 0.05), (5.0, 0.01)):
         values = 7.5 + signal * np.sin(2 * math.pi * 3 * n / 256) + spur * np.cos(2 * math.pi * 6 * n / 256)
-        assert codes.sndr_db(values, 3, 8) == pytest.approx(20 * math.log10(signal / spur), abs=1e-6)
-    # a spur outside the band does not count
-    values = 7.5 + 5.0 * np.sin(2 * math.pi * 3 * n / 256) + 0.05 * np.sin(2 * math.pi * 20 * n / 256) + 0.005 * np.sin(2 * math.pi * 5 * n / 256)
-    assert codes.sndr_db(values, 3, 8) == pytest.approx(60.0, abs=1e-6)
+        # the Hann window spreads tone and spur alike over three bins (5 to 7 for the spur, all noise bins)
+        expected = 20 * math.log10(signal / spur) - 10 * math.log10(8 / 5)
+        assert codes.sndr_db(values, 3, 8) == pytest.approx(expected, abs=1e-6)
+    # a spur far outside the band does not count
+    values = 7.5 + 5.0 * np.sin(2 * math.pi * 3 * n / 256) + 0.05 * np.sin(2 * math.pi * 20 * n / 256)
+    assert codes.sndr_db(values, 3, 8) > 200
+
+
+def test_sndr_ignores_noise_near_half_the_clock():
+    # shaped noise that is not periodic in the record stays out of the band: a tone near fs/2 off
+    # the bin grid, 34 dB below the signal, moves the figure by less than 1 dB from a 66 dB floor
+    n = np.arange(256)
+    rng = np.random.default_rng(7)
+    floor = 0.01 * rng.standard_normal(256)
+    clean = 7.5 + 5.0 * np.sin(2 * math.pi * 3 * n / 256) + floor
+    loud = clean + 0.1 * np.sin(2 * math.pi * 0.4713 * n + 0.3)
+    assert abs(codes.sndr_db(loud, 3, 8) - codes.sndr_db(clean, 3, 8)) < 1
+
+
+def test_sndr_keeps_end_effects_out_of_dc():
+    # an fs/2 toggle with one extra step in the last cycle moves a plain mean by 1/256 LSB, which
+    # the window would spread into bin 1 (about 62 dB); the window-weighted mean ignores it
+    n = np.arange(256)
+    toggle = 0.5 * (-1.0) ** n
+    toggle[-1] += 1.0
+    values = 7.5 + 5.0 * np.sin(2 * math.pi * 3 * n / 256) + toggle
+    assert codes.sndr_db(values, 3, 8) > 90
+
+
+def test_sndr_of_white_noise_floor():
+    # white noise of known power: in-band share 8 / 128 of the total
+    n = np.arange(256)
+    rng = np.random.default_rng(11)
+    sigma = 0.05
+    values = 7.5 + 5.0 * np.sin(2 * math.pi * 3 * n / 256) + sigma * rng.standard_normal(256)
+    expected = 10 * math.log10((5.0 ** 2 / 2) / (sigma ** 2 * 8 / 128))
+    assert codes.sndr_db(values, 3, 8) == pytest.approx(expected, abs=3)
 
 
 def test_mean_over_uneven_steps():
