@@ -35,26 +35,28 @@ q[14:0]       output     thermometer code, changes after the falling edge
 Performance
 -----------
 
-All figures are from the schematic with estimated wire loads and the kit's junction areas, from the CI run of 2026-12-20 (``signoff run signoff/hemdsm.toml`` in a clean clone), except the SNDR and the active power, which come from a later tone run alone (``signoff sim``) after its test-bit timing was corrected. The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient.
+All figures are from the schematic with estimated wire loads and the kit's junction areas, from the CI run of commit 7365864 on 2026-12-21 (``signoff run signoff/hemdsm.toml`` in a clean clone, SIGNOFF OPEN). The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The SNDR comes from a Hann-windowed spectrum of one 256-cycle record, which for an ideal loop already spreads over about 8 dB from record to record.
 
 ==============================================  ==================  ==========================  =======================
 Parameter                                       Limit               Result                      Conditions
 ==============================================  ==================  ==========================  =======================
-SNDR, -3 dBFS tone at 750 kHz, 256 cycles        >= 60 dB            57.3 dB (missed)            typical
-Active power, vdd x (I(vdd) + I(vrefp))          <= 4 mW             1.68 mW                     typical
-Wake-up, 16-cycle mean within 0.5 LSB            <= 1.5 us           0.50 us                     typical, fast
-Mean code error, -0.5, 0, +0.5 of full scale     +/-0.5 LSB          -0.02 to 0.38 LSB           every corner
+SNDR, -3 dBFS tone at 750 kHz, 256 cycles        >= 60 dB            68.3 dB                     typical
+Active power, vdd x (I(vdd) + I(vrefp))          <= 4 mW             1.69 mW                     typical
+Wake-up, 16-cycle mean within 0.5 LSB            <= 1.5 us           0.49 to 0.50 us             every corner
+Mean code error, -0.5, 0, +0.5 of full scale     +/-0.5 LSB          -0.11 to 0.11 LSB           every corner, no zero code at slow
 Op-amp 1 unity-gain frequency, in place          >= 150 MHz          167 to 301 MHz              every corner, -40/85 C
 Differential phase margin, int1 and int2         >= 45 deg           63.8 to 77.2 deg            every corner, -40/85 C
 Common-mode phase margin                         >= 45 deg           48.7 to 55.3 deg            every corner, -40/85 C
 Input-referred noise, 1 kHz to 2 MHz (estimate)  <= 80 uV            69.0 uV                     slow, 85 C
-Power-down current, vdd, vrefp and vrefn         <= 5 uA             5.01 uA (missed)            fast, clock running
+Power-down current, vdd, vrefp and vrefn         <= 5 uA             2.29 uA                     fast, clk and tst running
 ==============================================  ==================  ==========================  =======================
 
-The wake-up at the slow corner and the +0.5 code at the fast corner have no figure yet, because ngspice stops there with "timestep too small". The open items are listed in ``signoff/pending``.
+The zero code at the slow corner has no figure yet, because ngspice stops there with "timestep too small". The open items are listed in ``signoff/pending``.
 
 .. image:: plots/tone_spectrum.png
    :alt: spectrum of the -3 dBFS tone record at the typical corner
+
+The spectrum is the tone record of the CI run of commit 7365864, drawn by ``benches/plot_tone.py`` from its run folder.
 
 Loop coefficients
 -----------------

@@ -40,7 +40,7 @@ Power-down current of the DAC driver 1.44 uA at the fast corner
    The nodes before the clock gate still toggle with clk running. Those devices are now minimum size with 0.5 fF local loads, which gives 0.92 uA.
 
 Power-down current 5.01 uA at the fast corner, with a test bit that kept toggling
-   The gated clock stops low, so the tst latch stays transparent in power-down and passed the bench's toggling test bit to the test unit driver, its wire and the multiplexer: 2.6 uA of the 5.01 uA, found by rerunning the deck with tst held. A longer comparator tail, the first guess, raised the static current of the whole modulator (3.4 uA with 16/0.3 um tails against 1.7 uA with 8/0.13 um). A NAND of tst and pdb, with an inverter, now feeds the tst latch, so the test unit holds a zero in power-down whatever the calibration logic does.
+   The gated clock stops low, so the tst latch stays transparent in power-down and passed the bench's toggling test bit to the test unit driver, its wire and the multiplexer: 2.6 uA of the 5.01 uA, found by rerunning the deck with tst held. A longer comparator tail, the first guess, raised the static current of the whole modulator (3.4 uA with 16/0.3 um tails against 1.7 uA with 8/0.13 um). A NAND of tst and pdb, with an inverter, now feeds the tst latch, so the test unit holds a zero in power-down whatever the calibration logic does. The CI run of commit 7365864 reads 2.29 uA.
 
 Multiplexer bench counted stray zeros
    In ngspice's control language ``>`` and ``<`` inside ``let`` are file redirections, so the comparisons wrote files and left counts at zero without an error. The bench uses ``gt`` and ``lt`` and counts right answers against a fixed total, so a failed expression reads as wrong.
@@ -70,7 +70,7 @@ Modulator runs stopped with "timestep too small" at vcm or vrefp
    Runs at every corner stopped at reproducible times between 33 ns and 1.6 us, and the kit's rppd model warned of internal voltages above 1e10 V just before, so the Newton solution had blown up. The decks had loosened reltol to 2e-3, abstol to 1e-10 and vntol to 10 uV to save time. With reltol at 1e-3 and abstol and vntol at their defaults, every failing case that was rerun completes. Two changes made on the way stay: each op-amp feeds its CMFB reference gates through its own 10 kohm rppd, so that the first-stage swing does not kick the shared vcm line, and the decks keep rshunt and a 0.5 ns step limit. KLU, trapezoidal integration, a larger itl4, maxord=2, gmin and pivrel were tried, and none cured every case.
 
 Stops at "vcm" kept coming back at single corners
-   After the decks moved their test-bit change, three of 14 runs at a reltol of 1e-3 stopped with "timestep too small" at vcm (dc_p05 at fast and slow, dc_m05 at fast), none at the same place as before. The dc_m05 run at fast stopped at 0.126 us, so a copy of its deck cut to 0.14 us reproduced the stop in one minute. Saving every node showed the stop 0.2 ns after a gated clock edge, with the comparators resolving, the wake-up counter's clock rising and the middle nodes of the output NAND stacks kicked to -0.1 V, and the kit's r3_cmc resistor model warning of internal voltages above its vmax while Newton failed. ngspice names the first node in its own order that fails the convergence test, and vcm is the first node of these decks that no source pins, so the name most likely says only that the whole solution moved. The same cut deck ran through with the vcm decoupling capacitor removed, with a 0.25 ns step limit, with trapezoidal integration, without rshunt, and at a reltol of 3e-4, so the stop needs a rare coincidence rather than a fault of the circuit. The decks now run at a reltol of 3e-4 and an abstol of 0.1 pA, which cost about 40 % more timepoints (136 a cycle against 98); of the 19 runs of the next round one stopped (dc_0 at slow, at 1.25 us). The cause is not found yet.
+   After the decks moved their test-bit change, three of 14 runs at a reltol of 1e-3 stopped with "timestep too small" at vcm (dc_p05 at fast and slow, dc_m05 at fast), none at the same place as before. The dc_m05 run at fast stopped at 0.126 us, so a copy of its deck cut to 0.14 us reproduced the stop in one minute. Saving every node showed the stop 0.2 ns after a gated clock edge, with the comparators resolving, the wake-up counter's clock rising and the middle nodes of the output NAND stacks kicked to -0.1 V, and the kit's r3_cmc resistor model warning of internal voltages above its vmax while Newton failed. ngspice names the first node in its own order that fails the convergence test, and vcm is the first node of these decks that no source pins, so the name most likely says only that the whole solution moved. The same cut deck ran through with the vcm decoupling capacitor removed, with a 0.25 ns step limit, with trapezoidal integration, without rshunt, and at a reltol of 3e-4, so the stop needs a rare coincidence rather than a fault of the circuit. The decks now run at a reltol of 3e-4 and an abstol of 0.1 pA, which cost about 40 % more timepoints (136 a cycle against 98); of the 19 runs of the next round one stopped (dc_0 at slow, at 1.25 us), and the CI run of commit 7365864 stopped there too, at the same instant, and nowhere else. The cause is not found yet.
 
 Tone record at 51 dB with a flat in-band floor
    The first tone run in CI gave 51.4 dB. The spectrum was shaped above 2 MHz but flat at about -60 dB a bin below it, which is the mark of an error entering at the first integrator. A run at a reltol of 3e-4 gave 51.6 dB, so integration error is not the cause. The bench changed tst 0.4 ns after the rising edge, which is where the tst latch in the DAC driver closes (its clock follows clk by about 0.5 ns), so the test unit took the new bit in some cycles and not in others, and its DAC1 pulse wandered by half a period. The tone deck now changes tst 3 ns after the rising edge. The corrected run gives 57.3 dB. That is still short of 60 dB, so the floor has a second cause, which is not found yet.

@@ -14,31 +14,35 @@ vinp/vinn --Rin--+--[int1: opamp, C1]--R2--+--[int2: opamp, C2]--y2--[flash: 15 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, none from an extracted layout, and the model rows wait for the model. All but the tone row come from the CI run: `.ci/run` in a clean clone of commit bc3fe9d on 2026-12-20, which ran `signoff run signoff/hemdsm.toml` in 43 minutes on 8 cores and ended SIGNOFF FAIL on the rows now listed in `signoff/pending`. A second CI run of the next commit repeated every DC, wake-up and power-down figure to the last digit, and both simulator stops at the same instants, before it was stopped. The tone row comes from `signoff sim signoff/hemdsm.toml tone --corner typical` on 2026-12-20, alone on a quiet machine, after the tone deck moved its test-bit change to 3 ns. Every row that is missed stands in `signoff/pending`, with its figure.
+Every figure below is from the schematic with estimated wire loads, none from an extracted layout, and the model rows wait for the model. They come from the CI run: `.ci/run` in a clean clone of commit 7365864 on 2026-12-21 with an empty HOME, which ran `signoff run signoff/hemdsm.toml` on 8 cores. It took 49 minutes and ended SIGNOFF OPEN, exit 0: every item that failed stands in `signoff/pending`. Each modulator figure had already been given, to the last digit, by a `signoff sim signoff/hemdsm.toml BENCH --corner CORNER` run of the same decks on the same day, the one simulator stop included. Every row that is missed or has no figure stands in `signoff/pending`, with its reason.
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
-| tone_typical, SNDR of a -3 dBFS tone, 256 cycles | >= 60 dB | 57.3 dB | typical | open: missed |
-| active_power | <= 4 mW | 1.68 mW | typical | met |
-| wake_time | <= 1.5 us | 0.50 us (typical, fast); no figure at slow | all three | open: ngspice stops at slow |
-| dc_m05, -0.5 of full scale | +/-0.5 LSB | -0.016, 0.141, 0.000 LSB | typical, slow, fast | met |
-| dc_zero | +/-0.5 LSB | 0.000, 0.250, -0.016 LSB | typical, slow, fast | met |
-| dc_p05, +0.5 of full scale | +/-0.5 LSB | 0.031, 0.375 LSB; no figure at fast | typical, slow, fast | open: ngspice stops at fast |
-| dc_p05_mismatch, two samples | +/-0.5 LSB | 0.047, 0.063 LSB | typical | met |
+| tone_typical, SNDR of a -3 dBFS tone, 256 cycles | >= 60 dB | 68.3 dB | typical | met |
+| active_power | <= 4 mW | 1.69 mW | typical | met |
+| wake_time | <= 1.5 us | 0.50, 0.49, 0.50 us | typical, slow, fast | met |
+| wake_time_stretch (gates nothing) | <= 0.75 us | 0.50, 0.49, 0.50 us | typical, slow, fast | met |
+| dc_m05, -0.5 of full scale | +/-0.5 LSB | -0.016, -0.109, 0.016 LSB | typical, slow, fast | met |
+| dc_zero | +/-0.5 LSB | 0.000 LSB, no figure at slow, -0.016 LSB | typical, slow, fast | open: ngspice stops at slow |
+| dc_p05, +0.5 of full scale | +/-0.5 LSB | 0.031, 0.109, -0.016 LSB | typical, slow, fast | met |
+| dc_p05_mismatch, two samples | +/-0.5 LSB | 0.016, 0.078 LSB | typical | met |
 | ugf_opamp1 | >= 150 MHz | 167 to 301 MHz | all, at -40 and 85 C | met |
 | pm_opamp1 | >= 45 deg | 63.8 to 70.0 deg | all, at -40 and 85 C | met |
 | pm_opamp2 | >= 45 deg | 69.3 to 77.2 deg | all, at -40 and 85 C | met |
 | pm_cmfb, both op-amps | >= 45 deg | 48.7 to 55.3 deg | all, at -40 and 85 C | met |
 | startup_bias | 0.95 to 1.05 | 1.000 | all three | met |
 | noise_input, .noise estimate | <= 80 uV | 69.0 uV | slow at 85 C | met |
-| pd_current, sum of pin magnitudes | <= 5 uA | 5.01 uA | fast | open: missed by 0.01 uA |
+| pd_current, sum of pin magnitudes, clk and tst running | <= 5 uA | 2.29 uA | fast | met |
 | mux_rotation, wrong unit bits | 0 | 0 of 2,048 checks | all three | met |
 | wake_release_int2 / int1 | 16 / 17 edges | 16 / 17 | all three | met |
 | sndr_model, estimate_model, agree_* | | not built | | open: model |
 | cal_bench, cal_reset, flow_* | | not built | | open: calibration logic |
 
-The whole transistor modulator has 959 transistors. Its CPU cost in the CI run, with eight simulations sharing eight cores, was 5.9 to 7.9 CPU-s a cycle for the DC and wake-up runs (reltol 1e-3, 90 to 101 timepoints a cycle) against a budget of 4. The tone run alone on a quiet machine took 5.4 CPU-s a cycle at 96 timepoints. A DC run alone on a quiet machine at reltol 2e-3 took 4.9 CPU-s a cycle at 70 timepoints.
+Both planted faults are caught in that run: bias_startup_never_fires fails startup_bias, and ladder_switch_left_on fails pd_current.
 
+The tone figure comes from a Hann-windowed spectrum of the 256-cycle record (see the design notes, "Tone figure set by the analysis, not by the circuit"). Even for an ideal loop such a short record spreads over about 8 dB from one start cycle to the next, so the 68.3 dB says more about this record than about the converter; the long records belong to the model.
+
+The whole transistor modulator has 965 transistors. The decks run at a reltol of 3e-4, about 136 timepoints a cycle; in that CI run, with eight simulations sharing eight cores, the modulator runs took 8.5 to 10.4 s of ngspice analysis time a cycle (the tone run 9.2 s, 2,840 s for 307 cycles) against a budget of 4 CPU-s a cycle, which is missed. A copy of the dc_p05 deck at fast run by hand alone, at a reltol of 1e-3 and an abstol of 0.1 pA, took 5.3 s a cycle at 98 timepoints, but at 1e-3 single runs stopped more often (see the design notes).
 
 ## Using it
 
