@@ -77,18 +77,24 @@ def settle_time(times, codes, ideal, start_time, window=16, tolerance=0.5):
     return max(0.0, float(ends[settled] - start_time))
 
 
+def hann_spectrum(codes):
+    # complex spectrum of a record through a periodic Hann window, less the window-weighted mean,
+    # which empties the DC bin of the windowed record; a plain mean carries the noise at the
+    # record's ends into DC, and the window spreads that DC into bin 1. Returns it with the
+    # window's sum, half of which scales a bin to the amplitude of a coherent sine.
+    window = np.hanning(len(codes) + 1)[:-1]
+    level = (window * codes).sum() / window.sum()
+    return np.fft.rfft((codes - level) * window), window.sum()
+
+
 def sndr_db(codes, signal_bin, band_bins):
     # in-band signal over noise and distortion of a coherent record, through a periodic Hann window:
     # without it the shaped noise near fs/2, which is not periodic in the record, leaks into the band
-    # through the sidelobes of the rectangular window. The mean removed is the window-weighted one,
-    # which empties the DC bin of the windowed record; a plain mean carries the noise at the record's
-    # ends into DC, and the window spreads that DC into bin 1. The tone fills bins signal_bin - 1 to
-    # + 1; the noise under them is taken as the mean of the other in-band bins.
+    # through the sidelobes of the rectangular window. The tone fills bins signal_bin - 1 to + 1;
+    # the noise under them is taken as the mean of the other in-band bins.
     if not 1 < signal_bin < band_bins < len(codes) // 2:
         raise MeasureError("signal bins outside the band")
-    window = np.hanning(len(codes) + 1)[:-1]
-    level = (window * codes).sum() / window.sum()
-    spectrum = np.abs(np.fft.rfft((codes - level) * window)) ** 2
+    spectrum = np.abs(hann_spectrum(codes)[0]) ** 2
     signal = spectrum[signal_bin - 1:signal_bin + 2].sum()
     others = [k for k in range(1, band_bins + 1) if abs(k - signal_bin) > 1]
     noise = spectrum[others].sum() * band_bins / len(others)

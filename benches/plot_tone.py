@@ -26,8 +26,8 @@ def main(run_folder, output):
     print(f"sndr_db = {sndr:.2f}")
 
     # scale the spectrum to full scale, through the Hann window of the measurement
-    window = np.hanning(RECORD + 1)[:-1]
-    spectrum = np.abs(np.fft.rfft((record - record.mean()) * window)) / (window.sum() / 2) / 7.5
+    spectrum, gain = codes.hann_spectrum(record)
+    spectrum = np.abs(spectrum) / (gain / 2) / 7.5
     frequency = np.arange(len(spectrum)) * 64e6 / RECORD / 1e6
     level = 20 * np.log10(np.maximum(spectrum, 1e-9))
 

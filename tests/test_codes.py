@@ -73,9 +73,9 @@ def test_sndr_of_known_tone_and_spur():
         # the Hann window spreads tone and spur alike over three bins (5 to 7 for the spur, all noise bins)
         expected = 20 * math.log10(signal / spur) - 10 * math.log10(8 / 5)
         assert codes.sndr_db(values, 3, 8) == pytest.approx(expected, abs=1e-6)
-    # a spur far outside the band does not count
-    values = 7.5 + 5.0 * np.sin(2 * math.pi * 3 * n / 256) + 0.05 * np.sin(2 * math.pi * 20 * n / 256)
-    assert codes.sndr_db(values, 3, 8) > 200
+    # a spur outside the band does not count, one inside it does
+    values = 7.5 + 5.0 * np.sin(2 * math.pi * 3 * n / 256) + 0.05 * np.sin(2 * math.pi * 20 * n / 256) + 0.005 * np.sin(2 * math.pi * 6 * n / 256)
+    assert codes.sndr_db(values, 3, 8) == pytest.approx(60.0 - 10 * math.log10(8 / 5), abs=1e-6)
 
 
 def test_sndr_ignores_noise_near_half_the_clock():
