@@ -36,8 +36,8 @@ xnet vinp vinn sump sumn y1p y1n vcm vcm
 xamp2 vcm vcm idle_p idle_n vcm ib2 pd pdb vdd 0 opamp
 
 * next stage, int2 summing nodes held at vcm
-xr2p y1p vcm 0 rppd w=1e-6 l=38.42e-6 m=1 b=0
-xr2n y1n vcm 0 rppd w=1e-6 l=38.42e-6 m=1 b=0
+xr2p y1p vcm 0 rppd w=1e-6 l=38.42e-6 m=2 b=0
+xr2n y1n vcm 0 rppd w=1e-6 l=38.42e-6 m=2 b=0
 
 * bench-only DC path across C1, noiseless, corner near 100 Hz
 rdcp sump y1n 1g noisy=0

@@ -9,9 +9,9 @@
 xrinp vinp sump vss rppd w=0.5e-6 l=291.6e-6 m=15 b=0
 xrinn vinn sumn vss rppd w=0.5e-6 l=291.6e-6 m=15 b=0
 
-* integrating capacitors, Rin C1 = T
-xc1p sump outn cap_cmim w=32.43e-6 l=32.43e-6 m=1
-xc1n sumn outp cap_cmim w=32.43e-6 l=32.43e-6 m=1
+* integrating capacitors, two units a side so Rin C1 = 2 T and y1 swings half as far
+xc1p sump outn cap_cmim w=32.43e-6 l=32.43e-6 m=2
+xc1n sumn outp cap_cmim w=32.43e-6 l=32.43e-6 m=2
 
 * resonator, g = Rin / Rg = 0.013
 xrgp y2p sumn vss rppd w=0.5e-6 l=1496e-6 m=1 b=0

@@ -5,9 +5,9 @@
 + e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14
 + vrefp vrefn pd pdb rst2 rst2b vdd vss
 
-* R2 C2 = T
-xr2p y1p sump vss rppd w=1e-6 l=38.42e-6 m=1 b=0
-xr2n y1n sumn vss rppd w=1e-6 l=38.42e-6 m=1 b=0
+* two bars a side so R2 C2 = T / 2, which restores k1 after C1 doubled
+xr2p y1p sump vss rppd w=1e-6 l=38.42e-6 m=2 b=0
+xr2n y1n sumn vss rppd w=1e-6 l=38.42e-6 m=2 b=0
 xc2p sump outn cap_cmim w=32.34e-6 l=32.34e-6 m=1
 xc2n sumn outp cap_cmim w=32.34e-6 l=32.34e-6 m=1
 
