@@ -11,6 +11,7 @@ import numpy as np
 PERIOD = 15.625e-9
 SAMPLE_BEFORE_EDGE = 1e-9
 BITS = 15
+NODES = ["y1p", "y1n", "y2p", "y2n", "vcm", "d15", "vr1p", "vr1n"]
 
 
 class MeasureError(Exception):
@@ -61,10 +62,11 @@ def mean_error(codes, start, count, ideal):
     return float(window.mean() - ideal)
 
 
-def settle_time(times, codes, ideal, start_time, window=16, tolerance=0.5):
-    # find when the running mean enters the band for good
-    if len(codes) < window:
-        raise MeasureError("record shorter than the running mean")
+def settle_time(times, codes, ideal, start_time, window=16, tolerance=0.5, hold=32):
+    # find when the running mean enters the band for good, which must be at least hold cycles
+    # before the record ends: a record that stops just after the mean comes in proves nothing
+    if len(codes) < window + hold:
+        raise MeasureError("record shorter than the running mean and the hold")
     running = np.convolve(codes, np.ones(window) / window, mode="valid")
     ends = times[window - 1:]
     outside = np.nonzero(np.abs(running - ideal) > tolerance)[0]
@@ -74,6 +76,8 @@ def settle_time(times, codes, ideal, start_time, window=16, tolerance=0.5):
         raise MeasureError("running mean still outside the band at the end of the record")
     else:
         settled = outside[-1] + 1
+    if len(running) - settled < hold:
+        raise MeasureError(f"running mean in the band for only {len(running) - settled} of {hold} cycles")
     return max(0.0, float(ends[settled] - start_time))
 
 
@@ -125,6 +129,30 @@ def simulator_cost(log_path):
     return float(seconds[-1]), int(points[-1])
 
 
+def loop_figures(time, nodes, first, count, period=PERIOD):
+    # swing of both integrators a side, test-unit toggles and DAC1 rail ripple over the record.
+    # Columns: y1p y1n y2p y2n vcm d15 vr1p vr1n. Swing is taken against vcm, so a common-mode
+    # error counts against the headroom too.
+    if nodes.shape[1] != len(NODES):
+        raise MeasureError(f"{nodes.shape[1]} node columns, expected {len(NODES)}")
+    start, stop = first * period, (first + count) * period
+    inside = (time >= start) & (time <= stop)
+    if stop > time[-1] or inside.sum() < 2 * count:
+        raise MeasureError("node record does not cover the code record")
+    window = nodes[inside]
+    vcm = window[:, 4]
+    y1 = np.abs(window[:, 0:2] - vcm[:, None]).max()
+    y2 = np.abs(window[:, 2:4] - vcm[:, None]).max()
+    ripple = np.ptp(window[:, 6] - window[:, 7])
+
+    # test unit drive, sampled like the codes
+    high = nodes[:, 5].max(initial=0.0) / 2
+    edges = period * np.arange(first + 1, first + count + 1) - SAMPLE_BEFORE_EDGE
+    drive = np.interp(edges, time, nodes[:, 5]) > high
+    missed = (count - 1) - int(np.count_nonzero(drive[1:] != drive[:-1]))
+    return {"y1_swing_v": float(y1), "y2_swing_v": float(y2), "tst_missed": missed, "ripple_mv": float(ripple) * 1e3}
+
+
 def read_codes(folder):
     # codes at every rising edge of a modulator run
     time, bits = load_table(os.path.join(folder, "codes.txt"), BITS)
@@ -159,22 +187,30 @@ def main(argv=None):
 
     try:
         if options.mode == "idle":
-            # supply currents in power-down, each pin by magnitude
-            time, currents = load_table(os.path.join(folder, "currents.txt"), 3)
+            # supply pins by magnitude, then the input pin, late in power-down
+            time, currents = load_table(os.path.join(folder, "currents.txt"), 4)
             stop = time[-1]
-            total = sum(abs(mean_over(time, currents[:, pin], stop / 2, stop)) for pin in range(3))
+            begin = stop - options.count * PERIOD
+            total = sum(abs(mean_over(time, currents[:, pin], begin, stop)) for pin in range(3))
             report("idd_ua", total * 1e6)
+            report("iin_ua", abs(mean_over(time, currents[:, 3], begin, stop)) * 1e6)
             return 0
 
         edges, codes = read_codes(folder)
         cycles = len(codes)
         first = record_start(options.release, options.loop_start, options.settle)
         print(f"read {cycles} cycles, record from cycle {first}", flush=True)
+        ntime, nodes = load_table(os.path.join(folder, "nodes.txt"), len(NODES))
 
         if options.mode == "dc":
             report("err_lsb", mean_error(codes, first, options.count, options.ideal))
+            report("code_rms", float(codes[first:first + options.count].std()))
+            figures = loop_figures(ntime, nodes, first, options.count)
         elif options.mode == "wake":
             report("settle_us", settle_time(edges, codes, options.ideal, options.release) * 1e6)
+            # from the release of int1 to the end, so the wake-up swing counts
+            begin = int(math.ceil(options.release / PERIOD)) + options.loop_start
+            figures = loop_figures(ntime, nodes, begin, cycles - begin - 1)
         else:
             record = codes[first:first + options.count]
             if len(record) != options.count:
@@ -186,11 +222,13 @@ def main(argv=None):
             drawn = -(supply[:, 0] + supply[:, 1])
             start, stop = first * PERIOD, (first + options.count) * PERIOD
             report("p_mw", options.vdd * mean_over(ptime, drawn, start, stop) * 1e3)
+            figures = loop_figures(ntime, nodes, first, options.count)
+        for name, value in figures.items():
+            report(name, value)
 
+        # simulator cost; seconds are printed for the record and judged nowhere, timepoints are judged
         seconds, points = simulator_cost(os.path.join(folder, "run.log"))
-        report("cpu_s", seconds)
-        report("timepoints", points)
-        report("cpu_s_per_cycle", seconds / cycles)
+        print(f"cost: {seconds:.0f} CPU-s, {seconds / cycles:.2f} CPU-s a cycle, {points} timepoints", flush=True)
         report("points_per_cycle", points / cycles)
     except MeasureError as error:
         print(f"codes: {error}", file=sys.stderr, flush=True)

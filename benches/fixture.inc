@@ -3,7 +3,7 @@
 * differential), fin and tpd (power-down release).
 .include spice/hemdsm.sp
 
-.param period=15.625n vcmval=0.6
+.param period=15.625n vcmval=0.6 tsleep=1
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -24,8 +24,8 @@ rinn inns vinn 50
 vclk clks 0 pulse(0 {vdd} 0 100p 100p {period / 2 - 100p} {period})
 rclk clks clk 50
 
-* power-down, high until tpd
-vpd pds 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 200p} 0)
+* power-down, high until tpd and again from tsleep
+vpd pds 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 200p} 0 {tsleep} 0 {tsleep + 200p} {vdd})
 rpd pds pd 1k
 
 * test bit toggles every cycle into the test unit, 3 ns after the rising edge: clear of the tst

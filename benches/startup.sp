@@ -40,17 +40,12 @@ set num_threads=1
 save vsa1#branch vsa2#branch vsb1#branch vsb2#branch vddb
 tran 10n 12u
 
-* currents 2 us after the ramp
-meas tran ia1 find i(vsa1) at=12u
-meas tran ia2 find i(vsa2) at=12u
-meas tran ib1 find i(vsb1) at=12u
-meas tran ib2 find i(vsb2) at=12u
-let ib_ua1 = ia1 * 1e6
-let ib_ua2 = ia2 * 1e6
-let ratio1 = ib1 / ia1
-let ratio2 = ib2 / ia2
-echo "ib_ua = $&ib_ua1"
-echo "ib_ua = $&ib_ua2"
+* currents 2 us after the ramp, at the last point
+let last = length(time) - 1
+let ia1 = i(vsa1)[last]
+let ia2 = i(vsa2)[last]
+let ratio1 = i(vsb1)[last] / ia1
+let ratio2 = i(vsb2)[last] / ia2
 echo "ratio = $&ratio1"
 echo "ratio = $&ratio2"
 .endc

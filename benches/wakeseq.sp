@@ -42,17 +42,12 @@ tran 0.1n 470n 0 0.5n
 
 linearize vdd vdd#branch clk clkg pd rst1 rst1b rst2 rst2b xseq.ck0 xseq.ckb0 xseq.q0 xseq.q1 xseq.q2 xseq.q3 xseq.q4 xseq.mb0 xseq.mb1 xseq.mb2 xseq.mb3 xseq.mb4
 
-* take the power-down current over cycles 1 to 4 with the clock running
-meas tran supply avg vdd#branch from=20n to=67.5n
-let pd_current_na = -supply * 1e9
-
 * count gated clock edges after release up to each reset edge
 let half = v(vdd)[0] / 2
-let rst2_at = 1
-let rst1_at = 1
-meas tran rst2_at when v(rst2)=$&half fall=1
-meas tran rst1_at when v(rst1)=$&half fall=1
 let last = length(time) - 1
+* first fall of each reset after release, 1 s where it never falls
+let rst2_at = vecmin(time + (1 - (v(rst2) lt half) * (time gt 79e-9)))
+let rst1_at = vecmin(time + (1 - (v(rst1) lt half) * (time gt 79e-9)))
 let high = v(clkg) gt half
 let rising = (high[1,last] - high[0,last - 1]) gt 0
 let t = time[1,last]
@@ -72,7 +67,6 @@ foreach net rst1 rst1b rst2 rst2b xseq.ck0 xseq.ckb0 xseq.q0 xseq.q1 xseq.q2 xse
 end
 let clkg_edges_after = floor(mean(rising * quiet) * last + 0.5)
 let toggles_after = leftover + 1000 * (16 - seen)
-echo "pd_current_na = $&pd_current_na"
 echo "rst2_cycles = $&rst2_cycles"
 echo "rst1_cycles = $&rst1_cycles"
 echo "clkg_edges_after = $&clkg_edges_after"

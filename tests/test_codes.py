@@ -100,13 +100,18 @@ def test_sndr_keeps_end_effects_out_of_dc():
 
 
 def test_sndr_of_white_noise_floor():
-    # white noise of known power: in-band share 8 / 128 of the total
+    # white noise of known power, in-band share 8 / 128 of the total; the noise of many records is
+    # averaged so the estimate sits within 0.5 dB, and a noise power off by 2 (3 dB) fails either way
     n = np.arange(256)
     rng = np.random.default_rng(11)
     sigma = 0.05
-    values = 7.5 + 5.0 * np.sin(2 * math.pi * 3 * n / 256) + sigma * rng.standard_normal(256)
     expected = 10 * math.log10((5.0 ** 2 / 2) / (sigma ** 2 * 8 / 128))
-    assert codes.sndr_db(values, 3, 8) == pytest.approx(expected, abs=3)
+    ratios = []
+    for _ in range(400):
+        values = 7.5 + 5.0 * np.sin(2 * math.pi * 3 * n / 256) + sigma * rng.standard_normal(256)
+        ratios.append(10 ** (-codes.sndr_db(values, 3, 8) / 10))
+    measured = -10 * math.log10(np.mean(ratios))
+    assert measured == pytest.approx(expected, abs=0.5)
 
 
 def test_mean_over_uneven_steps():
@@ -137,17 +142,139 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
 def test_dc_mode_end_to_end(tmp_path, capsys):
     sequence = [11, 12, 11, 11] * 35
     write_bits(tmp_path / "codes.txt", sequence)
+    write_nodes(tmp_path / "nodes.txt", 141)
     (tmp_path / "run.log").write_text("Transient analysis time = 100.0\nAccepted timepoints = 7000\n")
     assert codes.main(["dc", "--ideal", "11.25", "--folder", str(tmp_path), "--settle", "32", "--loop-start", "16", "--count", "64"]) == 0
     printed = capsys.readouterr().out
     assert "err_lsb = 0" in printed
-    assert "cpu_s = 100" in printed
+    assert "code_rms = 0.433013" in printed
+    assert "points_per_cycle = 50" in printed
 
 
 def test_idle_mode_adds_magnitudes(tmp_path, capsys):
-    # a current from vrefp back into vrefn must not cancel
+    # a current from vrefp back into vrefn must not cancel; the input pin is its own figure
     with open(tmp_path / "currents.txt", "w") as table:
-        for step in range(101):
-            table.write(f"{step * 1e-9:.6e} -1e-6 -200e-6 200e-6\n")
+        for step in range(1101):
+            table.write(f"{step * 1e-9:.6e} -1e-6 -200e-6 200e-6 -8e-6\n")
     assert codes.main(["idle", "--folder", str(tmp_path)]) == 0
-    assert "idd_ua = 401" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "idd_ua = 401" in printed
+    assert "iin_ua = 8" in printed
+
+
+def test_idle_mode_reads_only_the_late_window(tmp_path, capsys):
+    # converting cycles at the start draw far more and must not enter the power-down figure
+    with open(tmp_path / "currents.txt", "w") as table:
+        for step in range(2001):
+            active = step < 800
+            supply = -1e-3 if active else -2e-6
+            table.write(f"{step * 1e-9:.6e} {supply:.3e} 0 0 0\n")
+    assert codes.main(["idle", "--folder", str(tmp_path)]) == 0
+    assert "idd_ua = 2\n" in capsys.readouterr().out
+    short = tmp_path / "short"
+    short.mkdir()
+    with open(short / "currents.txt", "w") as table:
+        for step in range(501):
+            table.write(f"{step * 1e-9:.6e} -2e-6 0 0 0\n")
+    assert codes.main(["idle", "--folder", str(short)]) == 1
+
+
+def write_nodes(path, cycles, swing1=0.2, swing2=0.25, stuck_after=None, ripple=0.002, vdd=1.2, points=40):
+    # integrator outputs as sines about vcm, the test unit toggling every cycle after each falling edge
+    with open(path, "w") as table:
+        for cycle in range(cycles + 1):
+            for step in range(points):
+                t = cycle * T + step * T / points
+                phase = 2 * math.pi * t / (37 * T)
+                y1 = swing1 * math.sin(phase)
+                y2 = swing2 * math.cos(phase)
+                toggled = cycle if stuck_after is None else min(cycle, stuck_after)
+                tst = vdd if (toggled % 2 == 1) == (step >= points // 2) else 0.0
+                rail = 0.5 + ripple * (step % 2) - ripple / 2
+                row = [t, 0.6 + y1, 0.6 - y1, 0.6 + y2, 0.6 - y2, 0.6, tst, 0.6 + rail / 2, 0.6 - rail / 2]
+                table.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_loop_figures_known_answers(tmp_path):
+    write_nodes(tmp_path / "nodes.txt", 200)
+    time, nodes = codes.load_table(tmp_path / "nodes.txt", len(codes.NODES))
+    figures = codes.loop_figures(time, nodes, 50, 128)
+    assert figures["y1_swing_v"] == pytest.approx(0.2, abs=2e-3)
+    assert figures["y2_swing_v"] == pytest.approx(0.25, abs=2e-3)
+    assert figures["ripple_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["tst_missed"] == 0
+
+
+def test_loop_figures_swing_in_both_orders(tmp_path):
+    # the larger swing is found whichever integrator carries it
+    for first, second in ((0.1, 0.3), (0.3, 0.1)):
+        write_nodes(tmp_path / "nodes.txt", 120, swing1=first, swing2=second)
+        time, nodes = codes.load_table(tmp_path / "nodes.txt", len(codes.NODES))
+        figures = codes.loop_figures(time, nodes, 20, 64)
+        assert figures["y1_swing_v"] == pytest.approx(first, abs=2e-3)
+        assert figures["y2_swing_v"] == pytest.approx(second, abs=2e-3)
+
+
+def test_loop_figures_count_a_stuck_test_unit(tmp_path):
+    write_nodes(tmp_path / "nodes.txt", 200, stuck_after=100)
+    time, nodes = codes.load_table(tmp_path / "nodes.txt", len(codes.NODES))
+    assert codes.loop_figures(time, nodes, 50, 128)["tst_missed"] == 77
+    with pytest.raises(codes.MeasureError):
+        codes.loop_figures(time, nodes, 150, 128)
+
+
+def test_record_start_after_int1_release():
+    # release at 10 ns falls in cycle 1; int1 follows 17 cycles later, then 32 cycles of settling
+    assert codes.record_start(10e-9) == 1 + 17 + 32
+    assert codes.record_start(200e-9) == 13 + 17 + 32
+    assert codes.record_start(0.0, 16, 32) == 48
+
+
+def test_samples_before_the_edge_not_after(tmp_path):
+    # codes that change 0.2 ns after each rising edge: a sample taken after the edge reads the next code
+    sequence = [2, 9, 4, 13, 6, 1, 11]
+    times, rows = [], []
+    for cycle, code in enumerate([0] + sequence):
+        for t in (cycle * T + 0.2e-9, cycle * T + 0.5 * T, (cycle + 1) * T - 0.1e-9):
+            times.append(t)
+            rows.append([1.2 if bit < code else 0.0 for bit in range(codes.BITS)])
+    path = tmp_path / "codes.txt"
+    with open(path, "w") as table:
+        for t, row in zip(times, rows):
+            table.write(" ".join(f"{value:.9e}" for value in [t, *row]) + "\n")
+    time, bits = codes.load_table(path, codes.BITS)
+    _, sampled = codes.sample_codes(time, bits, len(sequence))
+    assert list(sampled) == [0] + sequence[:-1]
+
+
+def test_wake_needs_a_hold_after_settling():
+    edges = T * np.arange(1, 121)
+    values = np.full(120, 11.25)
+    values[:70] = 2.0
+    # the mean comes in at cycle 85, leaving 35 cycles of a 32-cycle hold
+    assert codes.settle_time(edges, values, 11.25, 0.0) == pytest.approx(edges[85])
+    values[:80] = 2.0
+    with pytest.raises(codes.MeasureError):
+        codes.settle_time(edges, values, 11.25, 0.0)
+
+
+def test_wake_mode_end_to_end_non_periodic(tmp_path, capsys):
+    # codes at 0 until cycle 60, then a non-periodic pattern with a mean of 11.25
+    rng = np.random.default_rng(3)
+    settled = []
+    while len(settled) < 100:
+        block = [11, 11, 11, 12]
+        rng.shuffle(block)
+        settled += block
+    sequence = [0] * 60 + settled
+    write_bits(tmp_path / "codes.txt", sequence)
+    write_nodes(tmp_path / "nodes.txt", len(sequence) + 1)
+    (tmp_path / "run.log").write_text("Transient analysis time = 100.0\nAccepted timepoints = 7000\n")
+    assert codes.main(["wake", "--ideal", "11.25", "--release", "200e-9", "--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    # one code of 0 keeps a 16-cycle mean 0.7 low, so the mean comes in at edge 76, the first
+    # whose window holds settled codes alone
+    expected = (76 * T - codes.SAMPLE_BEFORE_EDGE - 200e-9) * 1e6
+    value = float(printed.split("settle_us = ")[1].split()[0])
+    assert value == pytest.approx(expected, abs=1e-5)
+    assert "tst_missed = 0" in printed
