@@ -129,10 +129,11 @@ def simulator_cost(log_path):
     return float(seconds[-1]), int(points[-1])
 
 
-def loop_figures(time, nodes, first, count, period=PERIOD):
-    # swing of both integrators a side, test-unit toggles and DAC1 rail ripple over the record.
-    # Columns: y1p y1n y2p y2n vcm d15 vr1p vr1n. Swing is taken against vcm, so a common-mode
-    # error counts against the headroom too.
+def loop_figures(time, nodes, first, count, supply, period=PERIOD):
+    # swing of y1 a side, room left between y2 and the rails, test-unit toggles and DAC1 rail ripple
+    # over the record. Columns: y1p y1n y2p y2n vcm d15 vr1p vr1n. y1 swing is taken against vcm,
+    # so a common-mode error counts too. y2 carries the comparators' kickback and the ELD step, which
+    # settle before the sample, so its bound is the room to the rails rather than a swing.
     if nodes.shape[1] != len(NODES):
         raise MeasureError(f"{nodes.shape[1]} node columns, expected {len(NODES)}")
     start, stop = first * period, (first + count) * period
@@ -142,7 +143,7 @@ def loop_figures(time, nodes, first, count, period=PERIOD):
     window = nodes[inside]
     vcm = window[:, 4]
     y1 = np.abs(window[:, 0:2] - vcm[:, None]).max()
-    y2 = np.abs(window[:, 2:4] - vcm[:, None]).max()
+    y2 = min(supply - window[:, 2:4].max(), window[:, 2:4].min())
     ripple = np.ptp(window[:, 6] - window[:, 7])
 
     # test unit drive, sampled like the codes
@@ -150,7 +151,7 @@ def loop_figures(time, nodes, first, count, period=PERIOD):
     edges = period * np.arange(first + 1, first + count + 1) - SAMPLE_BEFORE_EDGE
     drive = np.interp(edges, time, nodes[:, 5]) > high
     missed = (count - 1) - int(np.count_nonzero(drive[1:] != drive[:-1]))
-    return {"y1_swing_v": float(y1), "y2_swing_v": float(y2), "tst_missed": missed, "ripple_mv": float(ripple) * 1e3}
+    return {"y1_swing_v": float(y1), "y2_headroom_v": float(y2), "tst_missed": missed, "ripple_mv": float(ripple) * 1e3}
 
 
 def read_codes(folder):
@@ -201,16 +202,18 @@ def main(argv=None):
         first = record_start(options.release, options.loop_start, options.settle)
         print(f"read {cycles} cycles, record from cycle {first}", flush=True)
         ntime, nodes = load_table(os.path.join(folder, "nodes.txt"), len(NODES))
+        if not math.isfinite(options.vdd):
+            raise MeasureError("supply voltage unknown")
 
         if options.mode == "dc":
             report("err_lsb", mean_error(codes, first, options.count, options.ideal))
             report("code_rms", float(codes[first:first + options.count].std()))
-            figures = loop_figures(ntime, nodes, first, options.count)
+            figures = loop_figures(ntime, nodes, first, options.count, options.vdd)
         elif options.mode == "wake":
             report("settle_us", settle_time(edges, codes, options.ideal, options.release) * 1e6)
             # from the release of int1 to the end, so the wake-up swing counts
             begin = int(math.ceil(options.release / PERIOD)) + options.loop_start
-            figures = loop_figures(ntime, nodes, begin, cycles - begin - 1)
+            figures = loop_figures(ntime, nodes, begin, cycles - begin - 1, options.vdd)
         else:
             record = codes[first:first + options.count]
             if len(record) != options.count:
@@ -222,7 +225,7 @@ def main(argv=None):
             drawn = -(supply[:, 0] + supply[:, 1])
             start, stop = first * PERIOD, (first + options.count) * PERIOD
             report("p_mw", options.vdd * mean_over(ptime, drawn, start, stop) * 1e3)
-            figures = loop_figures(ntime, nodes, first, options.count)
+            figures = loop_figures(ntime, nodes, first, options.count, options.vdd)
         for name, value in figures.items():
             report(name, value)
 

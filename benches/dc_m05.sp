@@ -1,5 +1,5 @@
 hemdsm DC code at -0.5 of full scale
-.param vd=-0.25 amp=0 fin=1meg tpd=10n
+.param vd=-0.25 amp=0 fin=1meg tpd=10n tsleep=1
 .include benches/fixture.inc
 
 .control

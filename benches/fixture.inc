@@ -1,9 +1,9 @@
 * Modulator testbench fixture
 * The including deck sets vd (DC differential input), amp (tone peak,
-* differential), fin and tpd (power-down release).
+* differential), fin, tpd (power-down release) and tsleep (power-down again).
 .include spice/hemdsm.sp
 
-.param period=15.625n vcmval=0.6 tsleep=1
+.param period=15.625n vcmval=0.6
 
 * supplies and references
 vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 hemdsm -3 dBFS tone, 256-cycle record
 * 3 periods in 256 cycles puts the tone on bin 3 (750 kHz) of a coherent record
-.param vd=0 amp=0.35355 fin=750k tpd=10n
+.param vd=0 amp=0.35355 fin=750k tpd=10n tsleep=1
 .include benches/fixture.inc
 
 .control

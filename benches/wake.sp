@@ -1,5 +1,5 @@
 hemdsm wake-up from power-down at +0.5 of full scale
-.param vd=0.25 amp=0 fin=1meg tpd=200n
+.param vd=0.25 amp=0 fin=1meg tpd=200n tsleep=1
 .include benches/fixture.inc
 
 .control

@@ -144,7 +144,7 @@ def test_dc_mode_end_to_end(tmp_path, capsys):
     write_bits(tmp_path / "codes.txt", sequence)
     write_nodes(tmp_path / "nodes.txt", 141)
     (tmp_path / "run.log").write_text("Transient analysis time = 100.0\nAccepted timepoints = 7000\n")
-    assert codes.main(["dc", "--ideal", "11.25", "--folder", str(tmp_path), "--settle", "32", "--loop-start", "16", "--count", "64"]) == 0
+    assert codes.main(["dc", "--ideal", "11.25", "--folder", str(tmp_path), "--settle", "32", "--loop-start", "16", "--count", "64", "--vdd", "1.2"]) == 0
     printed = capsys.readouterr().out
     assert "err_lsb = 0" in printed
     assert "code_rms = 0.433013" in printed
@@ -198,29 +198,37 @@ def write_nodes(path, cycles, swing1=0.2, swing2=0.25, stuck_after=None, ripple=
 def test_loop_figures_known_answers(tmp_path):
     write_nodes(tmp_path / "nodes.txt", 200)
     time, nodes = codes.load_table(tmp_path / "nodes.txt", len(codes.NODES))
-    figures = codes.loop_figures(time, nodes, 50, 128)
+    figures = codes.loop_figures(time, nodes, 50, 128, 1.2)
     assert figures["y1_swing_v"] == pytest.approx(0.2, abs=2e-3)
-    assert figures["y2_swing_v"] == pytest.approx(0.25, abs=2e-3)
+    # y2 reaches 0.85 V, so 0.35 V from either rail
+    assert figures["y2_headroom_v"] == pytest.approx(0.35, abs=2e-3)
+    assert codes.loop_figures(time, nodes, 50, 128, 1.0)["y2_headroom_v"] == pytest.approx(0.15, abs=2e-3)
     assert figures["ripple_mv"] == pytest.approx(2.0, rel=1e-3)
     assert figures["tst_missed"] == 0
 
 
-def test_loop_figures_swing_in_both_orders(tmp_path):
-    # the larger swing is found whichever integrator carries it
-    for first, second in ((0.1, 0.3), (0.3, 0.1)):
-        write_nodes(tmp_path / "nodes.txt", 120, swing1=first, swing2=second)
+def test_loop_figures_take_the_worst_side(tmp_path):
+    # y1p and y1n swing in antiphase, so the worst side is found whichever carries the peak;
+    # the y2 headroom is the nearer of the two rails
+    for swing in (0.1, 0.3):
+        write_nodes(tmp_path / "nodes.txt", 120, swing1=swing, swing2=swing + 0.2)
         time, nodes = codes.load_table(tmp_path / "nodes.txt", len(codes.NODES))
-        figures = codes.loop_figures(time, nodes, 20, 64)
-        assert figures["y1_swing_v"] == pytest.approx(first, abs=2e-3)
-        assert figures["y2_swing_v"] == pytest.approx(second, abs=2e-3)
+        figures = codes.loop_figures(time, nodes, 20, 64, 1.2)
+        assert figures["y1_swing_v"] == pytest.approx(swing, abs=2e-3)
+        assert figures["y2_headroom_v"] == pytest.approx(0.4 - swing, abs=2e-3)
+    nodes[:, 0] += 0.1
+    assert codes.loop_figures(time, nodes, 20, 64, 1.2)["y1_swing_v"] == pytest.approx(0.4, abs=2e-3)
+    nodes[:, 0] -= 0.1
+    nodes[:, 1] -= 0.15
+    assert codes.loop_figures(time, nodes, 20, 64, 1.2)["y1_swing_v"] == pytest.approx(0.45, abs=2e-3)
 
 
 def test_loop_figures_count_a_stuck_test_unit(tmp_path):
     write_nodes(tmp_path / "nodes.txt", 200, stuck_after=100)
     time, nodes = codes.load_table(tmp_path / "nodes.txt", len(codes.NODES))
-    assert codes.loop_figures(time, nodes, 50, 128)["tst_missed"] == 77
+    assert codes.loop_figures(time, nodes, 50, 128, 1.2)["tst_missed"] == 77
     with pytest.raises(codes.MeasureError):
-        codes.loop_figures(time, nodes, 150, 128)
+        codes.loop_figures(time, nodes, 150, 128, 1.2)
 
 
 def test_record_start_after_int1_release():
@@ -270,7 +278,7 @@ def test_wake_mode_end_to_end_non_periodic(tmp_path, capsys):
     write_bits(tmp_path / "codes.txt", sequence)
     write_nodes(tmp_path / "nodes.txt", len(sequence) + 1)
     (tmp_path / "run.log").write_text("Transient analysis time = 100.0\nAccepted timepoints = 7000\n")
-    assert codes.main(["wake", "--ideal", "11.25", "--release", "200e-9", "--folder", str(tmp_path)]) == 0
+    assert codes.main(["wake", "--ideal", "11.25", "--release", "200e-9", "--folder", str(tmp_path), "--vdd", "1.2"]) == 0
     printed = capsys.readouterr().out
     # one code of 0 keeps a 16-cycle mean 0.7 low, so the mean comes in at edge 76, the first
     # whose window holds settled codes alone
