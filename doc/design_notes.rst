@@ -79,3 +79,12 @@ Tone figure set by the analysis, not by the circuit
    The 57.3 dB record kept a flat in-band floor whose cause could not be found in the circuit, and a behavioural simulation of the loop equations in Loop coefficients, section Derivation (ideal blocks, the same 256-cycle record from cycle 50; a scratch script, not kept, until the Python model exists) read 48.8 dB through the same analysis, below the transistors. The analysis used a rectangular window. The shaped quantization noise near fs/2 is not periodic in a 256-cycle record, and the sidelobes of a rectangular window fall only 6 dB an octave, so that noise leaked into the eight band bins and set a floor that moved by 15 dB with the start cycle or the tone amplitude. The earlier reading of the floor as an error entering at the first integrator was wrong. The analysis now uses a periodic Hann window, takes the tone from bins 2 to 4, and counts the noise under them at the mean of the other in-band bins.
 
    With the Hann window alone, the behavioural loop still read 61.0 dB or less in 5 % of 256-cycle records taken from a long steady run (median 68.6 dB, against 73.6 dB on a 4,096-cycle record), and the low records all carried a large bin 0 and bin 1. Removing the plain mean of the record leaves a DC term of about one code step over 256 from the noise at the record's ends, and the window spreads that DC into bin 1. The analysis now removes the window-weighted mean, which empties the DC bin of the windowed record; the behavioural loop then reads 65.7 dB at 5 %, 70.8 dB at the median. Even so a 256-cycle figure of the ideal loop spreads over about 8 dB from record to record, and comparator threshold errors of 0.27 LSB, about the kickback error of the flash at typical, lower its median by up to 6 dB in the same behavioural loop, so the tone row has less margin than the long-record figure suggests. Two transistor tone runs at typical (signoff sim, 2026-12-20), whose decks differ only by the gate that holds the test bit low in power-down, read 68.4 and 59.1 dB with the Hann window and a plain mean, and 71.3 and 63.2 dB with the weighted mean; the first also read 57.3 dB with the rectangular window.
+
+Solver options tried for CPU time
+   Copies of the dc_0 deck at the slow corner were run with trtol=20, with trtol=20 and KLU, with trtol=10 and KLU, and with KLU alone. Both runs at trtol=20 stopped with "timestep too small" at 190.1 ns, while the wake-up counter's bit 2 and bit 3 flops flipped in one step (qb2 from 1.12 to 0.22 V, the slave of bit 3 following), so a larger truncation allowance lets the step run into that ripple edge. trtol=10 with KLU completed with 10 % fewer timepoints, but its codes differ from the reference run in 105 of 115 cycles (the same mean, the 7/8 alternation shifted), so it was not taken. KLU alone gave the same 15,939 timepoints and the same codes in 580 CPU-s against 771 for the default solver (the two ran on a loaded machine, so the ratio is rough). The modulator decks now use KLU and keep the default trtol.
+
+Power-down bench read 2.2 mA after the deck gained a second pd edge
+   The fixture declared a default time for the second pd edge after the deck's own .param line, and ngspice keeps the last definition, so pd never rose again. Every deck now sets that time itself.
+
+y2 peaks at 0.32 V from vcm at typical
+   The first run that saved y2 showed its common mode kicked by -66 mV on average just after the rising edge (the comparators' input pairs) and by +50 mV after the falling edge (the DAC and ELD update), settled to within 1 mV before the next sample. The peak excursion of y2 is therefore set by common-mode kicks that the samples do not see. y2 is judged by its room to either rail instead of by a swing from vcm.
