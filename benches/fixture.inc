@@ -10,9 +10,9 @@ vdd vdd 0 {vdd}
 vcms vcms 0 {vcmval}
 rcm vcms vcm 100
 vrefp vrefps 0 {vcmval + 0.25}
-rrefp vrefps vrefp 2
+rrefp vrefps vrefp 10
 vrefn vrefns 0 {vcmval - 0.25}
-rrefn vrefns vrefn 2
+rrefn vrefns vrefn 10
 
 * input through 50 ohm per side
 vinp inps 0 dc {vcmval + vd / 2} sin({vcmval + vd / 2} {amp / 2} {fin} 0)

@@ -5,10 +5,12 @@
 * use gear, the kit's MOS stalls under trapezoidal steps here
 .options method=gear reltol=1e-4
 
-* supplies and references
+* supplies, and references through the 10 ohm source of the datasheet
 vdd vdd 0 {vdd}
-vrp vrp 0 0.85
-vrn vrn 0 0.35
+vrps vrps 0 0.85
+rrp vrps vrp 10
+vrns vrns 0 0.35
+rrn vrns vrn 10
 vcm vcm 0 0.6
 
 * clock, rising at 5 ns plus every period

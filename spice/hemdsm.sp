@@ -22,10 +22,10 @@ xcore vinp vinn y1p y1n y2p y2n
 + vrefp vrefn ib1 pd pdb rst1 rst1b vcm vdd vss core
 xint2 y1p y1n y2p y2n
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
-+ vrefp vrefn ib2 pd pdb rst2 rst2b vcm vdd vss int2
++ vrefpl vrefnl ib2 pd pdb rst2 rst2b vcm vdd vss int2
 
 * quantizer
-xflash y2p y2n vrefp vrefn clkg pd
+xflash y2p y2n vrefpl vrefnl clkg pd
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14
 + vdd vss flash
 
@@ -33,9 +33,18 @@ xflash y2p y2n vrefp vrefn clkg pd
 xbias ib1 ib2 pd pdb vdd vss bias
 xwake clkg pd rst1 rst1b rst2 rst2b vdd vss wakeseq
 
-* reference and common-mode decoupling
+* DAC1 reference, straight from the pins with its own decoupling
+xdcp vrefp vss cap_cmim w=50e-6 l=50e-6 m=2
+xdcn vrefn vss cap_cmim w=50e-6 l=50e-6 m=2
+
+* ladder, DAC2 and ELD reference on a separate path
+* The series rppd makes the ELD kicks draw on this path's own capacitors first, so the pins (and DAC1)
+* see them spread over about a nanosecond. It drops about 4 mV of the 0.16 mA that the ladder and DAC2 draw.
+xrlp vrefp vrefpl vss rppd w=10e-6 l=1e-6 m=2 b=0
+xrln vrefn vrefnl vss rppd w=10e-6 l=1e-6 m=2 b=0
+xdclp vrefpl vss cap_cmim w=50e-6 l=50e-6 m=1
+xdcln vrefnl vss cap_cmim w=50e-6 l=50e-6 m=1
+
 * vcm is decoupled as well, because the first-stage swing at start-up kicks it through the CMFB gates
-xdcp vrefp vss cap_cmim w=50e-6 l=50e-6 m=1
-xdcn vrefn vss cap_cmim w=50e-6 l=50e-6 m=1
 xdcm vcm vss cap_cmim w=25e-6 l=25e-6 m=1
 .ends hemdsm
