@@ -38,8 +38,9 @@ xdcp vrefp vss cap_cmim w=50e-6 l=50e-6 m=2
 xdcn vrefn vss cap_cmim w=50e-6 l=50e-6 m=2
 
 * ladder, DAC2 and ELD reference on a separate path
-* The series rppd makes the ELD kicks draw on this path's own capacitors first, so the pins (and DAC1)
-* see them spread over about a nanosecond. It drops about 4 mV of the 0.16 mA that the ladder and DAC2 draw.
+* The rppd bars keep the ELD kicks on this path's own capacitors. Their charge still comes in through the
+* source impedance, so the ripple that DAC1 integrates over a period is about the same as with one shared
+* node. The bars drop about 2 mV of the 0.16 mA that the ladder and DAC2 draw.
 xrlp vrefp vrefpl vss rppd w=10e-6 l=1e-6 m=2 b=0
 xrln vrefn vrefnl vss rppd w=10e-6 l=1e-6 m=2 b=0
 xdclp vrefpl vss cap_cmim w=50e-6 l=50e-6 m=1
