@@ -4,7 +4,9 @@
 * y2 isolation, 200 ohm and 1.5 pF a side
 * The fifteen signal gates must kick their y2 node as far and as long as each reference pair kicks its
 * isolated tap. Op-amp 2 alone drove y2 from a higher impedance at the rising edge, so y2 kicked 40 mV
-* further than the taps and the end thresholds moved by more than 60 mV.
+* further than the taps and the end thresholds moved by more than 60 mV. The match is narrow, because
+* 1 pF with 300 ohm moved the end thresholds by more than 30 mV again. The capacitance costs op-amp 2's
+* common-mode loop about 5 degrees of phase margin at the fast corner.
 xrisp y2p y2pf vss rsil w=1e-6 l=27e-6 m=1 b=0
 xrisn y2n y2nf vss rsil w=1e-6 l=27e-6 m=1 b=0
 xcisp y2pf vss cap_cmim w=31.6e-6 l=31.6e-6 m=1
