@@ -130,8 +130,8 @@ def simulator_cost(log_path):
 
 
 def loop_figures(time, nodes, first, count, supply, period=PERIOD):
-    # swing of y1 a side, room left between y2 and the rails, test-unit toggles and DAC1 rail ripple
-    # over the record. Columns: y1p y1n y2p y2n vcm d15 vr1p vr1n. y1 swing is taken against vcm,
+    # swing of y1 a side, room left between y2 and the rails, test-unit toggles and the rms ripple of
+    # DAC1's reference from pulse to pulse over the record. Columns: y1p y1n y2p y2n vcm d15 vr1p vr1n. y1 swing is taken against vcm,
     # so a common-mode error counts too. y2 carries the comparators' kickback and the ELD step, which
     # settle before the sample, so its bound is the room to the rails rather than a swing.
     if nodes.shape[1] != len(NODES):
@@ -144,7 +144,11 @@ def loop_figures(time, nodes, first, count, supply, period=PERIOD):
     vcm = window[:, 4]
     y1 = np.abs(window[:, 0:2] - vcm[:, None]).max()
     y2 = min(supply - window[:, 2:4].max(), window[:, 2:4].min())
-    ripple = np.ptp(window[:, 6] - window[:, 7])
+    # DAC1 reference over each DAC pulse (falling edge to falling edge): its spread from pulse to pulse
+    # is what the integrator sees, while the spikes within a pulse integrate out
+    grid = start + period / 2 + period * np.arange(count - 1)[:, None] + period * (np.arange(64)[None, :] + 0.5) / 64
+    reference = np.interp(grid, time, nodes[:, 6] - nodes[:, 7]).mean(axis=1)
+    ripple = reference.std()
 
     # test unit drive, sampled like the codes
     high = nodes[:, 5].max(initial=0.0) / 2

@@ -190,7 +190,9 @@ def write_nodes(path, cycles, swing1=0.2, swing2=0.25, stuck_after=None, ripple=
                 y2 = swing2 * math.cos(phase)
                 toggled = cycle if stuck_after is None else min(cycle, stuck_after)
                 tst = vdd if (toggled % 2 == 1) == (step >= points // 2) else 0.0
-                rail = 0.5 + ripple * (step % 2) - ripple / 2
+                # a spike within each pulse, and a pulse mean that alternates by +/- ripple
+                spike = 0.01 if step == 5 else 0.0
+                rail = 0.5 + spike + (ripple if (cycle + (step >= points // 2)) % 2 else -ripple)
                 row = [t, 0.6 + y1, 0.6 - y1, 0.6 + y2, 0.6 - y2, 0.6, tst, 0.6 + rail / 2, 0.6 - rail / 2]
                 table.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
@@ -203,7 +205,9 @@ def test_loop_figures_known_answers(tmp_path):
     # y2 reaches 0.85 V, so 0.35 V from either rail
     assert figures["y2_headroom_v"] == pytest.approx(0.35, abs=2e-3)
     assert codes.loop_figures(time, nodes, 50, 128, 1.0)["y2_headroom_v"] == pytest.approx(0.15, abs=2e-3)
-    assert figures["ripple_mv"] == pytest.approx(2.0, rel=1e-3)
+    # pulses run from falling edge to falling edge, so each holds one level: rms of +/- 2 mV is 2 mV,
+    # less the 1/40-cycle ramp of the table at each edge
+    assert figures["ripple_mv"] == pytest.approx(2.0, rel=3e-2)
     assert figures["tst_missed"] == 0
 
 
