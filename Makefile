@@ -43,3 +43,20 @@ tone: netlists
 # flash quantizer sweep at every corner, about 13 minutes each
 flash: netlists
 	for corner in typical slow fast; do signoff sim benches/blocks.toml flash --corner $$corner || exit 1; done
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout
+
+# draw the core from an empty folder, since Magic reads back a stale .mag of the same name
+layout: build/lvs/core.spice
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl
+	$(PYTHON_EXE) layout/extblock.py build/layout/core.gds
+
+# core netlist for LVS, without the estimated wire loads that the layout replaces
+build/lvs/core.spice: spice/core.sp build/cells/opamp.spice build/cells/dac1unit.spice build/cells/railsw.spice build/cells/rstsw.spice
+	@mkdir -p build/lvs
+	grep -hv cparasitic $^ > $@

@@ -13,9 +13,18 @@ xrinn vinn sumn vss rppd w=0.5e-6 l=291.6e-6 m=15 b=0
 xc1p sump outn cap_cmim w=32.43e-6 l=32.43e-6 m=2
 xc1n sumn outp cap_cmim w=32.43e-6 l=32.43e-6 m=2
 
-* resonator, g = Rin / Rg = 0.013
-xrgp y2p sumn vss rppd w=0.5e-6 l=1496e-6 m=1 b=0
-xrgn y2n sump vss rppd w=0.5e-6 l=1496e-6 m=1 b=0
+* resonator, g = Rin / Rg = 0.013, folded as five series bars a side. Magic's
+* rppd generator draws no working bends, so each bar is its own device
+xrgp1 y2p rgp1 vss rppd w=0.5e-6 l=299.2e-6 m=1 b=0
+xrgp2 rgp1 rgp2 vss rppd w=0.5e-6 l=299.2e-6 m=1 b=0
+xrgp3 rgp2 rgp3 vss rppd w=0.5e-6 l=299.2e-6 m=1 b=0
+xrgp4 rgp3 rgp4 vss rppd w=0.5e-6 l=299.2e-6 m=1 b=0
+xrgp5 rgp4 sumn vss rppd w=0.5e-6 l=299.2e-6 m=1 b=0
+xrgn1 y2n rgn1 vss rppd w=0.5e-6 l=299.2e-6 m=1 b=0
+xrgn2 rgn1 rgn2 vss rppd w=0.5e-6 l=299.2e-6 m=1 b=0
+xrgn3 rgn2 rgn3 vss rppd w=0.5e-6 l=299.2e-6 m=1 b=0
+xrgn4 rgn3 rgn4 vss rppd w=0.5e-6 l=299.2e-6 m=1 b=0
+xrgn5 rgn4 sump vss rppd w=0.5e-6 l=299.2e-6 m=1 b=0
 
 * reset across C1
 xrst sump outn sumn outp rst1 rst1b vdd vss rstsw

@@ -1,0 +1,323 @@
+# First integrator and DAC1 layout
+
+drc off
+units microns
+load core
+
+# Resistor array
+set BAR_W 0.5
+set UNIT_L 291.6
+set RG_L 299.2
+set COL_PITCH 2.0
+set MAIN_COLS 63
+set END_DUMMIES 2
+set RG_BARS 5
+
+# Channel and tracks
+set TRACK_W 0.3
+set TRACK_PITCH 0.7
+set VIA_W 0.3
+set DROP_W 0.3
+set LINE_W 0.2
+
+# DAC1 unit row
+set UNITS 16
+set UNIT_PITCH 8.0
+set NMOS_Y 2.4
+set PMOS_Y 5.2
+set VSS_RAIL_Y 0.25
+set VRN_RAIL_Y 1.05
+set VRP_RAIL_Y 6.65
+set VDD_RAIL_Y 7.55
+set RAIL_W 0.4
+set MID_Y 3.8
+set PORT_Y -1.0
+
+proc fail {message} {
+    puts stderr "core.tcl: $message"
+    exit 1
+}
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc vline {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc hline {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc port_label {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+}
+
+# Return the centre of a device terminal label
+proc pin {instance terminal} {
+    findlabel $instance/$terminal
+    set b [box values]
+    return [list [lindex $b 0] [lindex $b 1]]
+}
+
+# Place a generated device so that its terminal ref lands on x y
+proc device {kind name params ref x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::$kind $name {*}[dict merge [sg13g2::${kind}_defaults] $params]
+    lassign [pin $name $ref] px py
+    select cell $name
+    set dx [expr {$x - $px}]
+    set dy [expr {$y - $py}]
+    if {$dx > 0} {move e [um $dx]} elseif {$dx < 0} {move w [um [expr {-$dx}]]}
+    if {$dy > 0} {move n [um $dy]} elseif {$dy < 0} {move s [um [expr {-$dy}]]}
+    select clear
+    lassign [pin $name $ref] px py
+    if {abs($px - $x) > 0.003 || abs($py - $y) > 0.003} {
+        fail "$name/$ref at $px $py, expected $x $y"
+    }
+}
+
+proc near {value target} {
+    return [expr {abs($value - $target) < 0.003}]
+}
+
+# Column plan, left to right: dummies, Rg p chain, dummy, main array, dummy, Rg n chain, dummies.
+# Main array positions pair up about its centre, which holds a dummy. DAC1 unit i takes the pair
+# at distance 2i + 1, its xp bar on the side given by UNIT_SIDE. The Rin bars take the even
+# distances, vinp on the side given by RIN_SIDE, which puts every group's centroid on the centre.
+set UNIT_SIDE {1 -1 -1 1 1 -1 -1 1 1 -1 -1 1 1 -1 -1 1}
+set RIN_SIDE {1 -1 1 -1 1 -1 1 1 -1 1 -1 1 -1 1 -1}
+set CENTRE [expr {($MAIN_COLS - 1) / 2}]
+set MAIN_FIRST [expr {$END_DUMMIES + $RG_BARS + 1}]
+set COLUMNS [expr {$MAIN_FIRST + $MAIN_COLS + 1 + $RG_BARS + $END_DUMMIES}]
+
+# Assign every column a role: {kind group bottom_net top_net}
+for {set c 0} {$c < $COLUMNS} {incr c} {set role($c) {dummy dummy vss vss}}
+for {set i 0} {$i < $UNITS} {incr i} {
+    set d [expr {2 * $i + 1}]
+    set side [lindex $UNIT_SIDE $i]
+    set role([expr {$MAIN_FIRST + $CENTRE + $side * $d}]) [list unit u$i xp$i sumn]
+    set role([expr {$MAIN_FIRST + $CENTRE - $side * $d}]) [list unit u$i xn$i sump]
+}
+for {set j 0} {$j < 15} {incr j} {
+    set d [expr {2 * $j + 2}]
+    set side [lindex $RIN_SIDE $j]
+    set role([expr {$MAIN_FIRST + $CENTRE + $side * $d}]) {rin rinp vinp sump}
+    set role([expr {$MAIN_FIRST + $CENTRE - $side * $d}]) {rin rinn vinn sumn}
+}
+for {set k 0} {$k < $RG_BARS} {incr k} {
+    set role([expr {$END_DUMMIES + $k}]) [list rg rgp rgp$k rgp[expr {$k + 1}]]
+    set role([expr {$COLUMNS - 1 - $END_DUMMIES - $k}]) [list rg rgn rgn$k rgn[expr {$k + 1}]]
+}
+
+# Check the plan: each main position used once, groups centred
+set ARRAY_X0 4.0
+set centre_x [expr {$ARRAY_X0 + ($MAIN_FIRST + $CENTRE) * $COL_PITCH}]
+set used 0
+foreach c [array names role] {
+    lassign $role($c) kind group
+    if {$kind ne "dummy" && $kind ne "rg"} {
+        incr used
+        lappend members($group) [expr {$ARRAY_X0 + $c * $COL_PITCH}]
+        lappend members(all) [expr {$ARRAY_X0 + $c * $COL_PITCH}]
+        if {$kind eq "unit"} {
+            lappend members(unit_[lindex $role($c) 3]) [expr {$ARRAY_X0 + $c * $COL_PITCH}]
+        }
+    }
+}
+if {$used != 62} {fail "main array holds $used bars, expected 62"}
+foreach group [array names members] {
+    set sum 0.0
+    foreach x $members($group) {set sum [expr {$sum + $x}]}
+    set centroid [expr {$sum / [llength $members($group)]}]
+    if {abs($centroid - $centre_x) > 0.001} {
+        fail "group $group centroid at $centroid um, array centre at $centre_x um"
+    }
+}
+puts "resistor array: [llength [array names members]] groups centred at x = $centre_x um"
+
+# Array rows
+set CHANNEL_Y0 9.4
+set BOTTOM_NETS {}
+for {set i 0} {$i < $UNITS} {incr i} {lappend BOTTOM_NETS xp$i xn$i}
+lappend BOTTOM_NETS vinn vinp y2n y2p vss
+set HEAD_Y [expr {$CHANNEL_Y0 + [llength $BOTTOM_NETS] * $TRACK_PITCH + 1.5}]
+set TOP_Y0 [expr {$HEAD_Y + $RG_L + 0.56 + 2.0}]
+set TOP_NETS {sump sumn vss}
+set idx 0
+foreach net $BOTTOM_NETS {set track($net) [expr {$CHANNEL_Y0 + $idx * $TRACK_PITCH}]; incr idx}
+set idx 0
+foreach net $TOP_NETS {set toptrack($net) [expr {$TOP_Y0 + $idx * $TRACK_PITCH}]; incr idx}
+
+# Rg chain nets: bar k joins rg$k to rg$k+1, heads alternating so that jumpers stay short
+proc chain_net {group k} {
+    if {$k == 0} {return [expr {$group eq "rgp" ? "y2p" : "y2n"}]}
+    if {$k == 5} {return [expr {$group eq "rgp" ? "sumn" : "sump"}]}
+    return $group$k
+}
+
+# Draw the bars
+for {set c 0} {$c < $COLUMNS} {incr c} {
+    lassign $role($c) kind group bottom top
+    set x [expr {$ARRAY_X0 + $c * $COL_PITCH}]
+    set length [expr {$kind eq "rg" ? $RG_L : $UNIT_L}]
+    device rppd r$c [list w $BAR_W l $length bar 0 guard 0] R2 $x $HEAD_Y
+    set top_head($c) [lindex [pin r$c R1] 1]
+    if {$kind eq "rg"} {
+        set k [string range $bottom 3 end]
+        if {$k % 2 == 0} {
+            set bottom [chain_net $group $k]
+            set top [chain_net $group [expr {$k + 1}]]
+        } else {
+            set top [chain_net $group $k]
+            set bottom [chain_net $group [expr {$k + 1}]]
+        }
+        set role($c) [list $kind $group $bottom $top]
+    }
+}
+
+# Jumpers between chain bars, drops to the tracks
+for {set c 0} {$c < $COLUMNS} {incr c} {
+    lassign $role($c) kind group bottom top
+    set x [expr {$ARRAY_X0 + $c * $COL_PITCH}]
+    if {[info exists track($bottom)]} {
+        vline metal2 $x $HEAD_Y $track($bottom) $DROP_W
+        square via2 $x $track($bottom) $VIA_W
+        lappend reach($bottom) $x
+    } elseif {[lindex $role([expr {$c + 1}]) 2] eq $bottom} {
+        hline metal2 $HEAD_Y $x [expr {$x + $COL_PITCH}] $DROP_W
+    } elseif {[lindex $role([expr {$c - 1}]) 2] ne $bottom} {
+        fail "bar $c bottom net $bottom has no partner"
+    }
+    if {[info exists toptrack($top)]} {
+        vline metal2 $x $top_head($c) $toptrack($top) $DROP_W
+        square via2 $x $toptrack($top) $VIA_W
+        lappend topreach($top) $x
+    } elseif {[lindex $role([expr {$c + 1}]) 3] eq $top} {
+        hline metal2 $top_head($c) $x [expr {$x + $COL_PITCH}] $DROP_W
+    } elseif {[lindex $role([expr {$c - 1}]) 3] ne $top} {
+        fail "bar $c top net $top has no partner"
+    }
+}
+
+# DAC1 units: inverter C drives xn from d, inverter A makes db, inverter B drives xp from db.
+# Each inverter is an nmos under a pmos with the output strip shared in Metal2.
+set UNIT_X0 [expr {$ARRAY_X0 + 8 * $COL_PITCH}]
+set NMOS {l 0.13 topc 1 botc 0 viagate 0}
+set PMOS {l 0.13 topc 0 botc 1 viagate 0}
+
+proc inverter {name x wn wp} {
+    global NMOS PMOS NMOS_Y PMOS_Y
+    device sg13_lv_nmos ${name}n [dict merge $NMOS [list w $wn]] D [expr {$x - 0.255}] $NMOS_Y
+    device sg13_lv_pmos ${name}p [dict merge $PMOS [list w $wp]] D [expr {$x - 0.255}] $PMOS_Y
+    lassign [pin ${name}n G] gx gn
+    lassign [pin ${name}p G] gx gp
+    rect metal1 [expr {$x - 0.13}] $gn [expr {$x + 0.13}] $gp
+
+    # lengthen the contact strips away from the gates, for Metal1 area
+    foreach strip [list [expr {$x - 0.255}] [expr {$x + 0.255}]] {
+        rect metal1 [expr {$strip - 0.13}] [expr {$NMOS_Y - max($wn / 2.0, 0.3)}] [expr {$strip + 0.13}] [expr {$NMOS_Y + $wn / 2.0 - 0.1}]
+        rect metal1 [expr {$strip - 0.13}] [expr {$PMOS_Y - $wp / 2.0 + 0.1}] [expr {$strip + 0.13}] [expr {$PMOS_Y + max($wp / 2.0, 0.3)}]
+    }
+}
+
+# Join a source strip to a rail: Metal2 along the strip, then a via
+proc strap {x from to via} {
+    global LINE_W VIA_W
+    vline metal2 $x $from $to $LINE_W
+    square $via $x $to $VIA_W
+}
+
+set ROW_X1 [expr {$ARRAY_X0 - 3.0}]
+set ROW_X2 [expr {$ARRAY_X0 + $COLUMNS * $COL_PITCH + 1.0}]
+for {set i 0} {$i < $UNITS} {incr i} {
+    set xu [expr {$UNIT_X0 + $i * $UNIT_PITCH}]
+    set cc [expr {$xu + 1.255}]
+    set ca [expr {$xu + 2.9}]
+    set cb [expr {$xu + 4.745}]
+    set xd [expr {$xu + 2.1}]
+    inverter u${i}c $cc 1.0 1.5
+    inverter u${i}a $ca 0.3 0.6
+    inverter u${i}b $cb 1.0 1.5
+
+    # outputs up to the channel
+    set xn [expr {$cc - 0.255}]
+    set xp [expr {$cb + 0.255}]
+    vline metal2 $xn $NMOS_Y $track(xn$i) $LINE_W
+    square via2 $xn $track(xn$i) $VIA_W
+    lappend reach(xn$i) $xn
+    vline metal2 $xp $NMOS_Y $track(xp$i) $LINE_W
+    square via2 $xp $track(xp$i) $VIA_W
+    lappend reach(xp$i) $xp
+
+    # db from A's output strip to B's gates
+    set xa [expr {$ca + 0.255}]
+    vline metal2 $xa $NMOS_Y $PMOS_Y $LINE_W
+    hline metal2 $MID_Y $xa [expr {$xa + 0.6}] $LINE_W
+    square via1 [expr {$xa + 0.6}] $MID_Y $VIA_W
+    hline metal1 $MID_Y [expr {$xa + 0.6}] $cb 0.2
+
+    # d to the gates of C and A, and down to its port
+    hline metal1 $MID_Y $cc $ca 0.2
+    square via1 $xd $MID_Y $VIA_W
+    vline metal2 $xd $MID_Y $PORT_Y $LINE_W
+    port_label d$i metal2 $xd $PORT_Y
+
+    # sources to the rails
+    strap [expr {$cc + 0.255}] $NMOS_Y $VRN_RAIL_Y via2
+    strap [expr {$cc + 0.255}] $PMOS_Y $VRP_RAIL_Y via2
+    strap [expr {$ca - 0.255}] $NMOS_Y $VSS_RAIL_Y via1
+    strap [expr {$ca - 0.255}] $PMOS_Y $VDD_RAIL_Y via1
+    strap [expr {$cb - 0.255}] $NMOS_Y $VRN_RAIL_Y via2
+    strap [expr {$cb - 0.255}] $PMOS_Y $VRP_RAIL_Y via2
+
+    # keep every output clear of the bar drops
+    foreach x [list $xn $xp] {
+        set offset [expr {fmod($x - $ARRAY_X0, $COL_PITCH)}]
+        if {abs($offset - $COL_PITCH / 2.0) > 0.01} {fail "unit $i output at $x um lines up with a bar drop"}
+    }
+}
+
+# Rails and taps of the unit row
+proc tap {diffusion contact y x1 x2} {
+    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect metal1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
+}
+tap psubdiff psubdiffcont $VSS_RAIL_Y $ROW_X1 $ROW_X2
+hline metal3 $VRN_RAIL_Y $ROW_X1 $ROW_X2 $RAIL_W
+hline metal3 $VRP_RAIL_Y $ROW_X1 $ROW_X2 $RAIL_W
+rect nwell [expr {$ROW_X1 - 0.4}] 3.95 [expr {$ROW_X2 + 0.4}] [expr {$VDD_RAIL_Y + 0.6}]
+tap nsubdiff nsubdiffcont $VDD_RAIL_Y $ROW_X1 $ROW_X2
+
+# Tracks
+foreach net [array names reach] {
+    set xs [lsort -real $reach($net)]
+    hline metal3 $track($net) [lindex $xs 0] [lindex $xs end] $TRACK_W
+}
+foreach net [array names topreach] {
+    set xs [lsort -real $topreach($net)]
+    hline metal3 $toptrack($net) [lindex $xs 0] [lindex $xs end] $TRACK_W
+}
+
+# Write the GDS
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "core: %.1f um x %.1f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+gds write core.gds
+quit -noprompt
