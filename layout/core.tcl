@@ -305,6 +305,210 @@ hline metal3 $VRP_RAIL_Y $ROW_X1 $ROW_X2 $RAIL_W
 rect nwell [expr {$ROW_X1 - 0.4}] 3.95 [expr {$ROW_X2 + 0.4}] [expr {$VDD_RAIL_Y + 0.6}]
 tap nsubdiff nsubdiffcont $VDD_RAIL_Y $ROW_X1 $ROW_X2
 
+# Vias from one metal to another, with pads for minimum area
+proc stack {x y low high} {
+    global VIA_W
+    for {set level $low} {$level < $high} {incr level} {
+        if {$level == 5} {
+            square via5 $x $y 0.9
+            square metal6 $x $y 1.7
+        } else {
+            square via$level $x $y $VIA_W
+            if {$level > $low} {square metal$level $x $y 0.4}
+        }
+    }
+}
+
+# Comb a multi-finger device: even strips up to a Metal2 bar, odd strips down to another,
+# gates joined in Metal1. Returns the bar heights and the gate height.
+proc comb {name fingers} {
+    global LINE_W
+    lassign [pin $name D0] x0 y0
+    lassign [pin $name S1] x1
+    lassign [pin $name G] gx gy
+    set pitch [expr {$x1 - $x0}]
+    set width [dict get [dict merge {w 1} [set ::params($name)]] w]
+    set up [expr {$y0 + $width / 2.0 + 0.9}]
+    set down [expr {$y0 - $width / 2.0 - 0.5}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        if {$k % 2 == 0} {vline metal2 $x $y0 $up $LINE_W} else {vline metal2 $x $y0 $down $LINE_W}
+    }
+    set x_end [expr {$x0 + $fingers * $pitch}]
+    hline metal2 $up $x0 $x_end 0.3
+    hline metal2 $down [expr {$x0 + $pitch}] [expr {$x_end - ($fingers % 2 == 0 ? $pitch : 0)}] 0.3
+    hline metal1 $gy $gx [expr {$x_end - $pitch / 2.0}] 0.2
+    return [list $up $down $gy $x0 $x_end]
+}
+
+proc mos {kind name params ref x y} {
+    set ::params($name) $params
+    device $kind $name $params $ref $x $y
+}
+
+# Rail switches and decoupling, left of the unit row. Room is left above the
+# capacitors for more decoupling.
+set RAIL_X -12.0
+set RAIL_NMOS_Y -5.0
+set RAIL_PMOS_Y 12.0
+set VRP_X -8.0
+set VRN_X -2.5
+set EDGE_X -52.0
+set DECAP_W 36.5
+set DECAP_X -29.5
+set DECAP_Y1 40.0
+set DECAP_Y2 80.0
+
+mos sg13_lv_nmos railn {w 5 l 0.13 nf 2 topc 1 botc 0 viagate 0 conn_gates 1} D0 $RAIL_X $RAIL_NMOS_Y
+lassign [comb railn 2] up down gate x0 x1
+vline metal2 $x0 $up $VRN_RAIL_Y 0.3
+square via2 $x0 $VRN_RAIL_Y $VIA_W
+hline metal2 $down $EDGE_X $x1 0.3
+port_label vrefn metal2 $EDGE_X $down
+hline metal1 $gate $EDGE_X $x1 0.2
+set pdb_y $gate
+
+mos sg13_lv_pmos railp {w 5 l 0.13 nf 4 topc 1 botc 0 viagate 0 conn_gates 1} D0 $RAIL_X $RAIL_PMOS_Y
+lassign [comb railp 4] up down gate x0 x1
+hline metal2 $up $x0 $VRP_X 0.3
+square via2 $VRP_X $up $VIA_W
+hline metal2 $down $EDGE_X $x1 0.3
+port_label vrefp metal2 $EDGE_X $down
+hline metal1 $gate $EDGE_X [expr {$x1 - 0.25}] 0.2
+set pd_y $gate
+rect nwell [expr {$RAIL_X - 3.0}] 3.95 [expr {$ROW_X1 + 0.1}] [expr {$RAIL_PMOS_Y + 3.6}]
+
+# rails out to the switches
+hline metal3 $VRP_RAIL_Y $VRP_X $ROW_X1 $RAIL_W
+vline metal3 $VRP_X $VRP_RAIL_Y [expr {$DECAP_Y1 - $DECAP_W / 2.0 - 3.0}] 0.4
+hline metal3 $VRN_RAIL_Y $VRN_X $ROW_X1 $RAIL_W
+hline metal3 $VRN_RAIL_Y [expr {$RAIL_X - 0.2}] $VRN_X $RAIL_W
+
+# decoupling: top plates on the rails, bottom plates to vss
+foreach {name y net_x} [list decap_p $DECAP_Y1 $VRP_X decap_n $DECAP_Y2 $VRN_X] {
+    mos cap_cmim $name [list w $DECAP_W l $DECAP_W lmax 75 wmax 75] C1 $DECAP_X $y
+    set bottom [expr {$DECAP_Y1 - $DECAP_W / 2.0 - 3.0}]
+    rect metal6 $DECAP_X [expr {$y - 0.85}] [expr {$net_x + 0.85}] [expr {$y + 0.85}]
+    rect metal6 [expr {$net_x - 0.85}] $bottom [expr {$net_x + 0.85}] [expr {$y + 0.85}]
+}
+stack $VRP_X [expr {$DECAP_Y1 - $DECAP_W / 2.0 - 3.0}] 3 6
+stack $VRN_X [expr {$DECAP_Y1 - $DECAP_W / 2.0 - 3.0}] 4 6
+vline metal4 $VRN_X [expr {$DECAP_Y1 - $DECAP_W / 2.0 - 3.0}] $VRN_RAIL_Y 0.4
+stack $VRN_X $VRN_RAIL_Y 3 4
+
+set plate_x [expr {$DECAP_X - $DECAP_W / 2.0 - 1.5}]
+rect metal5 [expr {$plate_x - 0.5}] [expr {$DECAP_Y1 - $DECAP_W / 2.0 - 2.0}] [expr {$DECAP_X - $DECAP_W / 2.0}] [expr {$DECAP_Y2 + $DECAP_W / 2.0}]
+stack $plate_x [expr {$DECAP_Y1 - $DECAP_W / 2.0 - 1.5}] 3 5
+vline metal3 $plate_x [expr {$DECAP_Y1 - $DECAP_W / 2.0 - 1.5}] $VSS_RAIL_Y 0.4
+stack $plate_x $VSS_RAIL_Y 1 3
+
+# substrate ties under the switches
+tap psubdiff psubdiffcont $VSS_RAIL_Y $EDGE_X $ROW_X1
+tap nsubdiff nsubdiffcont $VDD_RAIL_Y [expr {$RAIL_X - 2.5}] $ROW_X1
+
+# dummies' heads to vss
+set VSS_X [expr {$ARRAY_X0 - 2.0}]
+lappend reach(vss) $VSS_X
+lappend topreach(vss) $VSS_X
+vline metal2 $VSS_X $VSS_RAIL_Y $toptrack(vss) $LINE_W
+square via1 $VSS_X $VSS_RAIL_Y $VIA_W
+square via2 $VSS_X $track(vss) $VIA_W
+square via2 $VSS_X $toptrack(vss) $VIA_W
+
+# C1: two units a side, placed p n n p in one row over the array
+set C1_W 32.43
+set C1_PITCH 38.0
+set C1_X0 24.0
+set STRAP_Y [expr {$TOP_Y0 + 3.5}]
+set C1_Y [expr {$STRAP_Y + 3.0 + $C1_W / 2.0 + 0.6}]
+set Y1N_BUS [expr {$C1_Y + $C1_W / 2.0 + 3.0}]
+set Y1P_BUS [expr {$Y1N_BUS + 1.5}]
+set k 0
+foreach {name top bottom} {c1p_a sump y1n c1n_a sumn y1p c1n_b sumn y1p c1p_b sump y1n} {
+    set x [expr {$C1_X0 + $k * $C1_PITCH}]
+    set c1_x($name) $x
+    mos cap_cmim $name [list w $C1_W l $C1_W lmax 75 wmax 75] C1 $x $C1_Y
+    rect metal6 [expr {$x - 0.85}] $STRAP_Y [expr {$x + 0.85}] $C1_Y
+    stack $x $STRAP_Y 4 6
+    vline metal4 $x $STRAP_Y $toptrack($top) 0.4
+    stack $x $toptrack($top) 3 4
+    set bus [expr {$bottom eq "y1n" ? $Y1N_BUS : $Y1P_BUS}]
+    set tab_x [expr {$x + $C1_W / 2.0 - 2.0}]
+    rect metal5 [expr {$tab_x - 0.5}] [expr {$C1_Y + $C1_W / 2.0}] [expr {$tab_x + 0.5}] [expr {$bus + 0.5}]
+    stack $tab_x $bus 4 5
+    lappend bus_reach($bottom) $tab_x
+    incr k
+}
+if {abs(($c1_x(c1p_a) + $c1_x(c1p_b)) - ($c1_x(c1n_a) + $c1_x(c1n_b))) > 0.001} {
+    fail "C1p and C1n centroids differ"
+}
+
+# Reset switches: one transmission gate a side, above the C1 buses
+set RST_NMOS_Y [expr {$Y1P_BUS + 4.0}]
+set RST_PMOS_Y [expr {$RST_NMOS_Y + 5.0}]
+set RST_TOP_Y [expr {$RST_PMOS_Y + 4.0}]
+foreach {name cap bus_net} {rsta c1p_a y1n rstb c1n_a y1p} {
+    set x [expr {$c1_x($cap) + 3.0}]
+    mos sg13_lv_nmos ${name}n {w 2 l 0.13 topc 1 botc 0 viagate 0} D [expr {$x - 0.255}] $RST_NMOS_Y
+    mos sg13_lv_pmos ${name}p {w 4 l 0.13 topc 0 botc 1 viagate 0} D [expr {$x - 0.255}] $RST_PMOS_Y
+    set left [expr {$x - 0.255}]
+    set right [expr {$x + 0.255}]
+    vline metal2 $left $RST_NMOS_Y $RST_TOP_Y $LINE_W
+    stack $left $RST_TOP_Y 2 6
+    rect metal6 [expr {$c1_x($cap) - 0.85}] [expr {$C1_Y}] [expr {$c1_x($cap) + 0.85}] [expr {$RST_TOP_Y + 0.85}]
+    hline metal6 $RST_TOP_Y $c1_x($cap) $left 1.7
+    set bus [expr {$bus_net eq "y1n" ? $Y1N_BUS : $Y1P_BUS}]
+    vline metal2 $right $RST_PMOS_Y $bus $LINE_W
+    stack $right $bus 2 4
+    lappend bus_reach($bus_net) $right
+    lassign [pin ${name}n G] gx ngate
+    lassign [pin ${name}p G] gx pgate
+    set rst_gate($name) [list $x $ngate $pgate]
+}
+# supply straps up the right side, and the reset switches' taps
+set VSS_STRAP_X [expr {$ROW_X2 + 3.0}]
+set VDD_STRAP_X [expr {$ROW_X2 + 5.0}]
+set STRAP_TOP [expr {$RST_TOP_Y + 2.0}]
+hline metal1 $VSS_RAIL_Y $ROW_X2 $VSS_STRAP_X 0.4
+hline metal1 $VDD_RAIL_Y $ROW_X2 $VDD_STRAP_X 0.4
+stack $VSS_STRAP_X $VSS_RAIL_Y 1 4
+stack $VDD_STRAP_X $VDD_RAIL_Y 1 4
+vline metal4 $VSS_STRAP_X $VSS_RAIL_Y $STRAP_TOP 0.8
+vline metal4 $VDD_STRAP_X $VDD_RAIL_Y $STRAP_TOP 0.8
+port_label vss metal1 $EDGE_X $VSS_RAIL_Y
+port_label vdd metal1 $ROW_X2 $VDD_RAIL_Y
+
+set rst_ptap [expr {$RST_NMOS_Y - 2.2}]
+set rst_ntap [expr {$RST_PMOS_Y + 3.0}]
+set rst_x1 [expr {$c1_x(c1p_a) + 1.0}]
+tap psubdiff psubdiffcont $rst_ptap $rst_x1 [expr {$c1_x(c1n_a) + 5.0}]
+hline metal1 $rst_ptap $rst_x1 $VSS_STRAP_X 0.4
+stack $VSS_STRAP_X $rst_ptap 1 4
+rect nwell [expr {$rst_x1 - 0.4}] [expr {$RST_PMOS_Y - 2.6}] [expr {$c1_x(c1n_a) + 5.4}] [expr {$rst_ntap + 0.6}]
+tap nsubdiff nsubdiffcont $rst_ntap $rst_x1 [expr {$c1_x(c1n_a) + 5.0}]
+hline metal1 $rst_ntap $rst_x1 $VDD_STRAP_X 0.4
+stack $VDD_STRAP_X $rst_ntap 1 4
+
+lassign $rst_gate(rsta) xa na pa
+lassign $rst_gate(rstb) xb nb pb
+hline metal1 $na $xa $xb 0.2
+hline metal1 $pa $xa $xb 0.2
+port_label rst1 metal1 $xb $nb
+port_label rst1b metal1 $xb $pb
+
+# C1 buses
+foreach net {y1n y1p} {
+    set xs [lsort -real $bus_reach($net)]
+    set y [expr {$net eq "y1n" ? $Y1N_BUS : $Y1P_BUS}]
+    hline metal4 $y [lindex $xs 0] [lindex $xs end] 0.4
+}
+
+# Input and resonator ports at the left ends of their tracks
+foreach net {vinp vinn y2p y2n} {
+    lappend reach($net) $ROW_X1
+    port_label $net metal3 $ROW_X1 $track($net)
+}
+
 # Tracks
 foreach net [array names reach] {
     set xs [lsort -real $reach($net)]
