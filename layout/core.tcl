@@ -319,26 +319,31 @@ proc stack {x y low high} {
     }
 }
 
-# Comb a multi-finger device: even strips up to a Metal2 bar, odd strips down to another,
-# gates joined in Metal1. Returns the bar heights and the gate height.
-proc comb {name fingers} {
-    global LINE_W
-    lassign [pin $name D0] x0 y0
-    lassign [pin $name S1] x1
+# Comb a fingered device: even strips up to a Metal2 bar, odd strips down to another, gates
+# joined in Metal1 and carried past the last strip. Returns the bars, the gate line and its end.
+set GATE_REACH 0.8
+proc comb {name fingers {up ""} {down ""}} {
+    global LINE_W GATE_REACH
+    set first [expr {$fingers == 1 ? "D" : "D0"}]
+    set second [expr {$fingers == 1 ? "S" : "S1"}]
+    lassign [pin $name $first] x0 y0
+    lassign [pin $name $second] x1
     lassign [pin $name G] gx gy
     set pitch [expr {$x1 - $x0}]
-    set width [dict get [dict merge {w 1} [set ::params($name)]] w]
-    set up [expr {$y0 + $width / 2.0 + 0.9}]
-    set down [expr {$y0 - $width / 2.0 - 0.5}]
+    set width [dict get $::params($name) w]
+    if {$up eq ""} {set up [expr {$y0 + $width / 2.0 + 0.9}]}
+    if {$down eq ""} {set down [expr {$y0 - $width / 2.0 - 0.5}]}
     for {set k 0} {$k <= $fingers} {incr k} {
         set x [expr {$x0 + $k * $pitch}]
         if {$k % 2 == 0} {vline metal2 $x $y0 $up $LINE_W} else {vline metal2 $x $y0 $down $LINE_W}
     }
     set x_end [expr {$x0 + $fingers * $pitch}]
-    hline metal2 $up $x0 $x_end 0.3
-    hline metal2 $down [expr {$x0 + $pitch}] [expr {$x_end - ($fingers % 2 == 0 ? $pitch : 0)}] 0.3
-    hline metal1 $gy $gx [expr {$x_end - $pitch / 2.0}] 0.2
-    return [list $up $down $gy $x0 $x_end]
+    set odd_end [expr {$x_end - ($fingers % 2 == 0 ? $pitch : 0)}]
+    hline metal2 $up $x0 [expr {$fingers % 2 == 0 ? $x_end : $x_end - $pitch}] 0.3
+    hline metal2 $down [expr {$x0 + $pitch}] $odd_end 0.3
+    set gate_end [expr {$x_end + $GATE_REACH}]
+    hline metal1 $gy $gx $gate_end 0.2
+    return [list $up $down $gy $x0 $x_end $pitch $gate_end]
 }
 
 proc mos {kind name params ref x y} {
@@ -496,11 +501,287 @@ hline metal1 $pa $xa $xb 0.2
 port_label rst1 metal1 $xb $nb
 port_label rst1b metal1 $xb $pb
 
-# C1 buses
+# Op-amp 1 above the reset switches: two nmos rows, a routing channel, a pmos row and the
+# capacitors beside it, and the resistor bars right of the supply straps under the channel.
+# Every pin reaches its channel track through one Metal4 vertical.
+set OP_X0 6.0
+set OP_Y [expr {$STRAP_TOP + 4.0}]
+set ROW_GAP 3.0
+set N1_Y [expr {$OP_Y + 2.2}]
+set N2_Y [expr {$N1_Y + 7.0}]
+set OP_NETS {tail dp dn pcm gp gn zp zn cms cmg vcmg sa sb ctail inp inn outp outn vcm ibias pd pdb}
+set CH_Y0 [expr {$N2_Y + 5.0}]
+set idx 0
+foreach net $OP_NETS {set optrack($net) [expr {$CH_Y0 + $idx * $TRACK_PITCH}]; incr idx}
+set CH_Y1 [expr {$CH_Y0 + ([llength $OP_NETS] - 1) * $TRACK_PITCH}]
+set P1_Y [expr {$CH_Y1 + 6.0}]
+set VDD_TAP_Y [expr {$P1_Y + 3.9}]
+
+# Metal4 verticals, kept for the clearance check
+set verticals {}
+proc drop {net x y low} {
+    global optrack VIA_W verticals
+    stack $x $y $low 4
+    vline metal4 $x $y $optrack($net) 0.4
+    square via3 $x $optrack($net) $VIA_W
+    lappend ::opreach($net) $x
+    lappend verticals [list $x [expr {min($y, $optrack($net))}] [expr {max($y, $optrack($net))}] $net]
+}
+
+# First place from a list where a Metal4 vertical from y to the net's track stays clear
+proc pick {net candidates y} {
+    global optrack verticals
+    set y1 [expr {min($y, $optrack($net))}]
+    set y2 [expr {max($y, $optrack($net))}]
+    foreach x $candidates {
+        set clear 1
+        foreach vertical $verticals {
+            lassign $vertical xb yb1 yb2 netb
+            if {($netb eq $net && abs($x - $xb) < 0.001) || abs($x - $xb) >= 0.65} continue
+            if {$y1 > $yb2 + 0.8 || $yb1 > $y2 + 0.8} continue
+            set clear 0
+            break
+        }
+        if {$clear} {return $x}
+    }
+    fail "no clear place for a $net pin at y = $y um"
+}
+
+proc span {from to step} {
+    set values {}
+    for {set x $from} {$x <= $to + 0.001} {set x [expr {$x + $step}]} {lappend values $x}
+    return $values
+}
+
+# Devices in rows: name, kind, w (a finger), l, fingers, up bar net, gate net, down bar net.
+# vss and vdd bars go to the taps.
+set N1_DEVICES {
+    m9 sg13_lv_nmos 2 0.5 16 outn gn vss
+    m8 sg13_lv_nmos 2 0.5 16 outp gp vss
+    m3 sg13_lv_nmos 2 0.5 16 tail ibias vss
+    m13 sg13_lv_nmos 2 0.5 4 ctail ibias vss
+    m10 sg13_lv_nmos 2 0.5 1 ibias ibias vss
+    m16 sg13_lv_nmos 1 0.13 1 ibias pd vss
+}
+set N2_DEVICES {
+    m11 sg13_lv_nmos 4 0.5 1 pcm cmg sa
+    m12 sg13_lv_nmos 2 0.5 1 dp vcmg sb
+    m15 sg13_lv_nmos 2 0.5 1 dn vcmg sb
+    m1a sg13_lv_nmos 5 1 8 dp inp tail
+    m2a sg13_lv_nmos 5 1 8 dn inn tail
+    m2b sg13_lv_nmos 5 1 8 dn inn tail
+    m1b sg13_lv_nmos 5 1 8 dp inp tail
+}
+set P1_DEVICES {
+    m6 sg13_lv_pmos 6 0.3 16 vdd dp outp
+    m4 sg13_lv_pmos 2 0.5 8 vdd pcm dp
+    m20 sg13_lv_pmos 2 0.5 1 vdd dn dp
+    m18 sg13_lv_pmos 1 0.13 1 vdd pdb dp
+    m14 sg13_lv_pmos 1.65 0.5 2 vdd pcm pcm
+    m17 sg13_lv_pmos 1 0.13 1 vdd pdb pcm
+    m19 sg13_lv_pmos 1 0.13 1 vdd pdb dn
+    m21 sg13_lv_pmos 2 0.5 1 vdd dp dn
+    m5 sg13_lv_pmos 2 0.5 8 vdd pcm dn
+    m7 sg13_lv_pmos 6 0.3 16 vdd dn outn
+}
+
+# Place a row, comb every device, and send its pins to the channel
+proc mos_row {devices y up down} {
+    global OP_X0 ROW_GAP
+    set x $OP_X0
+    foreach {name kind w l fingers up_net gate_net down_net} $devices {
+        mos $kind $name [list w $w l $l nf $fingers topc 1 botc 0 viagate 0 conn_gates 1] \
+            [expr {$fingers == 1 ? "D" : "D0"}] $x $y
+        lassign [comb $name $fingers $up $down] bar_up bar_down gate_y x0 x_end pitch gate_end
+        set ::centre($name) [expr {($x0 + $x_end) / 2.0}]
+        foreach {net bar_y pin_x} [list $up_net $bar_up $x0 $down_net $bar_down [expr {$x0 + $pitch}]] {
+            if {$net eq "vdd" || $net eq "vss"} {
+                for {set k 0} {$k <= $fingers} {incr k 2} {
+                    set strip [expr {$x0 + $k * $pitch + ($bar_y == $bar_down ? $pitch : 0)}]
+                    if {$strip <= $x_end} {square via1 $strip $bar_y $::VIA_W}
+                }
+            } else {
+                set bar_end [expr {$bar_y == $bar_up ? $x_end : $x_end - $pitch}]
+                if {$fingers == 1} {set bar_end [expr {$bar_y == $bar_up ? $x0 : $x0 + $pitch}]}
+                set from [expr {$bar_y == $bar_up ? $x0 : $x0 + $pitch}]
+                set candidates [span $from $bar_end 0.2]
+                lappend candidates {*}[span [expr {$bar_end + 0.2}] [expr {$bar_end + 1.6}] 0.2]
+                lappend candidates {*}[span [expr {$from - 1.6}] [expr {$from - 0.2}] 0.2]
+                set pin_x [pick $net $candidates $bar_y]
+                if {$pin_x > $bar_end} {hline metal2 $bar_y $bar_end $pin_x 0.3}
+                if {$pin_x < $from} {hline metal2 $bar_y $pin_x $from 0.3}
+                drop $net $pin_x $bar_y 2
+            }
+        }
+        set gate_x [pick $gate_net [span $gate_end [expr {$gate_end + 2.4}] 0.2] $gate_y]
+        hline metal1 $gate_y $gate_end $gate_x 0.2
+        square via1 $gate_x $gate_y $::VIA_W
+        square metal2 $gate_x $gate_y 0.4
+        drop $gate_net $gate_x $gate_y 2
+        set x [expr {$gate_x + $ROW_GAP}]
+    }
+    return $x
+}
+
+set n1_end [mos_row $N1_DEVICES $N1_Y [expr {$N1_Y + 1.9}] $OP_Y]
+set n2_end [mos_row $N2_DEVICES $N2_Y [expr {$N2_Y + 3.4}] [expr {$N2_Y - 3.1}]]
+set p1_end [mos_row $P1_DEVICES $P1_Y $VDD_TAP_Y [expr {$P1_Y - 3.6}]]
+set op_x1 [expr {max($n1_end, $n2_end, $p1_end)}]
+if {abs(($centre(m1a) + $centre(m1b)) - ($centre(m2a) + $centre(m2b))) > 0.001} {
+    fail "input pair halves are not common centroid"
+}
+
+# taps and wells of the op-amp rows
+tap psubdiff psubdiffcont $OP_Y [expr {$OP_X0 - 1.0}] $n1_end
+hline metal1 $OP_Y $n1_end $VSS_STRAP_X 0.4
+stack $VSS_STRAP_X $OP_Y 1 4
+rect nwell [expr {$OP_X0 - 1.4}] [expr {$P1_Y - 3.4}] [expr {$p1_end + 0.4}] [expr {$VDD_TAP_Y + 0.6}]
+tap nsubdiff nsubdiffcont $VDD_TAP_Y [expr {$OP_X0 - 1.0}] $p1_end
+hline metal1 $VDD_TAP_Y $p1_end $VDD_STRAP_X 0.4
+stack $VDD_STRAP_X $VDD_TAP_Y 1 4
+set STRAP_TOP [expr {$VDD_TAP_Y}]
+vline metal4 $VSS_STRAP_X $VSS_RAIL_Y $STRAP_TOP 0.8
+vline metal4 $VDD_STRAP_X $VDD_RAIL_Y $STRAP_TOP 0.8
+lappend verticals [list $VSS_STRAP_X $VSS_RAIL_Y $STRAP_TOP vss] [list $VDD_STRAP_X $VDD_RAIL_Y $STRAP_TOP vdd]
+
+# Capacitors right of the pmos row: top plates and bottom plates down to the channel
+set CAP_GAP 3.0
+set x [expr {$op_x1 + 1.0}]
+foreach {name side top bottom} {c1 21 dp zp c3 14 dp gp c5 6 outp cms c6 6 outn cms c4 14 dn gn c2 21 dn zn} {
+    set plate [expr {$side / 2.0 + 0.6}]
+    if {$x + 2.0 * $plate > $VSS_STRAP_X - 1.5 && $x < $VDD_STRAP_X + 1.5} {set x [expr {$VDD_STRAP_X + 1.5}]}
+    set cx [expr {$x + $plate}]
+    set cy [expr {$CH_Y1 + 3.0 + $plate}]
+    mos cap_cmim $name [list w $side l $side lmax 75 wmax 75] C1 $cx $cy
+    set pin_y [expr {$CH_Y1 + 1.5}]
+    rect metal6 [expr {$cx - 0.85}] $pin_y [expr {$cx + 0.85}] $cy
+    stack $cx $pin_y 4 6
+    drop $top $cx $pin_y 4
+    set tab_x [expr {$cx + $plate - 1.2}]
+    rect metal5 [expr {$tab_x - 0.5}] $pin_y [expr {$tab_x + 0.5}] [expr {$cy - $plate + 0.1}]
+    stack $tab_x $pin_y 4 5
+    drop $bottom $tab_x $pin_y 4
+    set x [expr {$cx + $plate + $CAP_GAP}]
+}
+set cap_end $x
+
+# Resistor bars under the channel, right of the supply straps. Chains of five bars stand in for
+# the schematic's bent resistors, with their lengths set for the same resistance.
+set RES_X0 [expr {max($VDD_STRAP_X + 4.0, $cap_end + 2.0)}]
+set RES_TOP [expr {$CH_Y0 - 2.0}]
+set RESISTORS {
+    r3 0.5 40.36 5 ibias gp
+    r4 0.5 40.36 5 ibias gn
+    r5 0.5 60.36 5 outp cms
+    r6 0.5 60.36 5 outn cms
+    r7 0.5 5 1 sa ctail
+    r8 0.5 5 1 sb ctail
+    r10 0.5 20 1 vcm vcmg
+    r9 1 1 1 cms cmg
+    r1 2 1 1 zp outp
+    r2 2 1 1 zn outn
+}
+set x $RES_X0
+foreach {name w l bars from to} $RESISTORS {
+    set pitch [expr {$w + 1.5}]
+    for {set k 0} {$k < $bars} {incr k} {
+        set bar ${name}_$k
+        mos rppd $bar [list w $w l $l bar 0 guard 0] R1 $x $RES_TOP
+        set heads($k) [list $x [lindex [pin $bar R2] 1]]
+        set x [expr {$x + $pitch}]
+    }
+    for {set k 0} {$k < $bars - 1} {incr k} {
+        lassign $heads($k) xa ya
+        set xb [expr {$xa + $pitch}]
+        if {$k % 2 == 0} {hline metal2 $RES_TOP $xa $xb 0.3} else {hline metal2 $ya $xa $xb 0.3}
+    }
+    lassign $heads(0) xa ya
+    hline metal2 $ya $xa [expr {$xa + $pitch / 2.0}] 0.3
+    square metal2 [expr {$xa + $pitch / 2.0}] $ya 0.4
+    drop $from [expr {$xa + $pitch / 2.0}] $ya 2
+    lassign $heads([expr {$bars - 1}]) xb yb
+    square metal2 $xb $RES_TOP 0.4
+    drop $to $xb $RES_TOP 2
+    set x [expr {$x + 1.0}]
+}
+set res_end $x
+
+# Links out of the op-amp: inputs from the C1 top plates, outputs to the C1 buses,
+# power-down gates to the rail switches
+foreach {net cap} {inp c1p_a inn c1n_a} {
+    set x0 $c1_x($cap)
+    set x [pick $net [span $x0 [expr {$x0 + 10.0}] 0.2] [expr {$CH_Y0 - 1.0}]]
+    rect metal6 [expr {$x0 - 0.85}] $RST_TOP_Y [expr {$x0 + 0.85}] [expr {$CH_Y0 - 1.0}]
+    hline metal6 [expr {$CH_Y0 - 1.0}] $x0 $x 1.7
+    stack $x [expr {$CH_Y0 - 1.0}] 4 6
+    vline metal4 $x [expr {$CH_Y0 - 1.0}] $optrack($net) 0.4
+    square via3 $x $optrack($net) $VIA_W
+    lappend opreach($net) $x
+    lappend verticals [list $x [expr {$CH_Y0 - 1.0}] $optrack($net) $net]
+}
+set OUTP_X [pick outp [span 80.0 150.0 0.2] $Y1P_BUS]
+set OUTN_X [pick outn [span [expr {$OUTP_X + 1.0}] 150.0 0.2] $Y1P_BUS]
+vline metal4 $OUTP_X $Y1P_BUS $optrack(outp) 0.4
+square via3 $OUTP_X $optrack(outp) $VIA_W
+lappend opreach(outp) $OUTP_X
+lappend verticals [list $OUTP_X $Y1P_BUS $optrack(outp) outp]
+vline metal4 $OUTN_X [expr {$Y1P_BUS + 1.0}] $optrack(outn) 0.4
+square via3 $OUTN_X $optrack(outn) $VIA_W
+stack $OUTN_X [expr {$Y1P_BUS + 1.0}] 4 5
+vline metal5 $OUTN_X [expr {$Y1P_BUS + 1.0}] $Y1N_BUS 0.4
+stack $OUTN_X $Y1N_BUS 4 5
+lappend opreach(outn) $OUTN_X
+lappend verticals [list $OUTN_X $Y1P_BUS $optrack(outn) outn]
+lappend bus_reach(y1n) $OUTN_X
+lappend bus_reach(y1p) $OUTP_X
+
+set PD_X [expr {$EDGE_X - 2.0}]
+set PDB_X [expr {$EDGE_X - 3.5}]
+foreach {net x y} [list pd $PD_X $pd_y pdb $PDB_X $pdb_y] {
+    hline metal1 $y $x $EDGE_X 0.2
+    stack $x $y 1 4
+    vline metal4 $x $y $optrack($net) 0.4
+    square via3 $x $optrack($net) $VIA_W
+    lappend opreach($net) $x
+    lappend verticals [list $x $y $optrack($net) $net]
+}
+
+# Channel tracks and the op-amp's ports
+foreach net {vcm ibias} {lappend opreach($net) $OP_X0}
+foreach net [array names opreach] {
+    set xs [lsort -real $opreach($net)]
+    hline metal3 $optrack($net) [lindex $xs 0] [lindex $xs end] $TRACK_W
+}
+port_label vcm metal3 $OP_X0 $optrack(vcm)
+port_label ib1 metal3 $OP_X0 $optrack(ibias)
+port_label pd metal3 $PD_X $optrack(pd)
+port_label pdb metal3 $PDB_X $optrack(pdb)
+
+# Clearance of every Metal4 vertical from the others
+set count [llength $verticals]
+for {set i 0} {$i < $count} {incr i} {
+    lassign [lindex $verticals $i] xa ya1 ya2 neta
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $verticals $j] xb yb1 yb2 netb
+        if {($neta eq $netb && abs($xa - $xb) < 0.001) || abs($xa - $xb) >= 0.65} continue
+        if {$ya1 > $yb2 + 0.8 || $yb1 > $ya2 + 0.8} continue
+        fail "Metal4 of $neta at x = $xa um runs into $netb at x = $xb um"
+    }
+}
+puts "op-amp 1: [llength $verticals] Metal4 verticals clear of each other"
+
+# C1 buses, the outputs
 foreach net {y1n y1p} {
     set xs [lsort -real $bus_reach($net)]
     set y [expr {$net eq "y1n" ? $Y1N_BUS : $Y1P_BUS}]
     hline metal4 $y [lindex $xs 0] [lindex $xs end] 0.4
+    port_label $net metal4 [lindex $xs 0] $y
+}
+
+# Summing nodes, named for probes
+foreach net {sump sumn} {
+    box values [um $c1_x(c1p_a)] [um $toptrack($net)] [um $c1_x(c1p_a)] [um $toptrack($net)]
+    label $net c metal3
 }
 
 # Input and resonator ports at the left ends of their tracks
