@@ -2,7 +2,7 @@
 
 drc off
 units microns
-load core
+load core_net
 
 # Resistor array
 set BAR_W 0.5
@@ -66,6 +66,7 @@ proc port_label {name layer x y} {
     box values [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
     port make
+    lappend ::ports([cellname list self]) [list $name $layer $x $y]
 }
 
 # Return the centre of a device terminal label
@@ -158,7 +159,7 @@ for {set i 0} {$i < $UNITS} {incr i} {lappend BOTTOM_NETS xp$i xn$i}
 lappend BOTTOM_NETS vinn vinp y2n y2p vss
 set HEAD_Y [expr {$CHANNEL_Y0 + [llength $BOTTOM_NETS] * $TRACK_PITCH + 1.5}]
 set TOP_Y0 [expr {$HEAD_Y + $RG_L + 0.56 + 2.0}]
-set TOP_NETS {sump sumn vss}
+set TOP_NETS {sump vss sumn}
 set idx 0
 foreach net $BOTTOM_NETS {set track($net) [expr {$CHANNEL_Y0 + $idx * $TRACK_PITCH}]; incr idx}
 set idx 0
@@ -501,24 +502,27 @@ hline metal1 $pa $xa $xb 0.2
 port_label rst1 metal1 $xb $nb
 port_label rst1b metal1 $xb $pb
 
-# Op-amp 1 above the reset switches: two nmos rows, a routing channel, a pmos row and the
-# capacitors beside it, and the resistor bars right of the supply straps under the channel.
-# Every pin reaches its channel track through one Metal4 vertical.
+# Op-amp 1, its own cell above the reset switches: two nmos rows, a routing channel, the pmos
+# row, the capacitors in two rows over it, and the resistor bars beside them. Every pin reaches
+# its channel track through one Metal4 vertical.
+load opamp
 set OP_X0 6.0
 set OP_Y [expr {$STRAP_TOP + 4.0}]
 set ROW_GAP 3.0
 set N1_Y [expr {$OP_Y + 2.2}]
 set N2_Y [expr {$N1_Y + 7.0}]
-set OP_NETS {tail dp dn pcm gp gn zp zn cms cmg vcmg sa sb ctail inp inn outp outn vcm ibias pd pdb}
+# Each track of a differential pair lies between quiet nets, to keep the pair's coupling low
+set OP_NETS {inp vcm inn ibias dp pd dn pdb gp tail gn ctail zp sa zn sb outp cmg outn vcmg cms pcm}
+set OP_TRACK_PITCH 1.0
 set CH_Y0 [expr {$N2_Y + 5.0}]
 set idx 0
-foreach net $OP_NETS {set optrack($net) [expr {$CH_Y0 + $idx * $TRACK_PITCH}]; incr idx}
-set CH_Y1 [expr {$CH_Y0 + ([llength $OP_NETS] - 1) * $TRACK_PITCH}]
+foreach net $OP_NETS {set optrack($net) [expr {$CH_Y0 + $idx * $OP_TRACK_PITCH}]; incr idx}
+set CH_Y1 [expr {$CH_Y0 + ([llength $OP_NETS] - 1) * $OP_TRACK_PITCH}]
 set P1_Y [expr {$CH_Y1 + 6.0}]
 set VDD_TAP_Y [expr {$P1_Y + 3.9}]
 
 # Metal4 verticals, kept for the clearance check
-set verticals {}
+set verticals [list [list $VSS_STRAP_X $VSS_RAIL_Y $VDD_TAP_Y vss] [list $VDD_STRAP_X $VDD_RAIL_Y $VDD_TAP_Y vdd]]
 proc drop {net x y low} {
     global optrack VIA_W verticals
     stack $x $y $low 4
@@ -594,7 +598,7 @@ proc mos_row {devices y up down} {
             [expr {$fingers == 1 ? "D" : "D0"}] $x $y
         lassign [comb $name $fingers $up $down] bar_up bar_down gate_y x0 x_end pitch gate_end
         set ::centre($name) [expr {($x0 + $x_end) / 2.0}]
-        foreach {net bar_y pin_x} [list $up_net $bar_up $x0 $down_net $bar_down [expr {$x0 + $pitch}]] {
+        foreach {net bar_y} [list $up_net $bar_up $down_net $bar_down] {
             if {$net eq "vdd" || $net eq "vss"} {
                 for {set k 0} {$k <= $fingers} {incr k 2} {
                     set strip [expr {$x0 + $k * $pitch + ($bar_y == $bar_down ? $pitch : 0)}]
@@ -631,44 +635,56 @@ if {abs(($centre(m1a) + $centre(m1b)) - ($centre(m2a) + $centre(m2b))) > 0.001} 
     fail "input pair halves are not common centroid"
 }
 
-# taps and wells of the op-amp rows
+# taps and wells of the op-amp rows, out to the supply straps
 tap psubdiff psubdiffcont $OP_Y [expr {$OP_X0 - 1.0}] $n1_end
 hline metal1 $OP_Y $n1_end $VSS_STRAP_X 0.4
 stack $VSS_STRAP_X $OP_Y 1 4
+square metal4 $VSS_STRAP_X $OP_Y 0.8
 rect nwell [expr {$OP_X0 - 1.4}] [expr {$P1_Y - 3.4}] [expr {$p1_end + 0.4}] [expr {$VDD_TAP_Y + 0.6}]
 tap nsubdiff nsubdiffcont $VDD_TAP_Y [expr {$OP_X0 - 1.0}] $p1_end
 hline metal1 $VDD_TAP_Y $p1_end $VDD_STRAP_X 0.4
 stack $VDD_STRAP_X $VDD_TAP_Y 1 4
-set STRAP_TOP [expr {$VDD_TAP_Y}]
-vline metal4 $VSS_STRAP_X $VSS_RAIL_Y $STRAP_TOP 0.8
-vline metal4 $VDD_STRAP_X $VDD_RAIL_Y $STRAP_TOP 0.8
-lappend verticals [list $VSS_STRAP_X $VSS_RAIL_Y $STRAP_TOP vss] [list $VDD_STRAP_X $VDD_RAIL_Y $STRAP_TOP vdd]
+square metal4 $VDD_STRAP_X $VDD_TAP_Y 0.8
+port_label vss metal1 $n1_end $OP_Y
+port_label vdd metal1 $p1_end $VDD_TAP_Y
 
-# Capacitors right of the pmos row: top plates and bottom plates down to the channel
+# Capacitors in two rows over the pmos row: each pin is placed where its Metal4 stays clear
 set CAP_GAP 3.0
-set x [expr {$op_x1 + 1.0}]
-foreach {name side top bottom} {c1 21 dp zp c3 14 dp gp c5 6 outp cms c6 6 outn cms c4 14 dn gn c2 21 dn zn} {
-    set plate [expr {$side / 2.0 + 0.6}]
-    if {$x + 2.0 * $plate > $VSS_STRAP_X - 1.5 && $x < $VDD_STRAP_X + 1.5} {set x [expr {$VDD_STRAP_X + 1.5}]}
-    set cx [expr {$x + $plate}]
-    set cy [expr {$CH_Y1 + 3.0 + $plate}]
-    mos cap_cmim $name [list w $side l $side lmax 75 wmax 75] C1 $cx $cy
-    set pin_y [expr {$CH_Y1 + 1.5}]
-    rect metal6 [expr {$cx - 0.85}] $pin_y [expr {$cx + 0.85}] $cy
-    stack $cx $pin_y 4 6
-    drop $top $cx $pin_y 4
-    set tab_x [expr {$cx + $plate - 1.2}]
-    rect metal5 [expr {$tab_x - 0.5}] $pin_y [expr {$tab_x + 0.5}] [expr {$cy - $plate + 0.1}]
-    stack $tab_x $pin_y 4 5
-    drop $bottom $tab_x $pin_y 4
-    set x [expr {$cx + $plate + $CAP_GAP}]
+set CAP_ROWS {
+    {c1 21 dp zp c3 14 dp gp c5 6 outp cms}
+    {c2 21 dn zn c4 14 dn gn c6 6 outn cms}
 }
-set cap_end $x
+set row_y [expr {$VDD_TAP_Y + 2.5}]
+set cap_end $OP_X0
+foreach row $CAP_ROWS {
+    set x $OP_X0
+    set pin_y $row_y
+    set row_top $row_y
+    foreach {name side top bottom} $row {
+        set plate [expr {$side / 2.0 + 0.6}]
+        set cx [expr {$x + $plate}]
+        set cy [expr {$pin_y + 2.0 + $plate}]
+        mos cap_cmim $name [list w $side l $side lmax 75 wmax 75] C1 $cx $cy
+        set top_x [pick $top [span [expr {$cx - $plate + 1.0}] [expr {$cx + $plate - 3.0}] 0.2] $pin_y]
+        rect metal6 [expr {$top_x - 0.85}] $pin_y [expr {$top_x + 0.85}] $cy
+        hline metal6 $cy $top_x $cx 1.7
+        stack $top_x $pin_y 4 6
+        drop $top $top_x $pin_y 4
+        set tab_x [pick $bottom [lreverse [span [expr {$top_x + 2.0}] [expr {$cx + $plate - 1.0}] 0.2]] $pin_y]
+        rect metal5 [expr {$tab_x - 0.5}] $pin_y [expr {$tab_x + 0.5}] [expr {$cy - $plate + 0.1}]
+        stack $tab_x $pin_y 4 5
+        drop $bottom $tab_x $pin_y 4
+        set x [expr {$cx + $plate + $CAP_GAP}]
+        set row_top [expr {max($row_top, $cy + $plate)}]
+    }
+    set cap_end [expr {max($cap_end, $x)}]
+    set row_y [expr {$row_top + 2.0}]
+}
 
-# Resistor bars under the channel, right of the supply straps. Chains of five bars stand in for
-# the schematic's bent resistors, with their lengths set for the same resistance.
-set RES_X0 [expr {max($VDD_STRAP_X + 4.0, $cap_end + 2.0)}]
-set RES_TOP [expr {$CH_Y0 - 2.0}]
+# Resistor bars over the channel beside the pmos row and the capacitors. Chains of five bars
+# stand in for the schematic's bent resistors, with lengths set for the same resistance.
+set RES_X0 [expr {max($op_x1, $cap_end) + 1.0}]
+set RES_BOTTOM [expr {$CH_Y1 + 2.5}]
 set RESISTORS {
     r3 0.5 40.36 5 ibias gp
     r4 0.5 40.36 5 ibias gn
@@ -686,28 +702,39 @@ foreach {name w l bars from to} $RESISTORS {
     set pitch [expr {$w + 1.5}]
     for {set k 0} {$k < $bars} {incr k} {
         set bar ${name}_$k
-        mos rppd $bar [list w $w l $l bar 0 guard 0] R1 $x $RES_TOP
-        set heads($k) [list $x [lindex [pin $bar R2] 1]]
+        mos rppd $bar [list w $w l $l bar 0 guard 0] R2 $x $RES_BOTTOM
+        set heads($k) [list $x [lindex [pin $bar R1] 1]]
         set x [expr {$x + $pitch}]
     }
     for {set k 0} {$k < $bars - 1} {incr k} {
         lassign $heads($k) xa ya
         set xb [expr {$xa + $pitch}]
-        if {$k % 2 == 0} {hline metal2 $RES_TOP $xa $xb 0.3} else {hline metal2 $ya $xa $xb 0.3}
+        if {$k % 2 == 0} {hline metal2 $ya $xa $xb 0.3} else {hline metal2 $RES_BOTTOM $xa $xb 0.3}
     }
     lassign $heads(0) xa ya
-    hline metal2 $ya $xa [expr {$xa + $pitch / 2.0}] 0.3
-    square metal2 [expr {$xa + $pitch / 2.0}] $ya 0.4
-    drop $from [expr {$xa + $pitch / 2.0}] $ya 2
+    square metal2 $xa $RES_BOTTOM 0.4
+    drop $from $xa $RES_BOTTOM 2
     lassign $heads([expr {$bars - 1}]) xb yb
-    square metal2 $xb $RES_TOP 0.4
-    drop $to $xb $RES_TOP 2
+    set pin_x [expr {$xb + $pitch / 2.0}]
+    hline metal2 $yb $xb $pin_x 0.3
+    square metal2 $pin_x $yb 0.4
+    drop $to $pin_x $yb 2
     set x [expr {$x + 1.0}]
 }
 set res_end $x
+if {$res_end > $VSS_STRAP_X - 1.0} {fail "op-amp resistors reach the supply straps at x = $res_end um"}
 
-# Links out of the op-amp: inputs from the C1 top plates, outputs to the C1 buses,
-# power-down gates to the rail switches
+# Channel tracks and the op-amp's ports
+foreach net {vcm ibias pd pdb inp inn outp outn} {lappend opreach($net) $OP_X0}
+foreach net [array names opreach] {
+    set xs [lsort -real $opreach($net)]
+    hline metal3 $optrack($net) [lindex $xs 0] [lindex $xs end] $TRACK_W
+}
+foreach net {vcm ibias pd pdb inp inn outp outn} {port_label $net metal3 $OP_X0 $optrack($net)}
+
+# Links from the network to the op-amp: inputs from the C1 top plates, outputs to the C1
+# buses, power-down gates from the rail switches, and the supply straps
+load core_net
 foreach {net cap} {inp c1p_a inn c1n_a} {
     set x0 $c1_x($cap)
     set x [pick $net [span $x0 [expr {$x0 + 10.0}] 0.2] [expr {$CH_Y0 - 1.0}]]
@@ -716,24 +743,26 @@ foreach {net cap} {inp c1p_a inn c1n_a} {
     stack $x [expr {$CH_Y0 - 1.0}] 4 6
     vline metal4 $x [expr {$CH_Y0 - 1.0}] $optrack($net) 0.4
     square via3 $x $optrack($net) $VIA_W
-    lappend opreach($net) $x
+    hline metal3 $optrack($net) $OP_X0 $x $TRACK_W
     lappend verticals [list $x [expr {$CH_Y0 - 1.0}] $optrack($net) $net]
 }
-set OUTP_X [pick outp [span 80.0 150.0 0.2] $Y1P_BUS]
-set OUTN_X [pick outn [span [expr {$OUTP_X + 1.0}] 150.0 0.2] $Y1P_BUS]
+set OUTP_X [pick outp [span [expr {$res_end + 1.0}] [expr {$VSS_STRAP_X - 2.0}] 0.2] $Y1P_BUS]
+set OUTN_X [pick outn [span [expr {$OUTP_X + 1.0}] [expr {$VSS_STRAP_X - 1.0}] 0.2] $Y1P_BUS]
 vline metal4 $OUTP_X $Y1P_BUS $optrack(outp) 0.4
 square via3 $OUTP_X $optrack(outp) $VIA_W
-lappend opreach(outp) $OUTP_X
 lappend verticals [list $OUTP_X $Y1P_BUS $optrack(outp) outp]
 vline metal4 $OUTN_X [expr {$Y1P_BUS + 1.0}] $optrack(outn) 0.4
 square via3 $OUTN_X $optrack(outn) $VIA_W
 stack $OUTN_X [expr {$Y1P_BUS + 1.0}] 4 5
 vline metal5 $OUTN_X [expr {$Y1P_BUS + 1.0}] $Y1N_BUS 0.4
 stack $OUTN_X $Y1N_BUS 4 5
-lappend opreach(outn) $OUTN_X
 lappend verticals [list $OUTN_X $Y1P_BUS $optrack(outn) outn]
 lappend bus_reach(y1n) $OUTN_X
 lappend bus_reach(y1p) $OUTP_X
+foreach net {outp outn} {
+    set x [expr {$net eq "outp" ? $OUTP_X : $OUTN_X}]
+    hline metal3 $optrack($net) $OP_X0 $x $TRACK_W
+}
 
 set PD_X [expr {$EDGE_X - 2.0}]
 set PDB_X [expr {$EDGE_X - 3.5}]
@@ -742,20 +771,12 @@ foreach {net x y} [list pd $PD_X $pd_y pdb $PDB_X $pdb_y] {
     stack $x $y 1 4
     vline metal4 $x $y $optrack($net) 0.4
     square via3 $x $optrack($net) $VIA_W
-    lappend opreach($net) $x
+    hline metal3 $optrack($net) $x $OP_X0 $TRACK_W
     lappend verticals [list $x $y $optrack($net) $net]
+    port_label $net metal1 $EDGE_X $y
 }
-
-# Channel tracks and the op-amp's ports
-foreach net {vcm ibias} {lappend opreach($net) $OP_X0}
-foreach net [array names opreach] {
-    set xs [lsort -real $opreach($net)]
-    hline metal3 $optrack($net) [lindex $xs 0] [lindex $xs end] $TRACK_W
-}
-port_label vcm metal3 $OP_X0 $optrack(vcm)
-port_label ib1 metal3 $OP_X0 $optrack(ibias)
-port_label pd metal3 $PD_X $optrack(pd)
-port_label pdb metal3 $PDB_X $optrack(pdb)
+vline metal4 $VSS_STRAP_X $VSS_RAIL_Y $VDD_TAP_Y 0.8
+vline metal4 $VDD_STRAP_X $VDD_RAIL_Y $VDD_TAP_Y 0.8
 
 # Clearance of every Metal4 vertical from the others
 set count [llength $verticals]
@@ -771,24 +792,19 @@ for {set i 0} {$i < $count} {incr i} {
 puts "op-amp 1: [llength $verticals] Metal4 verticals clear of each other"
 
 # C1 buses, the outputs
-foreach net {y1n y1p} {
+foreach {net name} {y1n outn y1p outp} {
     set xs [lsort -real $bus_reach($net)]
     set y [expr {$net eq "y1n" ? $Y1N_BUS : $Y1P_BUS}]
     hline metal4 $y [lindex $xs 0] [lindex $xs end] 0.4
-    port_label $net metal4 [lindex $xs 0] $y
+    port_label $name metal4 [lindex $xs 0] $y
 }
 
-# Summing nodes, named for probes
-foreach net {sump sumn} {
-    box values [um $c1_x(c1p_a)] [um $toptrack($net)] [um $c1_x(c1p_a)] [um $toptrack($net)]
-    label $net c metal3
-}
-
-# Input and resonator ports at the left ends of their tracks
+# Input and resonator ports at the left ends of their tracks, summing nodes at C1
 foreach net {vinp vinn y2p y2n} {
     lappend reach($net) $ROW_X1
     port_label $net metal3 $ROW_X1 $track($net)
 }
+foreach net {sump sumn} {port_label $net metal3 $c1_x(c1p_a) $toptrack($net)}
 
 # Tracks
 foreach net [array names reach] {
@@ -798,6 +814,31 @@ foreach net [array names reach] {
 foreach net [array names topreach] {
     set xs [lsort -real $topreach($net)]
     hline metal3 $toptrack($net) [lindex $xs 0] [lindex $xs end] $TRACK_W
+}
+
+# Top cell: the network and the op-amp in place, and the core's ports labelled again on
+# small pads of the same metal, since signoff reads ports from the top cell only
+foreach cell {core_net opamp} {
+    load $cell
+    select top cell
+    set bbox($cell) [box values]
+}
+load core
+foreach cell {core_net opamp} {
+    lassign $bbox($cell) x1 y1
+    box values [um $x1] [um $y1] [um $x1] [um $y1]
+    getcell $cell
+}
+foreach cell {core_net opamp} {
+    foreach port $ports($cell) {
+        lassign $port name layer x y
+        if {$cell eq "opamp" && $name ni {vcm ibias}} continue
+        set name [string map {outp y1p outn y1n ibias ib1} $name]
+        square $layer $x $y 0.2
+        box values [um $x] [um $y] [um $x] [um $y]
+        label $name c $layer
+        if {$name ni {sump sumn}} {port make}
+    }
 }
 
 # Write the GDS
