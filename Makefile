@@ -27,7 +27,7 @@ clean:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # unit tests, every sign-off configuration, then the open items
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -36,7 +36,7 @@ test: netlists
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # transistor tone run at typical, with its spectrum
-tone: netlists
+tone: netlists layout
 	signoff sim signoff/hemdsm.toml tone --corner typical
 	$(PYTHON) benches/plot_tone.py build/signoff/hemdsm.sim.tone/spec/tone/typical doc/plots/tone_spectrum.png
 
