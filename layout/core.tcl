@@ -686,16 +686,16 @@ foreach row $CAP_ROWS {
 set RES_X0 [expr {max($op_x1, $cap_end) + 1.0}]
 set RES_BOTTOM [expr {$CH_Y1 + 2.5}]
 set RESISTORS {
-    r3 0.5 40.36 5 ibias gp
-    r4 0.5 40.36 5 ibias gn
+    r1 2 1 1 outp zp
+    r2 2 1 1 outn zn
     r5 0.5 60.36 5 outp cms
     r6 0.5 60.36 5 outn cms
-    r7 0.5 5 1 sa ctail
-    r8 0.5 5 1 sb ctail
-    r10 0.5 20 1 vcm vcmg
     r9 1 1 1 cms cmg
-    r1 2 1 1 zp outp
-    r2 2 1 1 zn outn
+    r3 0.5 40.36 5 gp ibias
+    r4 0.5 40.36 5 gn ibias
+    r10 0.5 20 1 vcmg vcm
+    r7 0.5 5 1 ctail sa
+    r8 0.5 5 1 ctail sb
 }
 set x $RES_X0
 foreach {name w l bars from to} $RESISTORS {
@@ -746,7 +746,7 @@ foreach {net cap} {inp c1p_a inn c1n_a} {
     hline metal3 $optrack($net) $OP_X0 $x $TRACK_W
     lappend verticals [list $x [expr {$CH_Y0 - 1.0}] $optrack($net) $net]
 }
-set OUTP_X [pick outp [span [expr {$res_end + 1.0}] [expr {$VSS_STRAP_X - 2.0}] 0.2] $Y1P_BUS]
+set OUTP_X [pick outp [span [expr {$c1_x(c1n_a) + 12.0}] [expr {$VSS_STRAP_X - 2.0}] 0.2] $Y1P_BUS]
 set OUTN_X [pick outn [span [expr {$OUTP_X + 1.0}] [expr {$VSS_STRAP_X - 1.0}] 0.2] $Y1P_BUS]
 vline metal4 $OUTP_X $Y1P_BUS $optrack(outp) 0.4
 square via3 $OUTP_X $optrack(outp) $VIA_W

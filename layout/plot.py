@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 900
+WIDTH = 360
 LAYER_FILE = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 # Layers that show the drawing: wells, active, poly, metals, MIM and the resistor marker
