@@ -2,42 +2,181 @@
 
 drc off
 units microns
-load core_net
+
+# Wires and vias
+set VIA_W 0.3
+set PAD_W 0.4
+set TOP_VIA_W 0.9
+set TOP_PAD_W 1.7
+set LINE_W 0.2
+set BAR_W 0.3
+set TRACK_W 0.3
+set LINK_W 0.4
+set RAIL_W 0.4
+set STRAP_W 0.8
+set LABEL_PAD_W 0.2
+
+# Generated devices: strips beside an l = 0.13 gate, Metal1 on strips and gates
+set STRIP_OFFSET 0.255
+set STRIP_W 0.26
+set STRIP_HALF_MIN 0.3
+set STRIP_GATE_CLEAR 0.1
+set GATE_LINK_W 0.26
+set GATE_LINE_W 0.2
+set GATE_REACH 0.8
+set COMB_UP 0.9
+set COMB_DOWN 0.5
+set MIM_BORDER 0.6
+set L_MIN 0.13
+set CAP_MAX 75
+
+# Taps
+set TAP_HALF 0.25
+set TAP_METAL_HALF 0.2
+set TAP_CONTACT_HALF 0.08
+set TAP_CONTACT_INSET 0.2
+set WELL_MARGIN 0.4
+set WELL_OVER_TAP 0.6
 
 # Resistor array
-set BAR_W 0.5
 set UNIT_L 291.6
 set RG_L 299.2
+set RPPD_W 0.5
+set RPPD_HEADS 0.56
 set COL_PITCH 2.0
 set MAIN_COLS 63
 set END_DUMMIES 2
 set RG_BARS 5
+set ARRAY_X0 4.0
+set CENTROID_TOL 0.001
 
-# Channel and tracks
-set TRACK_W 0.3
+# Tracks under and over the array
+set CHANNEL_Y0 9.4
 set TRACK_PITCH 0.7
-set VIA_W 0.3
-set DROP_W 0.3
-set LINE_W 0.2
+set HEAD_GAP 1.5
+set TOP_GAP 2.0
 
-# DAC1 unit row
+# DAC1 unit row: inverter C drives xn from d, inverter A makes db, inverter B drives xp from db
 set UNITS 16
+set UNIT_SKIP_COLS 8
 set UNIT_PITCH 8.0
+set INV_C_X 1.255
+set D_LINE_X 2.1
+set INV_A_X 2.9
+set INV_B_X 4.745
+set DB_JOG 0.6
+set DRIVE_WN 1.0
+set DRIVE_WP 1.5
+set INNER_WN 0.3
+set INNER_WP 0.6
 set NMOS_Y 2.4
 set PMOS_Y 5.2
+set MID_Y 3.8
+set PORT_Y -1.0
 set VSS_RAIL_Y 0.25
 set VRN_RAIL_Y 1.05
 set VRP_RAIL_Y 6.65
 set VDD_RAIL_Y 7.55
-set RAIL_W 0.4
-set MID_Y 3.8
-set PORT_Y -1.0
+set ROW_WELL_Y 3.95
+set ROW_MARGIN_LEFT 3.0
+set ROW_MARGIN_RIGHT 1.0
+
+# Rail switches and their decoupling
+set RAIL_X -12.0
+set RAIL_NMOS_Y -5.0
+set RAIL_PMOS_Y 12.0
+set RAIL_WN 5
+set RAIL_WP 5
+set RAIL_NMOS_FINGERS 2
+set RAIL_PMOS_FINGERS 4
+set RAIL_WELL_LEFT 3.0
+set RAIL_WELL_TOP 3.6
+set RAIL_TAP_LEFT 2.5
+set VRP_X -8.0
+set VRN_X -2.5
+set EDGE_X -52.0
+set DECAP_W 36.5
+set DECAP_X -29.5
+set DECAP_Y1 40.0
+set DECAP_Y2 80.0
+set DECAP_LANDING 3.0
+set PLATE_OFFSET 1.5
+set PLATE_STRIP_W 1.0
+set PD_OFFSET 2.0
+set PDB_OFFSET 3.5
+
+# C1 row and its buses
+set C1_W 32.43
+set C1_PITCH 38.0
+set C1_X0 24.0
+set C1_STRAP_GAP 3.5
+set C1_GAP 3.0
+set C1_TAB_INSET 2.0
+set TAB_W 1.0
+set BUS_GAP 3.0
+set BUS_PITCH 1.5
+
+# Reset switches
+set RST_WN 2
+set RST_WP 4
+set RST_OFFSET 3.0
+set RST_NMOS_RISE 4.0
+set RST_PMOS_RISE 5.0
+set RST_TOP_RISE 4.0
+set RST_PTAP_DROP 2.2
+set RST_NTAP_RISE 3.0
+set RST_WELL_DROP 2.6
+set RST_TAP_LEFT 1.0
+set RST_TAP_RIGHT 5.0
+
+# Supply straps
+set VSS_STRAP_OFFSET 3.0
+set VDD_STRAP_OFFSET 5.0
+set STRAP_OVER_RST 2.0
+
+# Op-amp 1: rows, channel and pin placement
+set OP_X0 6.0
+set OP_GAP 4.0
+set ROW_GAP 3.0
+set N1_RISE 2.2
+set N2_RISE 7.0
+set CHANNEL_GAP 5.0
+set OP_TRACK_PITCH 1.0
+set P1_RISE 6.0
+set N1_UP 1.9
+set N2_UP 3.4
+set N2_DOWN 3.1
+set P1_DOWN 3.6
+set VDD_TAP_RISE 3.9
+set P1_WELL_DROP 3.4
+set M4_PITCH 0.65
+set M4_END_CLEAR 0.8
+set PIN_STEP 0.2
+set PIN_REACH 1.6
+set GATE_SPAN 2.4
+set CAP_GAP 3.0
+set CAP_ROW_GAP 2.5
+set CAP_PIN_GAP 2.0
+set CAP_PIN_INSET 1.0
+set CAP_TOP_PIN_ROOM 3.0
+set CAP_ROW_SPACING 2.0
+set RES_SPACE 1.5
+set RES_GAP 1.0
+set RES_BOTTOM_GAP 2.5
+set LINK_DROP 1.0
+set LINK_SPAN 10.0
+set OUT_SKIP 12.0
+set STRAP_CLEAR 1.0
+set OUTN_JOG 1.0
+set OP_TAP_LEFT 1.0
+set TAB_OVERLAP 0.1
 
 proc fail {message} {
     puts stderr "core.tcl: $message"
     exit 1
 }
 
+# Format a length in um on Magic's 5 nm grid
 proc um {value} {
     return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
 }
@@ -62,6 +201,7 @@ proc hline {layer y x1 x2 width} {
     rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
 
+# Label a port and keep it for the top cell
 proc port_label {name layer x y} {
     box values [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
@@ -69,7 +209,7 @@ proc port_label {name layer x y} {
     lappend ::ports([cellname list self]) [list $name $layer $x $y]
 }
 
-# Return the centre of a device terminal label
+# Find a device terminal from its label
 proc pin {instance terminal} {
     findlabel $instance/$terminal
     set b [box values]
@@ -77,7 +217,8 @@ proc pin {instance terminal} {
 }
 
 # Place a generated device so that its terminal ref lands on x y
-proc device {kind name params ref x y} {
+proc mos {kind name params ref x y} {
+    set ::params($name) $params
     box values [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::$kind $name {*}[dict merge [sg13g2::${kind}_defaults] $params]
     lassign [pin $name $ref] px py
@@ -93,148 +234,53 @@ proc device {kind name params ref x y} {
     }
 }
 
-proc near {value target} {
-    return [expr {abs($value - $target) < 0.003}]
-}
-
-# Column plan, left to right: dummies, Rg p chain, dummy, main array, dummy, Rg n chain, dummies.
-# Main array positions pair up about its centre, which holds a dummy. DAC1 unit i takes the pair
-# at distance 2i + 1, its xp bar on the side given by UNIT_SIDE. The Rin bars take the even
-# distances, vinp on the side given by RIN_SIDE, which puts every group's centroid on the centre.
-set UNIT_SIDE {1 -1 -1 1 1 -1 -1 1 1 -1 -1 1 1 -1 -1 1}
-set RIN_SIDE {1 -1 1 -1 1 -1 1 1 -1 1 -1 1 -1 1 -1}
-set CENTRE [expr {($MAIN_COLS - 1) / 2}]
-set MAIN_FIRST [expr {$END_DUMMIES + $RG_BARS + 1}]
-set COLUMNS [expr {$MAIN_FIRST + $MAIN_COLS + 1 + $RG_BARS + $END_DUMMIES}]
-
-# Assign every column a role: {kind group bottom_net top_net}
-for {set c 0} {$c < $COLUMNS} {incr c} {set role($c) {dummy dummy vss vss}}
-for {set i 0} {$i < $UNITS} {incr i} {
-    set d [expr {2 * $i + 1}]
-    set side [lindex $UNIT_SIDE $i]
-    set role([expr {$MAIN_FIRST + $CENTRE + $side * $d}]) [list unit u$i xp$i sumn]
-    set role([expr {$MAIN_FIRST + $CENTRE - $side * $d}]) [list unit u$i xn$i sump]
-}
-for {set j 0} {$j < 15} {incr j} {
-    set d [expr {2 * $j + 2}]
-    set side [lindex $RIN_SIDE $j]
-    set role([expr {$MAIN_FIRST + $CENTRE + $side * $d}]) {rin rinp vinp sump}
-    set role([expr {$MAIN_FIRST + $CENTRE - $side * $d}]) {rin rinn vinn sumn}
-}
-for {set k 0} {$k < $RG_BARS} {incr k} {
-    set role([expr {$END_DUMMIES + $k}]) [list rg rgp rgp$k rgp[expr {$k + 1}]]
-    set role([expr {$COLUMNS - 1 - $END_DUMMIES - $k}]) [list rg rgn rgn$k rgn[expr {$k + 1}]]
-}
-
-# Check the plan: each main position used once, groups centred
-set ARRAY_X0 4.0
-set centre_x [expr {$ARRAY_X0 + ($MAIN_FIRST + $CENTRE) * $COL_PITCH}]
-set used 0
-foreach c [array names role] {
-    lassign $role($c) kind group
-    if {$kind ne "dummy" && $kind ne "rg"} {
-        incr used
-        lappend members($group) [expr {$ARRAY_X0 + $c * $COL_PITCH}]
-        lappend members(all) [expr {$ARRAY_X0 + $c * $COL_PITCH}]
-        if {$kind eq "unit"} {
-            lappend members(unit_[lindex $role($c) 3]) [expr {$ARRAY_X0 + $c * $COL_PITCH}]
-        }
-    }
-}
-if {$used != 62} {fail "main array holds $used bars, expected 62"}
-foreach group [array names members] {
-    set sum 0.0
-    foreach x $members($group) {set sum [expr {$sum + $x}]}
-    set centroid [expr {$sum / [llength $members($group)]}]
-    if {abs($centroid - $centre_x) > 0.001} {
-        fail "group $group centroid at $centroid um, array centre at $centre_x um"
-    }
-}
-puts "resistor array: [llength [array names members]] groups centred at x = $centre_x um"
-
-# Array rows
-set CHANNEL_Y0 9.4
-set BOTTOM_NETS {}
-for {set i 0} {$i < $UNITS} {incr i} {lappend BOTTOM_NETS xp$i xn$i}
-lappend BOTTOM_NETS vinn vinp y2n y2p vss
-set HEAD_Y [expr {$CHANNEL_Y0 + [llength $BOTTOM_NETS] * $TRACK_PITCH + 1.5}]
-set TOP_Y0 [expr {$HEAD_Y + $RG_L + 0.56 + 2.0}]
-set TOP_NETS {sump vss sumn}
-set idx 0
-foreach net $BOTTOM_NETS {set track($net) [expr {$CHANNEL_Y0 + $idx * $TRACK_PITCH}]; incr idx}
-set idx 0
-foreach net $TOP_NETS {set toptrack($net) [expr {$TOP_Y0 + $idx * $TRACK_PITCH}]; incr idx}
-
-# Rg chain nets: bar k joins rg$k to rg$k+1, heads alternating so that jumpers stay short
-proc chain_net {group k} {
-    if {$k == 0} {return [expr {$group eq "rgp" ? "y2p" : "y2n"}]}
-    if {$k == 5} {return [expr {$group eq "rgp" ? "sumn" : "sump"}]}
-    return $group$k
-}
-
-# Draw the bars
-for {set c 0} {$c < $COLUMNS} {incr c} {
-    lassign $role($c) kind group bottom top
-    set x [expr {$ARRAY_X0 + $c * $COL_PITCH}]
-    set length [expr {$kind eq "rg" ? $RG_L : $UNIT_L}]
-    device rppd r$c [list w $BAR_W l $length bar 0 guard 0] R2 $x $HEAD_Y
-    set top_head($c) [lindex [pin r$c R1] 1]
-    if {$kind eq "rg"} {
-        set k [string range $bottom 3 end]
-        if {$k % 2 == 0} {
-            set bottom [chain_net $group $k]
-            set top [chain_net $group [expr {$k + 1}]]
+# Stack vias from one metal to another, with pads for minimum area
+proc stack {x y low high} {
+    global VIA_W PAD_W TOP_VIA_W TOP_PAD_W
+    for {set level $low} {$level < $high} {incr level} {
+        if {$level == 5} {
+            square via5 $x $y $TOP_VIA_W
+            square metal6 $x $y $TOP_PAD_W
         } else {
-            set top [chain_net $group $k]
-            set bottom [chain_net $group [expr {$k + 1}]]
+            square via$level $x $y $VIA_W
+            if {$level > $low} {square metal$level $x $y $PAD_W}
         }
-        set role($c) [list $kind $group $bottom $top]
     }
 }
 
-# Jumpers between chain bars, drops to the tracks
-for {set c 0} {$c < $COLUMNS} {incr c} {
-    lassign $role($c) kind group bottom top
-    set x [expr {$ARRAY_X0 + $c * $COL_PITCH}]
-    if {[info exists track($bottom)]} {
-        vline metal2 $x $HEAD_Y $track($bottom) $DROP_W
-        square via2 $x $track($bottom) $VIA_W
-        lappend reach($bottom) $x
-    } elseif {[lindex $role([expr {$c + 1}]) 2] eq $bottom} {
-        hline metal2 $HEAD_Y $x [expr {$x + $COL_PITCH}] $DROP_W
-    } elseif {[lindex $role([expr {$c - 1}]) 2] ne $bottom} {
-        fail "bar $c bottom net $bottom has no partner"
-    }
-    if {[info exists toptrack($top)]} {
-        vline metal2 $x $top_head($c) $toptrack($top) $DROP_W
-        square via2 $x $toptrack($top) $VIA_W
-        lappend topreach($top) $x
-    } elseif {[lindex $role([expr {$c + 1}]) 3] eq $top} {
-        hline metal2 $top_head($c) $x [expr {$x + $COL_PITCH}] $DROP_W
-    } elseif {[lindex $role([expr {$c - 1}]) 3] ne $top} {
-        fail "bar $c top net $top has no partner"
-    }
+# Draw a substrate or well tap strip with its Metal1 rail
+proc tap {diffusion contact y x1 x2} {
+    global TAP_HALF TAP_METAL_HALF TAP_CONTACT_HALF TAP_CONTACT_INSET
+    rect $diffusion $x1 [expr {$y - $TAP_HALF}] $x2 [expr {$y + $TAP_HALF}]
+    rect metal1 $x1 [expr {$y - $TAP_METAL_HALF}] $x2 [expr {$y + $TAP_METAL_HALF}]
+    rect $contact [expr {$x1 + $TAP_CONTACT_INSET}] [expr {$y - $TAP_CONTACT_HALF}] \
+        [expr {$x2 - $TAP_CONTACT_INSET}] [expr {$y + $TAP_CONTACT_HALF}]
 }
 
-# DAC1 units: inverter C drives xn from d, inverter A makes db, inverter B drives xp from db.
-# Each inverter is an nmos under a pmos with the output strip shared in Metal2.
-set UNIT_X0 [expr {$ARRAY_X0 + 8 * $COL_PITCH}]
-set NMOS {l 0.13 topc 1 botc 0 viagate 0}
-set PMOS {l 0.13 topc 0 botc 1 viagate 0}
-
-proc inverter {name x wn wp} {
-    global NMOS PMOS NMOS_Y PMOS_Y
-    device sg13_lv_nmos ${name}n [dict merge $NMOS [list w $wn]] D [expr {$x - 0.255}] $NMOS_Y
-    device sg13_lv_pmos ${name}p [dict merge $PMOS [list w $wp]] D [expr {$x - 0.255}] $PMOS_Y
-    lassign [pin ${name}n G] gx gn
-    lassign [pin ${name}p G] gx gp
-    rect metal1 [expr {$x - 0.13}] $gn [expr {$x + 0.13}] $gp
-
-    # lengthen the contact strips away from the gates, for Metal1 area
-    foreach strip [list [expr {$x - 0.255}] [expr {$x + 0.255}]] {
-        rect metal1 [expr {$strip - 0.13}] [expr {$NMOS_Y - max($wn / 2.0, 0.3)}] [expr {$strip + 0.13}] [expr {$NMOS_Y + $wn / 2.0 - 0.1}]
-        rect metal1 [expr {$strip - 0.13}] [expr {$PMOS_Y - $wp / 2.0 + 0.1}] [expr {$strip + 0.13}] [expr {$PMOS_Y + max($wp / 2.0, 0.3)}]
+# Comb a fingered device: even strips up to a Metal2 bar, odd strips down to another, gates
+# joined in Metal1 and carried past the last strip. Returns the bars, the gate line and its end.
+proc comb {name fingers {up ""} {down ""}} {
+    global LINE_W BAR_W GATE_LINE_W GATE_REACH COMB_UP COMB_DOWN
+    set first [expr {$fingers == 1 ? "D" : "D0"}]
+    set second [expr {$fingers == 1 ? "S" : "S1"}]
+    lassign [pin $name $first] x0 y0
+    lassign [pin $name $second] x1
+    lassign [pin $name G] gx gy
+    set pitch [expr {$x1 - $x0}]
+    set width [dict get $::params($name) w]
+    if {$up eq ""} {set up [expr {$y0 + $width / 2.0 + $COMB_UP}]}
+    if {$down eq ""} {set down [expr {$y0 - $width / 2.0 - $COMB_DOWN}]}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        if {$k % 2 == 0} {vline metal2 $x $y0 $up $LINE_W} else {vline metal2 $x $y0 $down $LINE_W}
     }
+    set x_end [expr {$x0 + $fingers * $pitch}]
+    set odd_end [expr {$x_end - ($fingers % 2 == 0 ? $pitch : 0)}]
+    hline metal2 $up $x0 [expr {$fingers % 2 == 0 ? $x_end : $x_end - $pitch}] $BAR_W
+    hline metal2 $down [expr {$x0 + $pitch}] $odd_end $BAR_W
+    set gate_end [expr {$x_end + $GATE_REACH}]
+    hline metal1 $gy $gx $gate_end $GATE_LINE_W
+    return [list $up $down $gy $x0 $x_end $pitch $gate_end]
 }
 
 # Join a source strip to a rail: Metal2 along the strip, then a via
@@ -244,176 +290,252 @@ proc strap {x from to via} {
     square $via $x $to $VIA_W
 }
 
-set ROW_X1 [expr {$ARRAY_X0 - 3.0}]
-set ROW_X2 [expr {$ARRAY_X0 + $COLUMNS * $COL_PITCH + 1.0}]
+# Draw an inverter: an nmos under a pmos, gates linked in Metal1, contact strips lengthened
+# away from the gates for Metal1 area
+proc inverter {name x wn wp} {
+    global NMOS_Y PMOS_Y L_MIN STRIP_OFFSET STRIP_W STRIP_HALF_MIN STRIP_GATE_CLEAR GATE_LINK_W
+    set left [expr {$x - $STRIP_OFFSET}]
+    mos sg13_lv_nmos ${name}n [list w $wn l $L_MIN topc 1 botc 0 viagate 0] D $left $NMOS_Y
+    mos sg13_lv_pmos ${name}p [list w $wp l $L_MIN topc 0 botc 1 viagate 0] D $left $PMOS_Y
+    lassign [pin ${name}n G] gx gn
+    lassign [pin ${name}p G] gx gp
+    rect metal1 [expr {$x - $GATE_LINK_W / 2.0}] $gn [expr {$x + $GATE_LINK_W / 2.0}] $gp
+    foreach strip [list $left [expr {$x + $STRIP_OFFSET}]] {
+        set x1 [expr {$strip - $STRIP_W / 2.0}]
+        set x2 [expr {$strip + $STRIP_W / 2.0}]
+        rect metal1 $x1 [expr {$NMOS_Y - max($wn / 2.0, $STRIP_HALF_MIN)}] $x2 [expr {$NMOS_Y + $wn / 2.0 - $STRIP_GATE_CLEAR}]
+        rect metal1 $x1 [expr {$PMOS_Y - $wp / 2.0 + $STRIP_GATE_CLEAR}] $x2 [expr {$PMOS_Y + max($wp / 2.0, $STRIP_HALF_MIN)}]
+    }
+}
+
+# List values from one end to the other
+proc span {from to step} {
+    set values {}
+    for {set x $from} {$x <= $to + 0.001} {set x [expr {$x + $step}]} {lappend values $x}
+    return $values
+}
+
+# Network cell: resistor array, DAC1 units, rail switches, C1 and reset switches
+load core_net
+
+# Plan the columns, left to right: dummies, Rg p chain, dummy, main array, dummy, Rg n chain,
+# dummies. Main array positions pair up about its centre, which holds a dummy. DAC1 unit i takes
+# the pair at distance 2i + 1, its xp bar on the side given by UNIT_SIDE. The Rin bars take the
+# even distances, vinp on the side given by RIN_SIDE, which puts every group's centroid on the
+# centre.
+set UNIT_SIDE {1 -1 -1 1 1 -1 -1 1 1 -1 -1 1 1 -1 -1 1}
+set RIN_SIDE {1 -1 1 -1 1 -1 1 1 -1 1 -1 1 -1 1 -1}
+set CENTRE [expr {($MAIN_COLS - 1) / 2}]
+set MAIN_FIRST [expr {$END_DUMMIES + $RG_BARS + 1}]
+set COLUMNS [expr {$MAIN_FIRST + $MAIN_COLS + 1 + $RG_BARS + $END_DUMMIES}]
+for {set c 0} {$c < $COLUMNS} {incr c} {set role($c) {dummy dummy vss vss}}
+for {set i 0} {$i < $UNITS} {incr i} {
+    set d [expr {2 * $i + 1}]
+    set side [lindex $UNIT_SIDE $i]
+    set role([expr {$MAIN_FIRST + $CENTRE + $side * $d}]) [list unit u$i xp$i sumn]
+    set role([expr {$MAIN_FIRST + $CENTRE - $side * $d}]) [list unit u$i xn$i sump]
+}
+for {set j 0} {$j < [llength $RIN_SIDE]} {incr j} {
+    set d [expr {2 * $j + 2}]
+    set side [lindex $RIN_SIDE $j]
+    set role([expr {$MAIN_FIRST + $CENTRE + $side * $d}]) {rin rinp vinp sump}
+    set role([expr {$MAIN_FIRST + $CENTRE - $side * $d}]) {rin rinn vinn sumn}
+}
+
+# Join the Rg bars in chains from y2 to the summing node, heads alternating
+proc chain_net {group k} {
+    global RG_BARS
+    if {$k == 0} {return [expr {$group eq "rgp" ? "y2p" : "y2n"}]}
+    if {$k == $RG_BARS} {return [expr {$group eq "rgp" ? "sumn" : "sump"}]}
+    return $group$k
+}
+for {set k 0} {$k < $RG_BARS} {incr k} {
+    set low [chain_net rgp [expr {$k % 2 == 0 ? $k : $k + 1}]]
+    set high [chain_net rgp [expr {$k % 2 == 0 ? $k + 1 : $k}]]
+    set role([expr {$END_DUMMIES + $k}]) [list rg rgp $low $high]
+    set low [chain_net rgn [expr {$k % 2 == 0 ? $k : $k + 1}]]
+    set high [chain_net rgn [expr {$k % 2 == 0 ? $k + 1 : $k}]]
+    set role([expr {$COLUMNS - 1 - $END_DUMMIES - $k}]) [list rg rgn $low $high]
+}
+
+# Check the plan: every main position used, every group centred
+set centre_x [expr {$ARRAY_X0 + ($MAIN_FIRST + $CENTRE) * $COL_PITCH}]
+set used 0
+foreach c [array names role] {
+    lassign $role($c) kind group bottom top
+    if {$kind eq "dummy" || $kind eq "rg"} continue
+    set x [expr {$ARRAY_X0 + $c * $COL_PITCH}]
+    incr used
+    lappend members($group) $x
+    lappend members(all) $x
+    if {$kind eq "unit"} {lappend members(unit_$top) $x}
+}
+if {$used != $MAIN_COLS - 1} {fail "main array holds $used bars, expected [expr {$MAIN_COLS - 1}]"}
+foreach group [array names members] {
+    set sum 0.0
+    foreach x $members($group) {set sum [expr {$sum + $x}]}
+    set centroid [expr {$sum / [llength $members($group)]}]
+    if {abs($centroid - $centre_x) > $CENTROID_TOL} {
+        fail "group $group centroid at $centroid um, array centre at $centre_x um"
+    }
+}
+puts "resistor array: [llength [array names members]] groups centred at x = $centre_x um"
+
+# Assign the tracks under and over the array
+set BOTTOM_NETS {}
+for {set i 0} {$i < $UNITS} {incr i} {lappend BOTTOM_NETS xp$i xn$i}
+lappend BOTTOM_NETS vinn vinp y2n y2p vss
+set TOP_NETS {sump vss sumn}
+set HEAD_Y [expr {$CHANNEL_Y0 + [llength $BOTTOM_NETS] * $TRACK_PITCH + $HEAD_GAP}]
+set TOP_Y0 [expr {$HEAD_Y + $RG_L + $RPPD_HEADS + $TOP_GAP}]
+set idx 0
+foreach net $BOTTOM_NETS {set track($net) [expr {$CHANNEL_Y0 + $idx * $TRACK_PITCH}]; incr idx}
+set idx 0
+foreach net $TOP_NETS {set toptrack($net) [expr {$TOP_Y0 + $idx * $TRACK_PITCH}]; incr idx}
+
+# Draw the bars, bottoms aligned
+for {set c 0} {$c < $COLUMNS} {incr c} {
+    set x [expr {$ARRAY_X0 + $c * $COL_PITCH}]
+    set length [expr {[lindex $role($c) 0] eq "rg" ? $RG_L : $UNIT_L}]
+    mos rppd r$c [list w $RPPD_W l $length bar 0 guard 0] R2 $x $HEAD_Y
+    set top_head($c) [lindex [pin r$c R1] 1]
+}
+
+# Drop every head to its track, or jump it to the next bar of its chain
+for {set c 0} {$c < $COLUMNS} {incr c} {
+    lassign $role($c) kind group bottom top
+    set x [expr {$ARRAY_X0 + $c * $COL_PITCH}]
+    if {[info exists track($bottom)]} {
+        vline metal2 $x $HEAD_Y $track($bottom) $BAR_W
+        square via2 $x $track($bottom) $VIA_W
+        lappend reach($bottom) $x
+    } elseif {[lindex $role([expr {$c + 1}]) 2] eq $bottom} {
+        hline metal2 $HEAD_Y $x [expr {$x + $COL_PITCH}] $BAR_W
+    } elseif {[lindex $role([expr {$c - 1}]) 2] ne $bottom} {
+        fail "bar $c bottom net $bottom has no partner"
+    }
+    if {[info exists toptrack($top)]} {
+        vline metal2 $x $top_head($c) $toptrack($top) $BAR_W
+        square via2 $x $toptrack($top) $VIA_W
+        lappend topreach($top) $x
+    } elseif {[lindex $role([expr {$c + 1}]) 3] eq $top} {
+        hline metal2 $top_head($c) $x [expr {$x + $COL_PITCH}] $BAR_W
+    } elseif {[lindex $role([expr {$c - 1}]) 3] ne $top} {
+        fail "bar $c top net $top has no partner"
+    }
+}
+
+# Draw the DAC1 units under the channel, outputs halfway between bar drops
+set UNIT_X0 [expr {$ARRAY_X0 + $UNIT_SKIP_COLS * $COL_PITCH}]
+set ROW_X1 [expr {$ARRAY_X0 - $ROW_MARGIN_LEFT}]
+set ROW_X2 [expr {$ARRAY_X0 + $COLUMNS * $COL_PITCH + $ROW_MARGIN_RIGHT}]
 for {set i 0} {$i < $UNITS} {incr i} {
     set xu [expr {$UNIT_X0 + $i * $UNIT_PITCH}]
-    set cc [expr {$xu + 1.255}]
-    set ca [expr {$xu + 2.9}]
-    set cb [expr {$xu + 4.745}]
-    set xd [expr {$xu + 2.1}]
-    inverter u${i}c $cc 1.0 1.5
-    inverter u${i}a $ca 0.3 0.6
-    inverter u${i}b $cb 1.0 1.5
+    set cc [expr {$xu + $INV_C_X}]
+    set ca [expr {$xu + $INV_A_X}]
+    set cb [expr {$xu + $INV_B_X}]
+    set xd [expr {$xu + $D_LINE_X}]
+    inverter u${i}c $cc $DRIVE_WN $DRIVE_WP
+    inverter u${i}a $ca $INNER_WN $INNER_WP
+    inverter u${i}b $cb $DRIVE_WN $DRIVE_WP
 
-    # outputs up to the channel
-    set xn [expr {$cc - 0.255}]
-    set xp [expr {$cb + 0.255}]
+    # take both outputs up to the channel
+    set xn [expr {$cc - $STRIP_OFFSET}]
+    set xp [expr {$cb + $STRIP_OFFSET}]
     vline metal2 $xn $NMOS_Y $track(xn$i) $LINE_W
     square via2 $xn $track(xn$i) $VIA_W
     lappend reach(xn$i) $xn
     vline metal2 $xp $NMOS_Y $track(xp$i) $LINE_W
     square via2 $xp $track(xp$i) $VIA_W
     lappend reach(xp$i) $xp
-
-    # db from A's output strip to B's gates
-    set xa [expr {$ca + 0.255}]
-    vline metal2 $xa $NMOS_Y $PMOS_Y $LINE_W
-    hline metal2 $MID_Y $xa [expr {$xa + 0.6}] $LINE_W
-    square via1 [expr {$xa + 0.6}] $MID_Y $VIA_W
-    hline metal1 $MID_Y [expr {$xa + 0.6}] $cb 0.2
-
-    # d to the gates of C and A, and down to its port
-    hline metal1 $MID_Y $cc $ca 0.2
-    square via1 $xd $MID_Y $VIA_W
-    vline metal2 $xd $MID_Y $PORT_Y $LINE_W
-    port_label d$i metal2 $xd $PORT_Y
-
-    # sources to the rails
-    strap [expr {$cc + 0.255}] $NMOS_Y $VRN_RAIL_Y via2
-    strap [expr {$cc + 0.255}] $PMOS_Y $VRP_RAIL_Y via2
-    strap [expr {$ca - 0.255}] $NMOS_Y $VSS_RAIL_Y via1
-    strap [expr {$ca - 0.255}] $PMOS_Y $VDD_RAIL_Y via1
-    strap [expr {$cb - 0.255}] $NMOS_Y $VRN_RAIL_Y via2
-    strap [expr {$cb - 0.255}] $PMOS_Y $VRP_RAIL_Y via2
-
-    # keep every output clear of the bar drops
     foreach x [list $xn $xp] {
         set offset [expr {fmod($x - $ARRAY_X0, $COL_PITCH)}]
         if {abs($offset - $COL_PITCH / 2.0) > 0.01} {fail "unit $i output at $x um lines up with a bar drop"}
     }
+
+    # carry db from A's output strip to B's gates
+    set xa [expr {$ca + $STRIP_OFFSET}]
+    vline metal2 $xa $NMOS_Y $PMOS_Y $LINE_W
+    hline metal2 $MID_Y $xa [expr {$xa + $DB_JOG}] $LINE_W
+    square via1 [expr {$xa + $DB_JOG}] $MID_Y $VIA_W
+    hline metal1 $MID_Y [expr {$xa + $DB_JOG}] $cb $GATE_LINE_W
+
+    # bring d to the gates of C and A, and down to its port
+    hline metal1 $MID_Y $cc $ca $GATE_LINE_W
+    square via1 $xd $MID_Y $VIA_W
+    vline metal2 $xd $MID_Y $PORT_Y $LINE_W
+    port_label d$i metal2 $xd $PORT_Y
+
+    # join the sources to the rails
+    strap [expr {$cc + $STRIP_OFFSET}] $NMOS_Y $VRN_RAIL_Y via2
+    strap [expr {$cc + $STRIP_OFFSET}] $PMOS_Y $VRP_RAIL_Y via2
+    strap [expr {$ca - $STRIP_OFFSET}] $NMOS_Y $VSS_RAIL_Y via1
+    strap [expr {$ca - $STRIP_OFFSET}] $PMOS_Y $VDD_RAIL_Y via1
+    strap [expr {$cb - $STRIP_OFFSET}] $NMOS_Y $VRN_RAIL_Y via2
+    strap [expr {$cb - $STRIP_OFFSET}] $PMOS_Y $VRP_RAIL_Y via2
 }
 
-# Rails and taps of the unit row
-proc tap {diffusion contact y x1 x2} {
-    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect metal1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
-}
+# Lay the rails and taps of the unit row
 tap psubdiff psubdiffcont $VSS_RAIL_Y $ROW_X1 $ROW_X2
 hline metal3 $VRN_RAIL_Y $ROW_X1 $ROW_X2 $RAIL_W
 hline metal3 $VRP_RAIL_Y $ROW_X1 $ROW_X2 $RAIL_W
-rect nwell [expr {$ROW_X1 - 0.4}] 3.95 [expr {$ROW_X2 + 0.4}] [expr {$VDD_RAIL_Y + 0.6}]
+rect nwell [expr {$ROW_X1 - $WELL_MARGIN}] $ROW_WELL_Y [expr {$ROW_X2 + $WELL_MARGIN}] [expr {$VDD_RAIL_Y + $WELL_OVER_TAP}]
 tap nsubdiff nsubdiffcont $VDD_RAIL_Y $ROW_X1 $ROW_X2
 
-# Vias from one metal to another, with pads for minimum area
-proc stack {x y low high} {
-    global VIA_W
-    for {set level $low} {$level < $high} {incr level} {
-        if {$level == 5} {
-            square via5 $x $y 0.9
-            square metal6 $x $y 1.7
-        } else {
-            square via$level $x $y $VIA_W
-            if {$level > $low} {square metal$level $x $y 0.4}
-        }
-    }
-}
-
-# Comb a fingered device: even strips up to a Metal2 bar, odd strips down to another, gates
-# joined in Metal1 and carried past the last strip. Returns the bars, the gate line and its end.
-set GATE_REACH 0.8
-proc comb {name fingers {up ""} {down ""}} {
-    global LINE_W GATE_REACH
-    set first [expr {$fingers == 1 ? "D" : "D0"}]
-    set second [expr {$fingers == 1 ? "S" : "S1"}]
-    lassign [pin $name $first] x0 y0
-    lassign [pin $name $second] x1
-    lassign [pin $name G] gx gy
-    set pitch [expr {$x1 - $x0}]
-    set width [dict get $::params($name) w]
-    if {$up eq ""} {set up [expr {$y0 + $width / 2.0 + 0.9}]}
-    if {$down eq ""} {set down [expr {$y0 - $width / 2.0 - 0.5}]}
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set x [expr {$x0 + $k * $pitch}]
-        if {$k % 2 == 0} {vline metal2 $x $y0 $up $LINE_W} else {vline metal2 $x $y0 $down $LINE_W}
-    }
-    set x_end [expr {$x0 + $fingers * $pitch}]
-    set odd_end [expr {$x_end - ($fingers % 2 == 0 ? $pitch : 0)}]
-    hline metal2 $up $x0 [expr {$fingers % 2 == 0 ? $x_end : $x_end - $pitch}] 0.3
-    hline metal2 $down [expr {$x0 + $pitch}] $odd_end 0.3
-    set gate_end [expr {$x_end + $GATE_REACH}]
-    hline metal1 $gy $gx $gate_end 0.2
-    return [list $up $down $gy $x0 $x_end $pitch $gate_end]
-}
-
-proc mos {kind name params ref x y} {
-    set ::params($name) $params
-    device $kind $name $params $ref $x $y
-}
-
-# Rail switches and decoupling, left of the unit row. Room is left above the
-# capacitors for more decoupling.
-set RAIL_X -12.0
-set RAIL_NMOS_Y -5.0
-set RAIL_PMOS_Y 12.0
-set VRP_X -8.0
-set VRN_X -2.5
-set EDGE_X -52.0
-set DECAP_W 36.5
-set DECAP_X -29.5
-set DECAP_Y1 40.0
-set DECAP_Y2 80.0
-
-mos sg13_lv_nmos railn {w 5 l 0.13 nf 2 topc 1 botc 0 viagate 0 conn_gates 1} D0 $RAIL_X $RAIL_NMOS_Y
-lassign [comb railn 2] up down gate x0 x1
-vline metal2 $x0 $up $VRN_RAIL_Y 0.3
+# Draw the rail switches left of the unit row
+mos sg13_lv_nmos railn [list w $RAIL_WN l $L_MIN nf $RAIL_NMOS_FINGERS topc 1 botc 0 viagate 0 conn_gates 1] D0 $RAIL_X $RAIL_NMOS_Y
+lassign [comb railn $RAIL_NMOS_FINGERS] up down gate x0 x1
+vline metal2 $x0 $up $VRN_RAIL_Y $BAR_W
 square via2 $x0 $VRN_RAIL_Y $VIA_W
-hline metal2 $down $EDGE_X $x1 0.3
+hline metal2 $down $EDGE_X $x1 $BAR_W
 port_label vrefn metal2 $EDGE_X $down
-hline metal1 $gate $EDGE_X $x1 0.2
+hline metal1 $gate $EDGE_X $x1 $GATE_LINE_W
 set pdb_y $gate
 
-mos sg13_lv_pmos railp {w 5 l 0.13 nf 4 topc 1 botc 0 viagate 0 conn_gates 1} D0 $RAIL_X $RAIL_PMOS_Y
-lassign [comb railp 4] up down gate x0 x1
-hline metal2 $up $x0 $VRP_X 0.3
+mos sg13_lv_pmos railp [list w $RAIL_WP l $L_MIN nf $RAIL_PMOS_FINGERS topc 1 botc 0 viagate 0 conn_gates 1] D0 $RAIL_X $RAIL_PMOS_Y
+lassign [comb railp $RAIL_PMOS_FINGERS] up down gate x0 x1
+hline metal2 $up $x0 $VRP_X $BAR_W
 square via2 $VRP_X $up $VIA_W
-hline metal2 $down $EDGE_X $x1 0.3
+hline metal2 $down $EDGE_X $x1 $BAR_W
 port_label vrefp metal2 $EDGE_X $down
-hline metal1 $gate $EDGE_X [expr {$x1 - 0.25}] 0.2
+hline metal1 $gate $EDGE_X $x1 $GATE_LINE_W
 set pd_y $gate
-rect nwell [expr {$RAIL_X - 3.0}] 3.95 [expr {$ROW_X1 + 0.1}] [expr {$RAIL_PMOS_Y + 3.6}]
+rect nwell [expr {$RAIL_X - $RAIL_WELL_LEFT}] $ROW_WELL_Y [expr {$ROW_X1 + 0.1}] [expr {$RAIL_PMOS_Y + $RAIL_WELL_TOP}]
 
-# rails out to the switches
+# Run the rails out to the switches
+set decap_landing [expr {$DECAP_Y1 - $DECAP_W / 2.0 - $DECAP_LANDING}]
 hline metal3 $VRP_RAIL_Y $VRP_X $ROW_X1 $RAIL_W
-vline metal3 $VRP_X $VRP_RAIL_Y [expr {$DECAP_Y1 - $DECAP_W / 2.0 - 3.0}] 0.4
+vline metal3 $VRP_X $VRP_RAIL_Y $decap_landing $RAIL_W
 hline metal3 $VRN_RAIL_Y $VRN_X $ROW_X1 $RAIL_W
-hline metal3 $VRN_RAIL_Y [expr {$RAIL_X - 0.2}] $VRN_X $RAIL_W
+hline metal3 $VRN_RAIL_Y $RAIL_X $VRN_X $RAIL_W
 
-# decoupling: top plates on the rails, bottom plates to vss
+# Place the decoupling above the switches, top plates on the rails, bottom plates to vss.
+# Room is left above them for more.
 foreach {name y net_x} [list decap_p $DECAP_Y1 $VRP_X decap_n $DECAP_Y2 $VRN_X] {
-    mos cap_cmim $name [list w $DECAP_W l $DECAP_W lmax 75 wmax 75] C1 $DECAP_X $y
-    set bottom [expr {$DECAP_Y1 - $DECAP_W / 2.0 - 3.0}]
-    rect metal6 $DECAP_X [expr {$y - 0.85}] [expr {$net_x + 0.85}] [expr {$y + 0.85}]
-    rect metal6 [expr {$net_x - 0.85}] $bottom [expr {$net_x + 0.85}] [expr {$y + 0.85}]
+    mos cap_cmim $name [list w $DECAP_W l $DECAP_W lmax $CAP_MAX wmax $CAP_MAX] C1 $DECAP_X $y
+    set half [expr {$TOP_PAD_W / 2.0}]
+    rect metal6 $DECAP_X [expr {$y - $half}] [expr {$net_x + $half}] [expr {$y + $half}]
+    rect metal6 [expr {$net_x - $half}] $decap_landing [expr {$net_x + $half}] [expr {$y + $half}]
 }
-stack $VRP_X [expr {$DECAP_Y1 - $DECAP_W / 2.0 - 3.0}] 3 6
-stack $VRN_X [expr {$DECAP_Y1 - $DECAP_W / 2.0 - 3.0}] 4 6
-vline metal4 $VRN_X [expr {$DECAP_Y1 - $DECAP_W / 2.0 - 3.0}] $VRN_RAIL_Y 0.4
+stack $VRP_X $decap_landing 3 6
+stack $VRN_X $decap_landing 4 6
+vline metal4 $VRN_X $decap_landing $VRN_RAIL_Y $LINK_W
 stack $VRN_X $VRN_RAIL_Y 3 4
 
-set plate_x [expr {$DECAP_X - $DECAP_W / 2.0 - 1.5}]
-rect metal5 [expr {$plate_x - 0.5}] [expr {$DECAP_Y1 - $DECAP_W / 2.0 - 2.0}] [expr {$DECAP_X - $DECAP_W / 2.0}] [expr {$DECAP_Y2 + $DECAP_W / 2.0}]
-stack $plate_x [expr {$DECAP_Y1 - $DECAP_W / 2.0 - 1.5}] 3 5
-vline metal3 $plate_x [expr {$DECAP_Y1 - $DECAP_W / 2.0 - 1.5}] $VSS_RAIL_Y 0.4
+set decap_left [expr {$DECAP_X - $DECAP_W / 2.0}]
+set plate_x [expr {$decap_left - $PLATE_OFFSET}]
+set plate_y [expr {$DECAP_Y1 - $DECAP_W / 2.0 - $PLATE_OFFSET}]
+rect metal5 [expr {$plate_x - $PLATE_STRIP_W / 2.0}] [expr {$plate_y - $PLATE_STRIP_W / 2.0}] $decap_left [expr {$DECAP_Y2 + $DECAP_W / 2.0}]
+stack $plate_x $plate_y 3 5
+vline metal3 $plate_x $plate_y $VSS_RAIL_Y $RAIL_W
 stack $plate_x $VSS_RAIL_Y 1 3
 
-# substrate ties under the switches
+# Tie the substrate and well under the switches
 tap psubdiff psubdiffcont $VSS_RAIL_Y $EDGE_X $ROW_X1
-tap nsubdiff nsubdiffcont $VDD_RAIL_Y [expr {$RAIL_X - 2.5}] $ROW_X1
+tap nsubdiff nsubdiffcont $VDD_RAIL_Y [expr {$RAIL_X - $RAIL_TAP_LEFT}] $ROW_X1
 
-# dummies' heads to vss
-set VSS_X [expr {$ARRAY_X0 - 2.0}]
+# Tie the dummies' heads to vss
+set VSS_X [expr {$ARRAY_X0 - $COL_PITCH}]
 lappend reach(vss) $VSS_X
 lappend topreach(vss) $VSS_X
 vline metal2 $VSS_X $VSS_RAIL_Y $toptrack(vss) $LINE_W
@@ -421,48 +543,46 @@ square via1 $VSS_X $VSS_RAIL_Y $VIA_W
 square via2 $VSS_X $track(vss) $VIA_W
 square via2 $VSS_X $toptrack(vss) $VIA_W
 
-# C1: two units a side, placed p n n p in one row over the array
-set C1_W 32.43
-set C1_PITCH 38.0
-set C1_X0 24.0
-set STRAP_Y [expr {$TOP_Y0 + 3.5}]
-set C1_Y [expr {$STRAP_Y + 3.0 + $C1_W / 2.0 + 0.6}]
-set Y1N_BUS [expr {$C1_Y + $C1_W / 2.0 + 3.0}]
-set Y1P_BUS [expr {$Y1N_BUS + 1.5}]
+# Place C1 over the array, two units a side in a p n n p row: top plates down to the summing
+# tracks, bottom plates up to the output buses
+set STRAP_Y [expr {$TOP_Y0 + $C1_STRAP_GAP}]
+set C1_Y [expr {$STRAP_Y + $C1_GAP + $C1_W / 2.0 + $MIM_BORDER}]
+set Y1N_BUS [expr {$C1_Y + $C1_W / 2.0 + $BUS_GAP}]
+set Y1P_BUS [expr {$Y1N_BUS + $BUS_PITCH}]
 set k 0
 foreach {name top bottom} {c1p_a sump y1n c1n_a sumn y1p c1n_b sumn y1p c1p_b sump y1n} {
     set x [expr {$C1_X0 + $k * $C1_PITCH}]
     set c1_x($name) $x
-    mos cap_cmim $name [list w $C1_W l $C1_W lmax 75 wmax 75] C1 $x $C1_Y
-    rect metal6 [expr {$x - 0.85}] $STRAP_Y [expr {$x + 0.85}] $C1_Y
+    mos cap_cmim $name [list w $C1_W l $C1_W lmax $CAP_MAX wmax $CAP_MAX] C1 $x $C1_Y
+    rect metal6 [expr {$x - $TOP_PAD_W / 2.0}] $STRAP_Y [expr {$x + $TOP_PAD_W / 2.0}] $C1_Y
     stack $x $STRAP_Y 4 6
-    vline metal4 $x $STRAP_Y $toptrack($top) 0.4
+    vline metal4 $x $STRAP_Y $toptrack($top) $LINK_W
     stack $x $toptrack($top) 3 4
     set bus [expr {$bottom eq "y1n" ? $Y1N_BUS : $Y1P_BUS}]
-    set tab_x [expr {$x + $C1_W / 2.0 - 2.0}]
-    rect metal5 [expr {$tab_x - 0.5}] [expr {$C1_Y + $C1_W / 2.0}] [expr {$tab_x + 0.5}] [expr {$bus + 0.5}]
+    set tab_x [expr {$x + $C1_W / 2.0 - $C1_TAB_INSET}]
+    rect metal5 [expr {$tab_x - $TAB_W / 2.0}] [expr {$C1_Y + $C1_W / 2.0}] [expr {$tab_x + $TAB_W / 2.0}] [expr {$bus + $TAB_W / 2.0}]
     stack $tab_x $bus 4 5
     lappend bus_reach($bottom) $tab_x
     incr k
 }
-if {abs(($c1_x(c1p_a) + $c1_x(c1p_b)) - ($c1_x(c1n_a) + $c1_x(c1n_b))) > 0.001} {
+if {abs(($c1_x(c1p_a) + $c1_x(c1p_b)) - ($c1_x(c1n_a) + $c1_x(c1n_b))) > $CENTROID_TOL} {
     fail "C1p and C1n centroids differ"
 }
 
-# Reset switches: one transmission gate a side, above the C1 buses
-set RST_NMOS_Y [expr {$Y1P_BUS + 4.0}]
-set RST_PMOS_Y [expr {$RST_NMOS_Y + 5.0}]
-set RST_TOP_Y [expr {$RST_PMOS_Y + 4.0}]
+# Draw the reset switches over the buses, one transmission gate a side
+set RST_NMOS_Y [expr {$Y1P_BUS + $RST_NMOS_RISE}]
+set RST_PMOS_Y [expr {$RST_NMOS_Y + $RST_PMOS_RISE}]
+set RST_TOP_Y [expr {$RST_PMOS_Y + $RST_TOP_RISE}]
 foreach {name cap bus_net} {rsta c1p_a y1n rstb c1n_a y1p} {
-    set x [expr {$c1_x($cap) + 3.0}]
-    mos sg13_lv_nmos ${name}n {w 2 l 0.13 topc 1 botc 0 viagate 0} D [expr {$x - 0.255}] $RST_NMOS_Y
-    mos sg13_lv_pmos ${name}p {w 4 l 0.13 topc 0 botc 1 viagate 0} D [expr {$x - 0.255}] $RST_PMOS_Y
-    set left [expr {$x - 0.255}]
-    set right [expr {$x + 0.255}]
+    set x [expr {$c1_x($cap) + $RST_OFFSET}]
+    set left [expr {$x - $STRIP_OFFSET}]
+    set right [expr {$x + $STRIP_OFFSET}]
+    mos sg13_lv_nmos ${name}n [list w $RST_WN l $L_MIN topc 1 botc 0 viagate 0] D $left $RST_NMOS_Y
+    mos sg13_lv_pmos ${name}p [list w $RST_WP l $L_MIN topc 0 botc 1 viagate 0] D $left $RST_PMOS_Y
     vline metal2 $left $RST_NMOS_Y $RST_TOP_Y $LINE_W
     stack $left $RST_TOP_Y 2 6
-    rect metal6 [expr {$c1_x($cap) - 0.85}] [expr {$C1_Y}] [expr {$c1_x($cap) + 0.85}] [expr {$RST_TOP_Y + 0.85}]
-    hline metal6 $RST_TOP_Y $c1_x($cap) $left 1.7
+    rect metal6 [expr {$c1_x($cap) - $TOP_PAD_W / 2.0}] $C1_Y [expr {$c1_x($cap) + $TOP_PAD_W / 2.0}] [expr {$RST_TOP_Y + $TOP_PAD_W / 2.0}]
+    hline metal6 $RST_TOP_Y $c1_x($cap) $left $TOP_PAD_W
     set bus [expr {$bus_net eq "y1n" ? $Y1N_BUS : $Y1P_BUS}]
     vline metal2 $right $RST_PMOS_Y $bus $LINE_W
     stack $right $bus 2 4
@@ -471,93 +591,88 @@ foreach {name cap bus_net} {rsta c1p_a y1n rstb c1n_a y1p} {
     lassign [pin ${name}p G] gx pgate
     set rst_gate($name) [list $x $ngate $pgate]
 }
-# supply straps up the right side, and the reset switches' taps
-set VSS_STRAP_X [expr {$ROW_X2 + 3.0}]
-set VDD_STRAP_X [expr {$ROW_X2 + 5.0}]
-set STRAP_TOP [expr {$RST_TOP_Y + 2.0}]
-hline metal1 $VSS_RAIL_Y $ROW_X2 $VSS_STRAP_X 0.4
-hline metal1 $VDD_RAIL_Y $ROW_X2 $VDD_STRAP_X 0.4
-stack $VSS_STRAP_X $VSS_RAIL_Y 1 4
-stack $VDD_STRAP_X $VDD_RAIL_Y 1 4
-vline metal4 $VSS_STRAP_X $VSS_RAIL_Y $STRAP_TOP 0.8
-vline metal4 $VDD_STRAP_X $VDD_RAIL_Y $STRAP_TOP 0.8
-port_label vss metal1 $EDGE_X $VSS_RAIL_Y
-port_label vdd metal1 $ROW_X2 $VDD_RAIL_Y
-
-set rst_ptap [expr {$RST_NMOS_Y - 2.2}]
-set rst_ntap [expr {$RST_PMOS_Y + 3.0}]
-set rst_x1 [expr {$c1_x(c1p_a) + 1.0}]
-tap psubdiff psubdiffcont $rst_ptap $rst_x1 [expr {$c1_x(c1n_a) + 5.0}]
-hline metal1 $rst_ptap $rst_x1 $VSS_STRAP_X 0.4
-stack $VSS_STRAP_X $rst_ptap 1 4
-rect nwell [expr {$rst_x1 - 0.4}] [expr {$RST_PMOS_Y - 2.6}] [expr {$c1_x(c1n_a) + 5.4}] [expr {$rst_ntap + 0.6}]
-tap nsubdiff nsubdiffcont $rst_ntap $rst_x1 [expr {$c1_x(c1n_a) + 5.0}]
-hline metal1 $rst_ntap $rst_x1 $VDD_STRAP_X 0.4
-stack $VDD_STRAP_X $rst_ntap 1 4
-
 lassign $rst_gate(rsta) xa na pa
 lassign $rst_gate(rstb) xb nb pb
-hline metal1 $na $xa $xb 0.2
-hline metal1 $pa $xa $xb 0.2
+hline metal1 $na $xa $xb $GATE_LINE_W
+hline metal1 $pa $xa $xb $GATE_LINE_W
 port_label rst1 metal1 $xb $nb
 port_label rst1b metal1 $xb $pb
 
-# Op-amp 1, its own cell above the reset switches: two nmos rows, a routing channel, the pmos
-# row, the capacitors in two rows over it, and the resistor bars beside them. Every pin reaches
-# its channel track through one Metal4 vertical.
+# Run the supply rails out to the straps on the right
+set VSS_STRAP_X [expr {$ROW_X2 + $VSS_STRAP_OFFSET}]
+set VDD_STRAP_X [expr {$ROW_X2 + $VDD_STRAP_OFFSET}]
+set STRAP_TOP [expr {$RST_TOP_Y + $STRAP_OVER_RST}]
+hline metal1 $VSS_RAIL_Y $ROW_X2 $VSS_STRAP_X $RAIL_W
+hline metal1 $VDD_RAIL_Y $ROW_X2 $VDD_STRAP_X $RAIL_W
+stack $VSS_STRAP_X $VSS_RAIL_Y 1 4
+stack $VDD_STRAP_X $VDD_RAIL_Y 1 4
+port_label vss metal1 $EDGE_X $VSS_RAIL_Y
+port_label vdd metal1 $ROW_X2 $VDD_RAIL_Y
+
+# Tie the reset switches' substrate and well to the straps
+set rst_ptap [expr {$RST_NMOS_Y - $RST_PTAP_DROP}]
+set rst_ntap [expr {$RST_PMOS_Y + $RST_NTAP_RISE}]
+set rst_x1 [expr {$c1_x(c1p_a) + $RST_TAP_LEFT}]
+set rst_x2 [expr {$c1_x(c1n_a) + $RST_TAP_RIGHT}]
+tap psubdiff psubdiffcont $rst_ptap $rst_x1 $rst_x2
+hline metal1 $rst_ptap $rst_x1 $VSS_STRAP_X $RAIL_W
+stack $VSS_STRAP_X $rst_ptap 1 4
+rect nwell [expr {$rst_x1 - $WELL_MARGIN}] [expr {$RST_PMOS_Y - $RST_WELL_DROP}] [expr {$rst_x2 + $WELL_MARGIN}] [expr {$rst_ntap + $WELL_OVER_TAP}]
+tap nsubdiff nsubdiffcont $rst_ntap $rst_x1 $rst_x2
+hline metal1 $rst_ntap $rst_x1 $VDD_STRAP_X $RAIL_W
+stack $VDD_STRAP_X $rst_ntap 1 4
+
+# Op-amp 1 cell over the reset switches: two nmos rows, a routing channel, the pmos row, the
+# capacitors in two rows over it, and the resistor bars beside them. Every pin reaches its
+# channel track through one Metal4 vertical. Each track of a differential pair lies between
+# quiet nets, to keep the pair's coupling low.
 load opamp
-set OP_X0 6.0
-set OP_Y [expr {$STRAP_TOP + 4.0}]
-set ROW_GAP 3.0
-set N1_Y [expr {$OP_Y + 2.2}]
-set N2_Y [expr {$N1_Y + 7.0}]
-# Each track of a differential pair lies between quiet nets, to keep the pair's coupling low
+set OP_Y [expr {$STRAP_TOP + $OP_GAP}]
+set N1_Y [expr {$OP_Y + $N1_RISE}]
+set N2_Y [expr {$N1_Y + $N2_RISE}]
 set OP_NETS {inp vcm inn ibias dp pd dn pdb gp tail gn ctail zp sa zn sb outp cmg outn vcmg cms pcm}
-set OP_TRACK_PITCH 1.0
-set CH_Y0 [expr {$N2_Y + 5.0}]
+set CH_Y0 [expr {$N2_Y + $CHANNEL_GAP}]
 set idx 0
 foreach net $OP_NETS {set optrack($net) [expr {$CH_Y0 + $idx * $OP_TRACK_PITCH}]; incr idx}
 set CH_Y1 [expr {$CH_Y0 + ([llength $OP_NETS] - 1) * $OP_TRACK_PITCH}]
-set P1_Y [expr {$CH_Y1 + 6.0}]
-set VDD_TAP_Y [expr {$P1_Y + 3.9}]
+set P1_Y [expr {$CH_Y1 + $P1_RISE}]
+set VDD_TAP_Y [expr {$P1_Y + $VDD_TAP_RISE}]
 
-# Metal4 verticals, kept for the clearance check
+# Keep every Metal4 vertical for the clearance check, the supply straps first
 set verticals [list [list $VSS_STRAP_X $VSS_RAIL_Y $VDD_TAP_Y vss] [list $VDD_STRAP_X $VDD_RAIL_Y $VDD_TAP_Y vdd]]
+
+# Take a pin down or up to its track
 proc drop {net x y low} {
-    global optrack VIA_W verticals
+    global optrack VIA_W LINK_W verticals
     stack $x $y $low 4
-    vline metal4 $x $y $optrack($net) 0.4
+    vline metal4 $x $y $optrack($net) $LINK_W
     square via3 $x $optrack($net) $VIA_W
     lappend ::opreach($net) $x
     lappend verticals [list $x [expr {min($y, $optrack($net))}] [expr {max($y, $optrack($net))}] $net]
 }
 
-# First place from a list where a Metal4 vertical from y to the net's track stays clear
+# Pick the first place from a list where a Metal4 vertical from y to the net's track stays clear
+proc clear_of {x y1 y2 net} {
+    global verticals M4_PITCH M4_END_CLEAR
+    foreach vertical $verticals {
+        lassign $vertical xb yb1 yb2 netb
+        if {($netb eq $net && abs($x - $xb) < 0.001) || abs($x - $xb) >= $M4_PITCH} continue
+        if {$y1 > $yb2 + $M4_END_CLEAR || $yb1 > $y2 + $M4_END_CLEAR} continue
+        return $netb
+    }
+    return ""
+}
 proc pick {net candidates y} {
-    global optrack verticals
+    global optrack
     set y1 [expr {min($y, $optrack($net))}]
     set y2 [expr {max($y, $optrack($net))}]
     foreach x $candidates {
-        set clear 1
-        foreach vertical $verticals {
-            lassign $vertical xb yb1 yb2 netb
-            if {($netb eq $net && abs($x - $xb) < 0.001) || abs($x - $xb) >= 0.65} continue
-            if {$y1 > $yb2 + 0.8 || $yb1 > $y2 + 0.8} continue
-            set clear 0
-            break
-        }
-        if {$clear} {return $x}
+        if {[clear_of $x $y1 $y2 $net] eq ""} {return $x}
     }
     fail "no clear place for a $net pin at y = $y um"
 }
 
-proc span {from to step} {
-    set values {}
-    for {set x $from} {$x <= $to + 0.001} {set x [expr {$x + $step}]} {lappend values $x}
-    return $values
-}
-
-# Devices in rows: name, kind, w (a finger), l, fingers, up bar net, gate net, down bar net.
+# Device rows: name, kind, w (a finger), l, fingers, up bar net, gate net, down bar net.
 # vss and vdd bars go to the taps.
 set N1_DEVICES {
     m9 sg13_lv_nmos 2 0.5 16 outn gn vss
@@ -591,7 +706,7 @@ set P1_DEVICES {
 
 # Place a row, comb every device, and send its pins to the channel
 proc mos_row {devices y up down} {
-    global OP_X0 ROW_GAP
+    global OP_X0 ROW_GAP VIA_W PAD_W BAR_W GATE_LINE_W PIN_STEP PIN_REACH GATE_SPAN
     set x $OP_X0
     foreach {name kind w l fingers up_net gate_net down_net} $devices {
         mos $kind $name [list w $w l $l nf $fingers topc 1 botc 0 viagate 0 conn_gates 1] \
@@ -599,92 +714,89 @@ proc mos_row {devices y up down} {
         lassign [comb $name $fingers $up $down] bar_up bar_down gate_y x0 x_end pitch gate_end
         set ::centre($name) [expr {($x0 + $x_end) / 2.0}]
         foreach {net bar_y} [list $up_net $bar_up $down_net $bar_down] {
+            set from [expr {$bar_y == $bar_up ? $x0 : $x0 + $pitch}]
             if {$net eq "vdd" || $net eq "vss"} {
-                for {set k 0} {$k <= $fingers} {incr k 2} {
-                    set strip [expr {$x0 + $k * $pitch + ($bar_y == $bar_down ? $pitch : 0)}]
-                    if {$strip <= $x_end} {square via1 $strip $bar_y $::VIA_W}
+                for {set strip $from} {$strip <= $x_end + 0.001} {set strip [expr {$strip + 2 * $pitch}]} {
+                    square via1 $strip $bar_y $VIA_W
                 }
-            } else {
-                set bar_end [expr {$bar_y == $bar_up ? $x_end : $x_end - $pitch}]
-                if {$fingers == 1} {set bar_end [expr {$bar_y == $bar_up ? $x0 : $x0 + $pitch}]}
-                set from [expr {$bar_y == $bar_up ? $x0 : $x0 + $pitch}]
-                set candidates [span $from $bar_end 0.2]
-                lappend candidates {*}[span [expr {$bar_end + 0.2}] [expr {$bar_end + 1.6}] 0.2]
-                lappend candidates {*}[span [expr {$from - 1.6}] [expr {$from - 0.2}] 0.2]
-                set pin_x [pick $net $candidates $bar_y]
-                if {$pin_x > $bar_end} {hline metal2 $bar_y $bar_end $pin_x 0.3}
-                if {$pin_x < $from} {hline metal2 $bar_y $pin_x $from 0.3}
-                drop $net $pin_x $bar_y 2
+                continue
             }
+            set bar_end [expr {$bar_y == $bar_up ? $x_end : $x_end - $pitch}]
+            if {$fingers == 1} {set bar_end $from}
+            set candidates [span $from $bar_end $PIN_STEP]
+            lappend candidates {*}[span [expr {$bar_end + $PIN_STEP}] [expr {$bar_end + $PIN_REACH}] $PIN_STEP]
+            lappend candidates {*}[span [expr {$from - $PIN_REACH}] [expr {$from - $PIN_STEP}] $PIN_STEP]
+            set pin_x [pick $net $candidates $bar_y]
+            if {$pin_x > $bar_end} {hline metal2 $bar_y $bar_end $pin_x $BAR_W}
+            if {$pin_x < $from} {hline metal2 $bar_y $pin_x $from $BAR_W}
+            drop $net $pin_x $bar_y 2
         }
-        set gate_x [pick $gate_net [span $gate_end [expr {$gate_end + 2.4}] 0.2] $gate_y]
-        hline metal1 $gate_y $gate_end $gate_x 0.2
-        square via1 $gate_x $gate_y $::VIA_W
-        square metal2 $gate_x $gate_y 0.4
+        set gate_x [pick $gate_net [span $gate_end [expr {$gate_end + $GATE_SPAN}] $PIN_STEP] $gate_y]
+        hline metal1 $gate_y $gate_end $gate_x $GATE_LINE_W
+        square via1 $gate_x $gate_y $VIA_W
+        square metal2 $gate_x $gate_y $PAD_W
         drop $gate_net $gate_x $gate_y 2
         set x [expr {$gate_x + $ROW_GAP}]
     }
     return $x
 }
 
-set n1_end [mos_row $N1_DEVICES $N1_Y [expr {$N1_Y + 1.9}] $OP_Y]
-set n2_end [mos_row $N2_DEVICES $N2_Y [expr {$N2_Y + 3.4}] [expr {$N2_Y - 3.1}]]
-set p1_end [mos_row $P1_DEVICES $P1_Y $VDD_TAP_Y [expr {$P1_Y - 3.6}]]
+set n1_end [mos_row $N1_DEVICES $N1_Y [expr {$N1_Y + $N1_UP}] $OP_Y]
+set n2_end [mos_row $N2_DEVICES $N2_Y [expr {$N2_Y + $N2_UP}] [expr {$N2_Y - $N2_DOWN}]]
+set p1_end [mos_row $P1_DEVICES $P1_Y $VDD_TAP_Y [expr {$P1_Y - $P1_DOWN}]]
 set op_x1 [expr {max($n1_end, $n2_end, $p1_end)}]
-if {abs(($centre(m1a) + $centre(m1b)) - ($centre(m2a) + $centre(m2b))) > 0.001} {
+if {abs(($centre(m1a) + $centre(m1b)) - ($centre(m2a) + $centre(m2b))) > $CENTROID_TOL} {
     fail "input pair halves are not common centroid"
 }
 
-# taps and wells of the op-amp rows, out to the supply straps
-tap psubdiff psubdiffcont $OP_Y [expr {$OP_X0 - 1.0}] $n1_end
-hline metal1 $OP_Y $n1_end $VSS_STRAP_X 0.4
+# Tie the rows to the supply straps
+tap psubdiff psubdiffcont $OP_Y [expr {$OP_X0 - $OP_TAP_LEFT}] $n1_end
+hline metal1 $OP_Y $n1_end $VSS_STRAP_X $RAIL_W
 stack $VSS_STRAP_X $OP_Y 1 4
-square metal4 $VSS_STRAP_X $OP_Y 0.8
-rect nwell [expr {$OP_X0 - 1.4}] [expr {$P1_Y - 3.4}] [expr {$p1_end + 0.4}] [expr {$VDD_TAP_Y + 0.6}]
-tap nsubdiff nsubdiffcont $VDD_TAP_Y [expr {$OP_X0 - 1.0}] $p1_end
-hline metal1 $VDD_TAP_Y $p1_end $VDD_STRAP_X 0.4
+square metal4 $VSS_STRAP_X $OP_Y $STRAP_W
+rect nwell [expr {$OP_X0 - $OP_TAP_LEFT - $WELL_MARGIN}] [expr {$P1_Y - $P1_WELL_DROP}] [expr {$p1_end + $WELL_MARGIN}] [expr {$VDD_TAP_Y + $WELL_OVER_TAP}]
+tap nsubdiff nsubdiffcont $VDD_TAP_Y [expr {$OP_X0 - $OP_TAP_LEFT}] $p1_end
+hline metal1 $VDD_TAP_Y $p1_end $VDD_STRAP_X $RAIL_W
 stack $VDD_STRAP_X $VDD_TAP_Y 1 4
-square metal4 $VDD_STRAP_X $VDD_TAP_Y 0.8
+square metal4 $VDD_STRAP_X $VDD_TAP_Y $STRAP_W
 port_label vss metal1 $n1_end $OP_Y
 port_label vdd metal1 $p1_end $VDD_TAP_Y
 
-# Capacitors in two rows over the pmos row: each pin is placed where its Metal4 stays clear
-set CAP_GAP 3.0
+# Place the capacitors in two rows over the pmos row, each pin where its Metal4 stays clear
 set CAP_ROWS {
     {c1 21 dp zp c3 14 dp gp c5 6 outp cms}
     {c2 21 dn zn c4 14 dn gn c6 6 outn cms}
 }
-set row_y [expr {$VDD_TAP_Y + 2.5}]
+set row_y [expr {$VDD_TAP_Y + $CAP_ROW_GAP}]
 set cap_end $OP_X0
 foreach row $CAP_ROWS {
     set x $OP_X0
     set pin_y $row_y
     set row_top $row_y
     foreach {name side top bottom} $row {
-        set plate [expr {$side / 2.0 + 0.6}]
+        set plate [expr {$side / 2.0 + $MIM_BORDER}]
         set cx [expr {$x + $plate}]
-        set cy [expr {$pin_y + 2.0 + $plate}]
-        mos cap_cmim $name [list w $side l $side lmax 75 wmax 75] C1 $cx $cy
-        set top_x [pick $top [span [expr {$cx - $plate + 1.0}] [expr {$cx + $plate - 3.0}] 0.2] $pin_y]
-        rect metal6 [expr {$top_x - 0.85}] $pin_y [expr {$top_x + 0.85}] $cy
-        hline metal6 $cy $top_x $cx 1.7
+        set cy [expr {$pin_y + $CAP_PIN_GAP + $plate}]
+        mos cap_cmim $name [list w $side l $side lmax $CAP_MAX wmax $CAP_MAX] C1 $cx $cy
+        set top_x [pick $top [span [expr {$cx - $plate + $CAP_PIN_INSET}] [expr {$cx + $plate - $CAP_TOP_PIN_ROOM}] $PIN_STEP] $pin_y]
+        rect metal6 [expr {$top_x - $TOP_PAD_W / 2.0}] $pin_y [expr {$top_x + $TOP_PAD_W / 2.0}] $cy
+        hline metal6 $cy $top_x $cx $TOP_PAD_W
         stack $top_x $pin_y 4 6
         drop $top $top_x $pin_y 4
-        set tab_x [pick $bottom [lreverse [span [expr {$top_x + 2.0}] [expr {$cx + $plate - 1.0}] 0.2]] $pin_y]
-        rect metal5 [expr {$tab_x - 0.5}] $pin_y [expr {$tab_x + 0.5}] [expr {$cy - $plate + 0.1}]
+        set tab_x [pick $bottom [lreverse [span [expr {$top_x + $CAP_PIN_GAP}] [expr {$cx + $plate - $CAP_PIN_INSET}] $PIN_STEP]] $pin_y]
+        rect metal5 [expr {$tab_x - $TAB_W / 2.0}] $pin_y [expr {$tab_x + $TAB_W / 2.0}] [expr {$cy - $plate + $TAB_OVERLAP}]
         stack $tab_x $pin_y 4 5
         drop $bottom $tab_x $pin_y 4
         set x [expr {$cx + $plate + $CAP_GAP}]
         set row_top [expr {max($row_top, $cy + $plate)}]
     }
     set cap_end [expr {max($cap_end, $x)}]
-    set row_y [expr {$row_top + 2.0}]
+    set row_y [expr {$row_top + $CAP_ROW_SPACING}]
 }
 
-# Resistor bars over the channel beside the pmos row and the capacitors. Chains of five bars
-# stand in for the schematic's bent resistors, with lengths set for the same resistance.
-set RES_X0 [expr {max($op_x1, $cap_end) + 1.0}]
-set RES_BOTTOM [expr {$CH_Y1 + 2.5}]
+# Stand the resistor bars over the channel beside the pmos row and the capacitors, the output
+# ones first. Chains of five bars stand in for the schematic's bent resistors, with lengths set
+# for the same resistance: name, w, l, bars, net at the first bar's bottom, net at the last top.
 set RESISTORS {
     r1 2 1 1 outp zp
     r2 2 1 1 outn zn
@@ -697,9 +809,11 @@ set RESISTORS {
     r7 0.5 5 1 ctail sa
     r8 0.5 5 1 ctail sb
 }
+set RES_X0 [expr {max($op_x1, $cap_end) + $RES_GAP}]
+set RES_BOTTOM [expr {$CH_Y1 + $RES_BOTTOM_GAP}]
 set x $RES_X0
 foreach {name w l bars from to} $RESISTORS {
-    set pitch [expr {$w + 1.5}]
+    set pitch [expr {$w + $RES_SPACE}]
     for {set k 0} {$k < $bars} {incr k} {
         set bar ${name}_$k
         mos rppd $bar [list w $w l $l bar 0 guard 0] R2 $x $RES_BOTTOM
@@ -709,104 +823,99 @@ foreach {name w l bars from to} $RESISTORS {
     for {set k 0} {$k < $bars - 1} {incr k} {
         lassign $heads($k) xa ya
         set xb [expr {$xa + $pitch}]
-        if {$k % 2 == 0} {hline metal2 $ya $xa $xb 0.3} else {hline metal2 $RES_BOTTOM $xa $xb 0.3}
+        if {$k % 2 == 0} {hline metal2 $ya $xa $xb $BAR_W} else {hline metal2 $RES_BOTTOM $xa $xb $BAR_W}
     }
     lassign $heads(0) xa ya
-    square metal2 $xa $RES_BOTTOM 0.4
+    square metal2 $xa $RES_BOTTOM $PAD_W
     drop $from $xa $RES_BOTTOM 2
     lassign $heads([expr {$bars - 1}]) xb yb
     set pin_x [expr {$xb + $pitch / 2.0}]
-    hline metal2 $yb $xb $pin_x 0.3
-    square metal2 $pin_x $yb 0.4
+    hline metal2 $yb $xb $pin_x $BAR_W
+    square metal2 $pin_x $yb $PAD_W
     drop $to $pin_x $yb 2
-    set x [expr {$x + 1.0}]
+    set x [expr {$x + $RES_GAP}]
 }
-set res_end $x
-if {$res_end > $VSS_STRAP_X - 1.0} {fail "op-amp resistors reach the supply straps at x = $res_end um"}
+if {$x > $VSS_STRAP_X - $STRAP_CLEAR} {fail "op-amp resistors reach the supply straps at x = $x um"}
 
-# Channel tracks and the op-amp's ports
-foreach net {vcm ibias pd pdb inp inn outp outn} {lappend opreach($net) $OP_X0}
+# Lay the channel tracks and label the op-amp's ports at their left ends
+set OP_PORTS {vcm ibias pd pdb inp inn outp outn}
+foreach net $OP_PORTS {lappend opreach($net) $OP_X0}
 foreach net [array names opreach] {
     set xs [lsort -real $opreach($net)]
     hline metal3 $optrack($net) [lindex $xs 0] [lindex $xs end] $TRACK_W
 }
-foreach net {vcm ibias pd pdb inp inn outp outn} {port_label $net metal3 $OP_X0 $optrack($net)}
+foreach net $OP_PORTS {port_label $net metal3 $OP_X0 $optrack($net)}
 
-# Links from the network to the op-amp: inputs from the C1 top plates, outputs to the C1
-# buses, power-down gates from the rail switches, and the supply straps
+# Back in the network: inputs from the C1 top plates, outputs down to the C1 buses, power-down
+# gates from the rail switches, and the supply straps up to the op-amp
 load core_net
+set link_y [expr {$CH_Y0 - $LINK_DROP}]
 foreach {net cap} {inp c1p_a inn c1n_a} {
     set x0 $c1_x($cap)
-    set x [pick $net [span $x0 [expr {$x0 + 10.0}] 0.2] [expr {$CH_Y0 - 1.0}]]
-    rect metal6 [expr {$x0 - 0.85}] $RST_TOP_Y [expr {$x0 + 0.85}] [expr {$CH_Y0 - 1.0}]
-    hline metal6 [expr {$CH_Y0 - 1.0}] $x0 $x 1.7
-    stack $x [expr {$CH_Y0 - 1.0}] 4 6
-    vline metal4 $x [expr {$CH_Y0 - 1.0}] $optrack($net) 0.4
+    set x [pick $net [span $x0 [expr {$x0 + $LINK_SPAN}] $PIN_STEP] $link_y]
+    rect metal6 [expr {$x0 - $TOP_PAD_W / 2.0}] $RST_TOP_Y [expr {$x0 + $TOP_PAD_W / 2.0}] $link_y
+    hline metal6 $link_y $x0 $x $TOP_PAD_W
+    stack $x $link_y 4 6
+    vline metal4 $x $link_y $optrack($net) $LINK_W
     square via3 $x $optrack($net) $VIA_W
     hline metal3 $optrack($net) $OP_X0 $x $TRACK_W
-    lappend verticals [list $x [expr {$CH_Y0 - 1.0}] $optrack($net) $net]
-}
-set OUTP_X [pick outp [span [expr {$c1_x(c1n_a) + 12.0}] [expr {$VSS_STRAP_X - 2.0}] 0.2] $Y1P_BUS]
-set OUTN_X [pick outn [span [expr {$OUTP_X + 1.0}] [expr {$VSS_STRAP_X - 1.0}] 0.2] $Y1P_BUS]
-vline metal4 $OUTP_X $Y1P_BUS $optrack(outp) 0.4
-square via3 $OUTP_X $optrack(outp) $VIA_W
-lappend verticals [list $OUTP_X $Y1P_BUS $optrack(outp) outp]
-vline metal4 $OUTN_X [expr {$Y1P_BUS + 1.0}] $optrack(outn) 0.4
-square via3 $OUTN_X $optrack(outn) $VIA_W
-stack $OUTN_X [expr {$Y1P_BUS + 1.0}] 4 5
-vline metal5 $OUTN_X [expr {$Y1P_BUS + 1.0}] $Y1N_BUS 0.4
-stack $OUTN_X $Y1N_BUS 4 5
-lappend verticals [list $OUTN_X $Y1P_BUS $optrack(outn) outn]
-lappend bus_reach(y1n) $OUTN_X
-lappend bus_reach(y1p) $OUTP_X
-foreach net {outp outn} {
-    set x [expr {$net eq "outp" ? $OUTP_X : $OUTN_X}]
-    hline metal3 $optrack($net) $OP_X0 $x $TRACK_W
+    lappend verticals [list $x $link_y $optrack($net) $net]
 }
 
-set PD_X [expr {$EDGE_X - 2.0}]
-set PDB_X [expr {$EDGE_X - 3.5}]
+set OUTP_X [pick outp [span [expr {$c1_x(c1n_a) + $OUT_SKIP}] [expr {$VSS_STRAP_X - 2 * $STRAP_CLEAR}] $PIN_STEP] $Y1P_BUS]
+set OUTN_X [pick outn [span [expr {$OUTP_X + $STRAP_CLEAR}] [expr {$VSS_STRAP_X - $STRAP_CLEAR}] $PIN_STEP] $Y1P_BUS]
+set outn_jog [expr {$Y1P_BUS + $OUTN_JOG}]
+vline metal4 $OUTP_X $Y1P_BUS $optrack(outp) $LINK_W
+square via3 $OUTP_X $optrack(outp) $VIA_W
+vline metal4 $OUTN_X $outn_jog $optrack(outn) $LINK_W
+square via3 $OUTN_X $optrack(outn) $VIA_W
+stack $OUTN_X $outn_jog 4 5
+vline metal5 $OUTN_X $outn_jog $Y1N_BUS $LINK_W
+stack $OUTN_X $Y1N_BUS 4 5
+lappend verticals [list $OUTP_X $Y1P_BUS $optrack(outp) outp] [list $OUTN_X $Y1P_BUS $optrack(outn) outn]
+lappend bus_reach(y1p) $OUTP_X
+lappend bus_reach(y1n) $OUTN_X
+foreach {net x} [list outp $OUTP_X outn $OUTN_X] {hline metal3 $optrack($net) $OP_X0 $x $TRACK_W}
+
+set PD_X [expr {$EDGE_X - $PD_OFFSET}]
+set PDB_X [expr {$EDGE_X - $PDB_OFFSET}]
 foreach {net x y} [list pd $PD_X $pd_y pdb $PDB_X $pdb_y] {
-    hline metal1 $y $x $EDGE_X 0.2
+    hline metal1 $y $x $EDGE_X $GATE_LINE_W
     stack $x $y 1 4
-    vline metal4 $x $y $optrack($net) 0.4
+    vline metal4 $x $y $optrack($net) $LINK_W
     square via3 $x $optrack($net) $VIA_W
     hline metal3 $optrack($net) $x $OP_X0 $TRACK_W
     lappend verticals [list $x $y $optrack($net) $net]
     port_label $net metal1 $EDGE_X $y
 }
-vline metal4 $VSS_STRAP_X $VSS_RAIL_Y $VDD_TAP_Y 0.8
-vline metal4 $VDD_STRAP_X $VDD_RAIL_Y $VDD_TAP_Y 0.8
+vline metal4 $VSS_STRAP_X $VSS_RAIL_Y $VDD_TAP_Y $STRAP_W
+vline metal4 $VDD_STRAP_X $VDD_RAIL_Y $VDD_TAP_Y $STRAP_W
 
-# Clearance of every Metal4 vertical from the others
+# Check every Metal4 vertical against the others
 set count [llength $verticals]
 for {set i 0} {$i < $count} {incr i} {
-    lassign [lindex $verticals $i] xa ya1 ya2 neta
-    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-        lassign [lindex $verticals $j] xb yb1 yb2 netb
-        if {($neta eq $netb && abs($xa - $xb) < 0.001) || abs($xa - $xb) >= 0.65} continue
-        if {$ya1 > $yb2 + 0.8 || $yb1 > $ya2 + 0.8} continue
-        fail "Metal4 of $neta at x = $xa um runs into $netb at x = $xb um"
-    }
+    lassign [lindex $verticals $i] x y1 y2 net
+    set others [lrange $verticals [expr {$i + 1}] end]
+    set saved $verticals
+    set verticals $others
+    set hit [clear_of $x $y1 $y2 $net]
+    set verticals $saved
+    if {$hit ne ""} {fail "Metal4 of $net at x = $x um runs into $hit"}
 }
-puts "op-amp 1: [llength $verticals] Metal4 verticals clear of each other"
+puts "op-amp 1: $count Metal4 verticals clear of each other"
 
-# C1 buses, the outputs
+# Lay the output buses, the array tracks, and label the network's ports
 foreach {net name} {y1n outn y1p outp} {
     set xs [lsort -real $bus_reach($net)]
     set y [expr {$net eq "y1n" ? $Y1N_BUS : $Y1P_BUS}]
-    hline metal4 $y [lindex $xs 0] [lindex $xs end] 0.4
+    hline metal4 $y [lindex $xs 0] [lindex $xs end] $LINK_W
     port_label $name metal4 [lindex $xs 0] $y
 }
-
-# Input and resonator ports at the left ends of their tracks, summing nodes at C1
 foreach net {vinp vinn y2p y2n} {
     lappend reach($net) $ROW_X1
     port_label $net metal3 $ROW_X1 $track($net)
 }
 foreach net {sump sumn} {port_label $net metal3 $c1_x(c1p_a) $toptrack($net)}
-
-# Tracks
 foreach net [array names reach] {
     set xs [lsort -real $reach($net)]
     hline metal3 $track($net) [lindex $xs 0] [lindex $xs end] $TRACK_W
@@ -816,8 +925,8 @@ foreach net [array names topreach] {
     hline metal3 $toptrack($net) [lindex $xs 0] [lindex $xs end] $TRACK_W
 }
 
-# Top cell: the network and the op-amp in place, and the core's ports labelled again on
-# small pads of the same metal, since signoff reads ports from the top cell only
+# Top cell: place the network and the op-amp where they were drawn, and label the core's ports
+# again on small pads of the same metal, since only the top cell's labels count as ports
 foreach cell {core_net opamp} {
     load $cell
     select top cell
@@ -834,7 +943,7 @@ foreach cell {core_net opamp} {
         lassign $port name layer x y
         if {$cell eq "opamp" && $name ni {vcm ibias}} continue
         set name [string map {outp y1p outn y1n ibias ib1} $name]
-        square $layer $x $y 0.2
+        square $layer $x $y $LABEL_PAD_W
         box values [um $x] [um $y] [um $x] [um $y]
         label $name c $layer
         if {$name ni {sump sumn}} {port make}
