@@ -114,7 +114,7 @@ set C1_GAP 3.0
 set C1_TAB_INSET 2.0
 set TAB_W 1.0
 set BUS_GAP 3.0
-set BUS_PITCH 1.5
+set BUS_PITCH 3.0
 
 # Reset switches
 set RST_WN 2
@@ -150,6 +150,7 @@ set P1_DOWN 3.6
 set VDD_TAP_RISE 3.9
 set P1_WELL_DROP 3.4
 set M4_PITCH 0.65
+set PARTNER_PITCH 2.0
 set M4_END_CLEAR 0.8
 set PIN_STEP 0.2
 set PIN_REACH 1.6
@@ -549,6 +550,7 @@ set STRAP_Y [expr {$TOP_Y0 + $C1_STRAP_GAP}]
 set C1_Y [expr {$STRAP_Y + $C1_GAP + $C1_W / 2.0 + $MIM_BORDER}]
 set Y1N_BUS [expr {$C1_Y + $C1_W / 2.0 + $BUS_GAP}]
 set Y1P_BUS [expr {$Y1N_BUS + $BUS_PITCH}]
+set verticals {}
 set k 0
 foreach {name top bottom} {c1p_a sump y1n c1n_a sumn y1p c1n_b sumn y1p c1p_b sump y1n} {
     set x [expr {$C1_X0 + $k * $C1_PITCH}]
@@ -563,6 +565,7 @@ foreach {name top bottom} {c1p_a sump y1n c1n_a sumn y1p c1n_b sumn y1p c1p_b su
     rect metal5 [expr {$tab_x - $TAB_W / 2.0}] [expr {$C1_Y + $C1_W / 2.0}] [expr {$tab_x + $TAB_W / 2.0}] [expr {$bus + $TAB_W / 2.0}]
     stack $tab_x $bus 4 5
     lappend bus_reach($bottom) $tab_x
+    lappend verticals [list $tab_x [expr {$C1_Y + $C1_W / 2.0}] [expr {$bus + $TAB_W / 2.0}] [string map {y1p outp y1n outn} $bottom]]
     incr k
 }
 if {abs(($c1_x(c1p_a) + $c1_x(c1p_b)) - ($c1_x(c1n_a) + $c1_x(c1n_b))) > $CENTROID_TOL} {
@@ -638,8 +641,10 @@ set CH_Y1 [expr {$CH_Y0 + ([llength $OP_NETS] - 1) * $OP_TRACK_PITCH}]
 set P1_Y [expr {$CH_Y1 + $P1_RISE}]
 set VDD_TAP_Y [expr {$P1_Y + $VDD_TAP_RISE}]
 
-# Keep every Metal4 vertical for the clearance check, the supply straps first
-set verticals [list [list $VSS_STRAP_X $VSS_RAIL_Y $VDD_TAP_Y vss] [list $VDD_STRAP_X $VDD_RAIL_Y $VDD_TAP_Y vdd]]
+# Keep every Metal4 vertical for the clearance check, with the C1 tabs and the supply straps.
+# The two nets of a differential pair keep further apart.
+set PARTNERS {dp dn dn dp outp outn outn outp inp inn inn inp gp gn gn gp zp zn zn zp}
+lappend verticals [list $VSS_STRAP_X $VSS_RAIL_Y $VDD_TAP_Y vss] [list $VDD_STRAP_X $VDD_RAIL_Y $VDD_TAP_Y vdd]
 
 # Take a pin down or up to its track
 proc drop {net x y low} {
@@ -653,10 +658,11 @@ proc drop {net x y low} {
 
 # Pick the first place from a list where a Metal4 vertical from y to the net's track stays clear
 proc clear_of {x y1 y2 net} {
-    global verticals M4_PITCH M4_END_CLEAR
+    global verticals M4_PITCH M4_END_CLEAR PARTNER_PITCH PARTNERS
     foreach vertical $verticals {
         lassign $vertical xb yb1 yb2 netb
-        if {($netb eq $net && abs($x - $xb) < 0.001) || abs($x - $xb) >= $M4_PITCH} continue
+        set pitch [expr {[dict exists $PARTNERS $net] && [dict get $PARTNERS $net] eq $netb ? $PARTNER_PITCH : $M4_PITCH}]
+        if {($netb eq $net && abs($x - $xb) < 0.001) || abs($x - $xb) >= $pitch} continue
         if {$y1 > $yb2 + $M4_END_CLEAR || $yb1 > $y2 + $M4_END_CLEAR} continue
         return $netb
     }
@@ -862,8 +868,10 @@ foreach {net cap} {inp c1p_a inn c1n_a} {
     lappend verticals [list $x $link_y $optrack($net) $net]
 }
 
-set OUTP_X [pick outp [span [expr {$c1_x(c1n_a) + $OUT_SKIP}] [expr {$VSS_STRAP_X - 2 * $STRAP_CLEAR}] $PIN_STEP] $Y1P_BUS]
-set OUTN_X [pick outn [span [expr {$OUTP_X + $STRAP_CLEAR}] [expr {$VSS_STRAP_X - $STRAP_CLEAR}] $PIN_STEP] $Y1P_BUS]
+set OUTP_X [pick outp [span [expr {$c1_x(c1n_a) + $OUT_SKIP}] [expr {$VSS_STRAP_X - $STRAP_CLEAR}] $PIN_STEP] $Y1P_BUS]
+lappend verticals [list $OUTP_X $Y1P_BUS $optrack(outp) outp]
+set OUTN_X [pick outn [span [expr {$OUTP_X + $STRAP_CLEAR}] [expr {$VSS_STRAP_X - $STRAP_CLEAR}] $PIN_STEP] $Y1N_BUS]
+lappend verticals [list $OUTN_X $Y1N_BUS $optrack(outn) outn]
 set outn_jog [expr {$Y1P_BUS + $OUTN_JOG}]
 vline metal4 $OUTP_X $Y1P_BUS $optrack(outp) $LINK_W
 square via3 $OUTP_X $optrack(outp) $VIA_W
@@ -872,7 +880,6 @@ square via3 $OUTN_X $optrack(outn) $VIA_W
 stack $OUTN_X $outn_jog 4 5
 vline metal5 $OUTN_X $outn_jog $Y1N_BUS $LINK_W
 stack $OUTN_X $Y1N_BUS 4 5
-lappend verticals [list $OUTP_X $Y1P_BUS $optrack(outp) outp] [list $OUTN_X $Y1P_BUS $optrack(outn) outn]
 lappend bus_reach(y1p) $OUTP_X
 lappend bus_reach(y1n) $OUTN_X
 foreach {net x} [list outp $OUTP_X outn $OUTN_X] {hline metal3 $optrack($net) $OP_X0 $x $TRACK_W}
