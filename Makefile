@@ -54,7 +54,7 @@ layout: build/lvs/core.spice
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl
-	$(PYTHON_EXE) layout/extblock.py build/layout/core.gds
+	$(PYTHON_EXE) layout/finish_gds.py build/layout/core.gds
 
 # core netlist for LVS, without the estimated wire loads that the layout replaces
 build/lvs/core.spice: spice/core.sp build/cells/opamp.spice build/cells/dac1unit.spice build/cells/railsw.spice build/cells/rstsw.spice

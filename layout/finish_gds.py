@@ -26,23 +26,23 @@ def main(path):
             cell.shapes(block).insert(shape.polygon)
         count += 1
     if count == 0:
-        sys.exit(f"extblock: no rppd bar found in {path}")
+        sys.exit(f"finish_gds: no rppd bar found in {path}")
     layout.write(path)
-    print(f"extblock: {count} rppd cells covered in {path}")
+    print(f"finish_gds: {count} rppd cells covered in {path}")
 
     # write each part with its own subtree, for its own extraction
     folder = os.path.dirname(path)
     for name in PARTS:
         cell = layout.cell(name)
         if cell is None:
-            sys.exit(f"extblock: no cell {name} in {path}")
+            sys.exit(f"finish_gds: no cell {name} in {path}")
         part = db.Layout()
         part.dbu = layout.dbu
         target = part.create_cell(name)
         target.copy_tree(cell)
         out = os.path.join(folder, f"{name}.gds")
         part.write(out)
-        print(f"extblock: wrote {out}")
+        print(f"finish_gds: wrote {out}")
 
 
 if __name__ == "__main__":
