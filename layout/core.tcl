@@ -49,6 +49,7 @@ set END_DUMMIES 2
 set RG_BARS 5
 set ARRAY_X0 4.0
 set CENTROID_TOL 0.001
+set PLACE_TOL 0.003
 
 # Tracks under and over the array
 set CHANNEL_Y0 9.4
@@ -230,7 +231,7 @@ proc mos {kind name params ref x y} {
     if {$dy > 0} {move n [um $dy]} elseif {$dy < 0} {move s [um [expr {-$dy}]]}
     select clear
     lassign [pin $name $ref] px py
-    if {abs($px - $x) > 0.003 || abs($py - $y) > 0.003} {
+    if {abs($px - $x) > $::PLACE_TOL || abs($py - $y) > $::PLACE_TOL} {
         fail "$name/$ref at $px $py, expected $x $y"
     }
 }
