@@ -26,19 +26,19 @@ C {lab_pin.sym} 340 0 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 380 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
 T {input pair, matches M1} 400 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M3 l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M3 l=0.5u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
-T {tail 16x, wide for headroom at ss} 760 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=M4 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail 16x} 760 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=M4 l=0.5u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 30 0 0 {name=l13 lab=dp}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=pcm}
 C {lab_pin.sym} 1100 -30 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=vdd}
-T {first-stage load, CMFB mirror, short L keeps the pcm pole above the CM crossing} 1120 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=M5 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {first-stage load, CMFB mirror, wider for pcm headroom at ss 85 C} 1120 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=M5 l=0.5u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 30 0 0 {name=l17 lab=dn}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=pcm}
 C {lab_pin.sym} 1460 -30 0 0 {name=l19 lab=vdd}
@@ -56,13 +56,13 @@ C {lab_pin.sym} -20 260 0 0 {name=l26 lab=dn}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 260 0 0 {name=l28 lab=vdd}
 T {output pmos, matches M6} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 260 0 0 {name=M8 l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 260 0 0 {name=M8 l=0.5u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 230 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 340 260 0 0 {name=l30 lab=gp}
 C {lab_pin.sym} 380 290 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 380 260 0 0 {name=l32 lab=vss}
-T {class-AB nmos, 12x quiescent} 400 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=M9 l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {class-AB nmos, 16x quiescent} 400 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=M9 l=0.5u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 230 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 700 260 0 0 {name=l34 lab=gn}
 C {lab_pin.sym} 740 290 0 0 {name=l35 lab=vss}
@@ -80,37 +80,37 @@ C {lab_pin.sym} 1420 260 0 0 {name=l42 lab=dp}
 C {lab_pin.sym} 1460 230 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1460 260 0 0 {name=l44 lab=vdd}
 T {cross-coupled, matches M20} 1480 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=M10 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=M10 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 0 {name=l45 lab=ibias}
 C {lab_pin.sym} 1780 260 0 0 {name=l46 lab=ibias}
 C {lab_pin.sym} 1820 290 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1820 260 0 0 {name=l48 lab=vss}
-T {reference diode, 1x} 1840 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M11 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference diode, 2 um fingers at 1/2 density so every nmos mirror keeps about 60 mV more vds than vdsat} 1840 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M11 l=0.5u w=36u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l49 lab=pcm}
 C {lab_pin.sym} -20 520 0 0 {name=l50 lab=cmg}
 C {lab_pin.sym} 20 550 0 0 {name=l51 lab=sa}
 C {lab_pin.sym} 20 520 0 0 {name=l52 lab=vss}
-T {CMFB pair, sense side, wide for headroom} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 520 0 0 {name=M12 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB pair, sense side, 3/4 of the tail at the density of M12, wide so ctail stays above vdsat of M13} 40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 520 0 0 {name=M12 l=0.5u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 490 0 0 {name=l53 lab=dp}
 C {lab_pin.sym} 340 520 0 0 {name=l54 lab=vcmg}
 C {lab_pin.sym} 380 550 0 0 {name=l55 lab=sb}
 C {lab_pin.sym} 380 520 0 0 {name=l56 lab=vss}
-T {CMFB reference half into dp, direct path pulls outputs up from a low state} 400 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=M13 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB reference half into dp, 1/8 of the tail, pulls outputs up from a low state} 400 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=M13 l=0.5u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 490 0 0 {name=l57 lab=ctail}
 C {lab_pin.sym} 700 520 0 0 {name=l58 lab=ibias}
 C {lab_pin.sym} 740 550 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 740 520 0 0 {name=l60 lab=vss}
-T {CMFB tail 4x, fast mirror pole} 760 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 520 0 0 {name=M14 l=0.5u w=3.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {CMFB tail 8x, the large diode current puts the pcm pole well above the CM crossing} 760 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 520 0 0 {name=M14 l=0.5u w=13.75u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 550 0 0 {name=l61 lab=pcm}
 C {lab_pin.sym} 1060 520 0 0 {name=l62 lab=pcm}
 C {lab_pin.sym} 1100 490 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 1100 520 0 0 {name=l64 lab=vdd}
-T {CMFB diode, ratio 4.85 balances dp at cms = vcm} 1120 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 520 0 0 {name=M15 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB diode, ratio 1.45 balances dp at cms = vcm} 1120 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 520 0 0 {name=M15 l=0.5u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 490 0 0 {name=l65 lab=dn}
 C {lab_pin.sym} 1420 520 0 0 {name=l66 lab=vcmg}
 C {lab_pin.sym} 1460 550 0 0 {name=l67 lab=sb}
@@ -140,14 +140,14 @@ C {lab_pin.sym} 700 780 0 0 {name=l82 lab=pdb}
 C {lab_pin.sym} 740 750 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 740 780 0 0 {name=l84 lab=vdd}
 T {power-down, output gate to vdd} 760 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 780 0 0 {name=R7 w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 780 0 0 {name=R7 w=1.5u l=1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 750 0 0 {name=l85 lab=sa}
 C {lab_pin.sym} 1080 810 0 0 {name=l86 lab=ctail}
-T {degeneration, sets CM loop bandwidth} 1120 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1440 780 0 0 {name=R8 w=0.5u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration, a third of R8 so both sides drop alike} 1120 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 780 0 0 {name=R8 w=0.5u l=1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1440 750 0 0 {name=l87 lab=sb}
 C {lab_pin.sym} 1440 810 0 0 {name=l88 lab=ctail}
-T {degeneration, matches R7} 1480 820 0 0 0.2 0.2 {}
+T {degeneration, sets CM loop gain} 1480 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 780 0 0 {name=C1 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 750 0 0 {name=l89 lab=dp}
 C {lab_pin.sym} 1800 810 0 0 {name=l90 lab=zp}
