@@ -14,6 +14,8 @@ set TRACK_W 0.3
 set LINK_W 0.4
 set RAIL_W 0.4
 set STRAP_W 0.8
+set OP_TRACK_W 0.2
+set OP_LINK_W 0.2
 set LABEL_PAD_W 0.2
 
 # Generated devices: strips beside an l = 0.13 gate, Metal1 on strips and gates
@@ -131,27 +133,30 @@ set RST_TAP_LEFT 1.0
 set RST_TAP_RIGHT 5.0
 
 # Supply straps
-set VSS_STRAP_OFFSET 3.0
-set VDD_STRAP_OFFSET 5.0
+set VSS_STRAP_OFFSET 11.0
+set VDD_STRAP_OFFSET 13.0
 set STRAP_OVER_RST 2.0
 
 # Op-amp 1: rows, channel and pin placement
 set OP_X0 6.0
 set OP_GAP 4.0
 set ROW_GAP 3.0
+set P1_GAP 3.0
 set N1_RISE 2.2
-set N2_RISE 7.0
-set CHANNEL_GAP 5.0
+set N2_RISE 6.2
+set N0_PITCH 5.0
+set CHANNEL_GAP 4.0
 set OP_TRACK_PITCH 1.0
-set P1_RISE 6.0
+set P1_RISE 5.0
 set N1_UP 1.9
 set N2_UP 3.4
-set N2_DOWN 3.1
+set N2_DOWN 3.7
 set P1_DOWN 3.6
 set VDD_TAP_RISE 3.9
 set P1_WELL_DROP 3.4
 set M4_PITCH 0.65
 set PARTNER_PITCH 2.0
+set SIGNAL_PITCH 1.3
 set M4_END_CLEAR 0.8
 set PIN_STEP 0.2
 set PIN_REACH 1.6
@@ -162,9 +167,11 @@ set CAP_PIN_GAP 2.0
 set CAP_PIN_INSET 1.0
 set CAP_TOP_PIN_ROOM 3.0
 set CAP_ROW_SPACING 2.0
-set RES_SPACE 1.5
+set RES_SPACE 1.0
 set RES_GAP 1.0
 set RES_BOTTOM_GAP 2.5
+set RES_CLEAR 2.5
+set RES_SLIDE 20.0
 set LINK_DROP 1.0
 set LINK_SPAN 10.0
 set OUT_SKIP 12.0
@@ -259,9 +266,10 @@ proc tap {diffusion contact y x1 x2} {
         [expr {$x2 - $TAP_CONTACT_INSET}] [expr {$y + $TAP_CONTACT_HALF}]
 }
 
-# Comb a fingered device: even strips up to a Metal2 bar, odd strips down to another, gates
-# joined in Metal1 and carried past the last strip. Returns the bars, the gate line and its end.
-proc comb {name fingers {up ""} {down ""}} {
+# Comb a fingered device: even strips up to one bar, odd strips down to another, gates joined
+# in Metal1 and carried past the last strip. A side on a tap rail ends there without a bar.
+# Returns the bars, the gate line and its end.
+proc comb {name fingers {up ""} {down ""} {up_bare 0} {down_bare 0}} {
     global LINE_W BAR_W GATE_LINE_W GATE_REACH COMB_UP COMB_DOWN
     set first [expr {$fingers == 1 ? "D" : "D0"}]
     set second [expr {$fingers == 1 ? "S" : "S1"}]
@@ -278,8 +286,8 @@ proc comb {name fingers {up ""} {down ""}} {
     }
     set x_end [expr {$x0 + $fingers * $pitch}]
     set odd_end [expr {$x_end - ($fingers % 2 == 0 ? $pitch : 0)}]
-    hline metal2 $up $x0 [expr {$fingers % 2 == 0 ? $x_end : $x_end - $pitch}] $BAR_W
-    hline metal2 $down [expr {$x0 + $pitch}] $odd_end $BAR_W
+    if {!$up_bare} {hline metal2 $up $x0 [expr {$fingers % 2 == 0 ? $x_end : $x_end - $pitch}] $BAR_W}
+    if {!$down_bare} {hline metal2 $down [expr {$x0 + $pitch}] $odd_end $BAR_W}
     set gate_end [expr {$x_end + $GATE_REACH}]
     hline metal1 $gy $gx $gate_end $GATE_LINE_W
     return [list $up $down $gy $x0 $x_end $pitch $gate_end]
@@ -626,15 +634,18 @@ tap nsubdiff nsubdiffcont $rst_ntap $rst_x1 $rst_x2
 hline metal1 $rst_ntap $rst_x1 $VDD_STRAP_X $RAIL_W
 stack $VDD_STRAP_X $rst_ntap 1 4
 
-# Op-amp 1 cell over the reset switches: two nmos rows, a routing channel, the pmos row, the
-# capacitors in two rows over it, and the resistor bars beside them. Every pin reaches its
-# channel track through one Metal4 vertical. Each track of a differential pair lies between
-# quiet nets, to keep the pair's coupling low.
+# Op-amp 1 cell over the reset switches: three nmos rows, a routing channel, the pmos row, the
+# capacitors in a row over it, and the resistor bars in two blocks beside. Every pin reaches its
+# channel track through one Metal4 vertical. Nets met mostly from below take the low tracks and
+# those met mostly from above the high ones, and every signal track lies between quiet nets, to
+# keep the signal nets' coupling low.
 load opamp
 set OP_Y [expr {$STRAP_TOP + $OP_GAP}]
-set N1_Y [expr {$OP_Y + $N1_RISE}]
+set N0_Y [expr {$OP_Y + $N1_RISE}]
+set N1_Y [expr {$N0_Y + $N0_PITCH}]
+set N1_TAP_Y [expr {$N1_Y - $N1_RISE}]
 set N2_Y [expr {$N1_Y + $N2_RISE}]
-set OP_NETS {inp vcm inn ibias dp pd dn pdb gp tail gn ctail zp sa zn sb outp cmg outn vcmg cms pcm}
+set OP_NETS {tail inp pd inn ibias sa ctail sb vcmg cmg zp vcm zn outp pcm outn gp cms gn dp pdb dn}
 set CH_Y0 [expr {$N2_Y + $CHANNEL_GAP}]
 set idx 0
 foreach net $OP_NETS {set optrack($net) [expr {$CH_Y0 + $idx * $OP_TRACK_PITCH}]; incr idx}
@@ -643,15 +654,15 @@ set P1_Y [expr {$CH_Y1 + $P1_RISE}]
 set VDD_TAP_Y [expr {$P1_Y + $VDD_TAP_RISE}]
 
 # Keep every Metal4 vertical for the clearance check, with the C1 tabs and the supply straps.
-# The two nets of a differential pair keep further apart.
+# Signal nets keep further apart, and the two nets of a differential pair further still.
 set PARTNERS {dp dn dn dp outp outn outn outp inp inn inn inp gp gn gn gp zp zn zn zp}
 lappend verticals [list $VSS_STRAP_X $VSS_RAIL_Y $VDD_TAP_Y vss] [list $VDD_STRAP_X $VDD_RAIL_Y $VDD_TAP_Y vdd]
 
 # Take a pin down or up to its track
 proc drop {net x y low} {
-    global optrack VIA_W LINK_W verticals
+    global optrack VIA_W OP_LINK_W verticals
     stack $x $y $low 4
-    vline metal4 $x $y $optrack($net) $LINK_W
+    vline metal4 $x $y $optrack($net) $OP_LINK_W
     square via3 $x $optrack($net) $VIA_W
     lappend ::opreach($net) $x
     lappend verticals [list $x [expr {min($y, $optrack($net))}] [expr {max($y, $optrack($net))}] $net]
@@ -659,10 +670,16 @@ proc drop {net x y low} {
 
 # Pick the first place from a list where a Metal4 vertical from y to the net's track stays clear
 proc clear_of {x y1 y2 net} {
-    global verticals M4_PITCH M4_END_CLEAR PARTNER_PITCH PARTNERS
+    global verticals M4_PITCH M4_END_CLEAR PARTNER_PITCH SIGNAL_PITCH PARTNERS
     foreach vertical $verticals {
         lassign $vertical xb yb1 yb2 netb
-        set pitch [expr {[dict exists $PARTNERS $net] && [dict get $PARTNERS $net] eq $netb ? $PARTNER_PITCH : $M4_PITCH}]
+        if {[dict exists $PARTNERS $net] && [dict get $PARTNERS $net] eq $netb} {
+            set pitch $PARTNER_PITCH
+        } elseif {[dict exists $PARTNERS $net] && [dict exists $PARTNERS $netb]} {
+            set pitch $SIGNAL_PITCH
+        } else {
+            set pitch $M4_PITCH
+        }
         if {($netb eq $net && abs($x - $xb) < 0.001) || abs($x - $xb) >= $pitch} continue
         if {$y1 > $yb2 + $M4_END_CLEAR || $yb1 > $y2 + $M4_END_CLEAR} continue
         return $netb
@@ -681,18 +698,20 @@ proc pick {net candidates y} {
 
 # Device rows: name, kind, w (a finger), l, fingers, up bar net, gate net, down bar net.
 # vss and vdd bars go to the taps.
+set N0_DEVICES {
+    m8 sg13_lv_nmos 2 0.5 32 outp gp vss
+    m9 sg13_lv_nmos 2 0.5 32 outn gn vss
+}
 set N1_DEVICES {
-    m9 sg13_lv_nmos 2 0.5 16 outn gn vss
-    m8 sg13_lv_nmos 2 0.5 16 outp gp vss
-    m3 sg13_lv_nmos 2 0.5 16 tail ibias vss
-    m13 sg13_lv_nmos 2 0.5 4 ctail ibias vss
-    m10 sg13_lv_nmos 2 0.5 1 ibias ibias vss
+    m3 sg13_lv_nmos 2 0.5 32 tail ibias vss
+    m13 sg13_lv_nmos 2 0.5 16 ctail ibias vss
+    m10 sg13_lv_nmos 2 0.5 2 ibias ibias vss
     m16 sg13_lv_nmos 1 0.13 1 ibias pd vss
 }
 set N2_DEVICES {
-    m11 sg13_lv_nmos 4 0.5 1 pcm cmg sa
-    m12 sg13_lv_nmos 2 0.5 1 dp vcmg sb
-    m15 sg13_lv_nmos 2 0.5 1 dn vcmg sb
+    m11 sg13_lv_nmos 4 0.5 9 pcm cmg sa
+    m12 sg13_lv_nmos 2 0.5 3 dp vcmg sb
+    m15 sg13_lv_nmos 2 0.5 3 dn vcmg sb
     m1a sg13_lv_nmos 5 1 8 dp inp tail
     m2a sg13_lv_nmos 5 1 8 dn inn tail
     m2b sg13_lv_nmos 5 1 8 dn inn tail
@@ -700,29 +719,32 @@ set N2_DEVICES {
 }
 set P1_DEVICES {
     m6 sg13_lv_pmos 6 0.3 16 vdd dp outp
-    m4 sg13_lv_pmos 2 0.5 8 vdd pcm dp
+    m4 sg13_lv_pmos 2 0.5 10 vdd pcm dp
     m20 sg13_lv_pmos 2 0.5 1 vdd dn dp
     m18 sg13_lv_pmos 1 0.13 1 vdd pdb dp
-    m14 sg13_lv_pmos 1.65 0.5 2 vdd pcm pcm
+    m14 sg13_lv_pmos 2.75 0.5 5 vdd pcm pcm
     m17 sg13_lv_pmos 1 0.13 1 vdd pdb pcm
     m19 sg13_lv_pmos 1 0.13 1 vdd pdb dn
     m21 sg13_lv_pmos 2 0.5 1 vdd dp dn
-    m5 sg13_lv_pmos 2 0.5 8 vdd pcm dn
+    m5 sg13_lv_pmos 2 0.5 10 vdd pcm dn
     m7 sg13_lv_pmos 6 0.3 16 vdd dn outn
 }
 
 # Place a row, comb every device, and send its pins to the channel
-proc mos_row {devices y up down} {
-    global OP_X0 ROW_GAP VIA_W PAD_W BAR_W GATE_LINE_W PIN_STEP PIN_REACH GATE_SPAN
+proc mos_row {devices y up down gate_top gap} {
+    global OP_X0 VIA_W PAD_W BAR_W GATE_LINE_W PIN_STEP PIN_REACH GATE_SPAN
     set x $OP_X0
     foreach {name kind w l fingers up_net gate_net down_net} $devices {
-        mos $kind $name [list w $w l $l nf $fingers topc 1 botc 0 viagate 0 conn_gates 1] \
+        set up_supply [expr {$up_net in {vdd vss}}]
+        set down_supply [expr {$down_net in {vdd vss}}]
+        mos $kind $name [list w $w l $l nf $fingers topc $gate_top botc [expr {!$gate_top}] viagate 0 conn_gates 1] \
             [expr {$fingers == 1 ? "D" : "D0"}] $x $y
-        lassign [comb $name $fingers $up $down] bar_up bar_down gate_y x0 x_end pitch gate_end
+        lassign [comb $name $fingers $up $down $up_supply $down_supply] \
+            bar_up bar_down gate_y x0 x_end pitch gate_end
         set ::centre($name) [expr {($x0 + $x_end) / 2.0}]
         foreach {net bar_y} [list $up_net $bar_up $down_net $bar_down] {
             set from [expr {$bar_y == $bar_up ? $x0 : $x0 + $pitch}]
-            if {$net eq "vdd" || $net eq "vss"} {
+            if {$net in {vdd vss}} {
                 for {set strip $from} {$strip <= $x_end + 0.001} {set strip [expr {$strip + 2 * $pitch}]} {
                     square via1 $strip $bar_y $VIA_W
                 }
@@ -743,36 +765,18 @@ proc mos_row {devices y up down} {
         square via1 $gate_x $gate_y $VIA_W
         square metal2 $gate_x $gate_y $PAD_W
         drop $gate_net $gate_x $gate_y 2
-        set x [expr {$gate_x + $ROW_GAP}]
+        set x [expr {$gate_x + $gap}]
     }
     return $x
 }
 
-set n1_end [mos_row $N1_DEVICES $N1_Y [expr {$N1_Y + $N1_UP}] $OP_Y]
-set n2_end [mos_row $N2_DEVICES $N2_Y [expr {$N2_Y + $N2_UP}] [expr {$N2_Y - $N2_DOWN}]]
-set p1_end [mos_row $P1_DEVICES $P1_Y $VDD_TAP_Y [expr {$P1_Y - $P1_DOWN}]]
-set op_x1 [expr {max($n1_end, $n2_end, $p1_end)}]
-if {abs(($centre(m1a) + $centre(m1b)) - ($centre(m2a) + $centre(m2b))) > $CENTROID_TOL} {
-    fail "input pair halves are not common centroid"
-}
+set n0_end [mos_row $N0_DEVICES $N0_Y [expr {$N0_Y + $N1_UP}] $OP_Y 0 $ROW_GAP]
+set n1_end [mos_row $N1_DEVICES $N1_Y [expr {$N1_Y + $N1_UP}] $N1_TAP_Y 0 $ROW_GAP]
+set n2_end [mos_row $N2_DEVICES $N2_Y [expr {$N2_Y + $N2_UP}] [expr {$N2_Y - $N2_DOWN}] 0 $ROW_GAP]
 
-# Tie the rows to the supply straps
-tap psubdiff psubdiffcont $OP_Y [expr {$OP_X0 - $OP_TAP_LEFT}] $n1_end
-hline metal1 $OP_Y $n1_end $VSS_STRAP_X $RAIL_W
-stack $VSS_STRAP_X $OP_Y 1 4
-square metal4 $VSS_STRAP_X $OP_Y $STRAP_W
-rect nwell [expr {$OP_X0 - $OP_TAP_LEFT - $WELL_MARGIN}] [expr {$P1_Y - $P1_WELL_DROP}] [expr {$p1_end + $WELL_MARGIN}] [expr {$VDD_TAP_Y + $WELL_OVER_TAP}]
-tap nsubdiff nsubdiffcont $VDD_TAP_Y [expr {$OP_X0 - $OP_TAP_LEFT}] $p1_end
-hline metal1 $VDD_TAP_Y $p1_end $VDD_STRAP_X $RAIL_W
-stack $VDD_STRAP_X $VDD_TAP_Y 1 4
-square metal4 $VDD_STRAP_X $VDD_TAP_Y $STRAP_W
-port_label vss metal1 $n1_end $OP_Y
-port_label vdd metal1 $p1_end $VDD_TAP_Y
-
-# Place the capacitors in two rows over the pmos row, each pin where its Metal4 stays clear
+# Place the capacitors in a row over the pmos row, each pin where its Metal4 stays clear
 set CAP_ROWS {
-    {c1 21 dp zp c3 14 dp gp c5 6 outp cms}
-    {c2 21 dn zn c4 14 dn gn c6 6 outn cms}
+    {c1 21 dp zp c3 14 dp gp c5 6 outp cms c6 6 outn cms c4 14 dn gn c2 21 dn zn}
 }
 set row_y [expr {$VDD_TAP_Y + $CAP_ROW_GAP}]
 set cap_end $OP_X0
@@ -801,57 +805,143 @@ foreach row $CAP_ROWS {
     set row_y [expr {$row_top + $CAP_ROW_SPACING}]
 }
 
-# Stand the resistor bars over the channel beside the pmos row and the capacitors, the output
-# ones first. Chains of five bars stand in for the schematic's bent resistors, with lengths set
-# for the same resistance: name, w, l, bars, net at the first bar's bottom, net at the last top.
-set RESISTORS {
-    r1 2 1 1 outp zp
-    r2 2 1 1 outn zn
-    r5 0.5 60.36 5 outp cms
-    r6 0.5 60.36 5 outn cms
-    r9 1 1 1 cms cmg
+# Resistor bars stand over the channel in two blocks, the p side's left of the pmos row and the
+# n side's right of it and of the capacitors, the shared ones with the n side. Chains of five
+# bars stand in for the schematic's bent resistors, with lengths set for the same resistance:
+# name, w, l, bars, net at the first bar's bottom, net at the last bar's top.
+set P_RESISTORS {
     r3 0.5 40.36 5 gp ibias
+    r5 0.5 60.36 5 outp cms
+    r1 2 1 1 outp zp
+}
+set N_RESISTORS {
+    r2 2 1 1 outn zn
+    r6 0.5 60.36 5 outn cms
     r4 0.5 40.36 5 gn ibias
+    r9 1 1 1 cms cmg
     r10 0.5 20 1 vcmg vcm
-    r7 0.5 5 1 ctail sa
-    r8 0.5 5 1 ctail sb
+    r7 1.5 1 1 ctail sa
+    r8 0.5 1 1 ctail sb
 }
-set RES_X0 [expr {max($op_x1, $cap_end) + $RES_GAP}]
 set RES_BOTTOM [expr {$CH_Y1 + $RES_BOTTOM_GAP}]
-set x $RES_X0
-foreach {name w l bars from to} $RESISTORS {
-    set pitch [expr {$w + $RES_SPACE}]
-    for {set k 0} {$k < $bars} {incr k} {
-        set bar ${name}_$k
-        mos rppd $bar [list w $w l $l bar 0 guard 0] R2 $x $RES_BOTTOM
-        set heads($k) [list $x [lindex [pin $bar R1] 1]]
-        set x [expr {$x + $pitch}]
+
+# List a block's pins for a start x (net, x, y), and where the block ends
+proc res_pins {chains start} {
+    global RES_SPACE RES_GAP RES_BOTTOM RPPD_HEADS
+    set pins {}
+    set x $start
+    foreach {name w l bars from to} $chains {
+        set pitch [expr {$w + $RES_SPACE}]
+        lappend pins [list $from $x $RES_BOTTOM]
+        set last [expr {$x + ($bars - 1) * $pitch}]
+        set top [expr {$RES_BOTTOM + $l + $RPPD_HEADS}]
+        lappend pins [list $to [expr {$last + $pitch / 2.0}] $top]
+        set x [expr {$last + $pitch + $RES_GAP}]
     }
-    for {set k 0} {$k < $bars - 1} {incr k} {
-        lassign $heads($k) xa ya
-        set xb [expr {$xa + $pitch}]
-        if {$k % 2 == 0} {hline metal2 $ya $xa $xb $BAR_W} else {hline metal2 $RES_BOTTOM $xa $xb $BAR_W}
-    }
-    lassign $heads(0) xa ya
-    square metal2 $xa $RES_BOTTOM $PAD_W
-    drop $from $xa $RES_BOTTOM 2
-    lassign $heads([expr {$bars - 1}]) xb yb
-    set pin_x [expr {$xb + $pitch / 2.0}]
-    hline metal2 $yb $xb $pin_x $BAR_W
-    square metal2 $pin_x $yb $PAD_W
-    drop $to $pin_x $yb 2
-    set x [expr {$x + $RES_GAP}]
+    return [list $pins $x]
 }
-if {$x > $VSS_STRAP_X - $STRAP_CLEAR} {fail "op-amp resistors reach the supply straps at x = $x um"}
+
+# Stand a block at the first start where every pin's Metal4 stays clear, and return its end
+proc resistor_block {chains starts} {
+    global RES_SPACE RES_GAP RES_BOTTOM BAR_W PAD_W PLACE_TOL optrack
+    set origin ""
+    foreach start $starts {
+        set clear 1
+        foreach pin [lindex [res_pins $chains $start] 0] {
+            lassign $pin net px py
+            if {[clear_of $px [expr {min($py, $optrack($net))}] [expr {max($py, $optrack($net))}] $net] ne ""} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {set origin $start; break}
+    }
+    if {$origin eq ""} {fail "no clear place for the resistors [lindex $chains 0] and on"}
+    set planned [lindex [res_pins $chains $origin] 0]
+    set x $origin
+    foreach {name w l bars from to} $chains {
+        if {$bars % 2 == 0} {fail "$name needs an odd number of bars to end at its top"}
+        set pitch [expr {$w + $RES_SPACE}]
+        for {set k 0} {$k < $bars} {incr k} {
+            set bar ${name}_$k
+            mos rppd $bar [list w $w l $l bar 0 guard 0] R2 $x $RES_BOTTOM
+            set heads($k) [list $x [lindex [pin $bar R1] 1]]
+            set x [expr {$x + $pitch}]
+        }
+        for {set k 0} {$k < $bars - 1} {incr k} {
+            lassign $heads($k) xa ya
+            set xb [expr {$xa + $pitch}]
+            if {$k % 2 == 0} {hline metal2 $ya $xa $xb $BAR_W} else {hline metal2 $RES_BOTTOM $xa $xb $BAR_W}
+        }
+        lassign $heads(0) xa ya
+        square metal2 $xa $RES_BOTTOM $PAD_W
+        drop $from $xa $RES_BOTTOM 2
+        lassign $heads([expr {$bars - 1}]) xb yb
+        set pin_x [expr {$xb + $pitch / 2.0}]
+        hline metal2 $yb $xb $pin_x $BAR_W
+        square metal2 $pin_x $yb $PAD_W
+        drop $to $pin_x $yb 2
+        lassign [lindex $planned 1] net px py
+        if {abs($px - $pin_x) > $PLACE_TOL || abs($py - $yb) > $PLACE_TOL} {
+            fail "$name ends at $pin_x $yb, planned at $px $py"
+        }
+        set planned [lrange $planned 2 end]
+        set x [expr {$x + $RES_GAP}]
+    }
+    return $x
+}
+
+# Stand the p side's block left of the pmos row, sliding left until clear
+set p_width [expr {[lindex [res_pins $P_RESISTORS 0.0] 1] - $RES_GAP}]
+set p_start [expr {$OP_X0 - $RES_CLEAR - $p_width}]
+resistor_block $P_RESISTORS [lreverse [span [expr {$p_start - $RES_SLIDE}] $p_start $PIN_STEP]]
+
+# Place the pmos row under the capacitors and resistors, its pins around theirs
+set p1_end [mos_row $P1_DEVICES $P1_Y $VDD_TAP_Y [expr {$P1_Y - $P1_DOWN}] 1 $P1_GAP]
+
+# Stand the n side's block right of the pmos row and the capacitors, sliding right until clear
+set n_start [expr {max($p1_end, $cap_end) + $RES_GAP}]
+set res_end [resistor_block $N_RESISTORS [span $n_start [expr {$n_start + $RES_SLIDE}] $PIN_STEP]]
+if {$res_end > $VSS_STRAP_X - $STRAP_CLEAR} {fail "op-amp resistors reach the supply straps at x = $res_end um"}
+set op_x1 [expr {max($n0_end, $n1_end, $n2_end, $p1_end)}]
+if {abs(($centre(m1a) + $centre(m1b)) - ($centre(m2a) + $centre(m2b))) > $CENTROID_TOL} {
+    fail "input pair halves are not common centroid"
+}
+
+# Tie the rows to the supply straps
+foreach {y x_end} [list $OP_Y $n0_end $N1_TAP_Y $n1_end] {
+    tap psubdiff psubdiffcont $y [expr {$OP_X0 - $OP_TAP_LEFT}] $x_end
+    hline metal1 $y $x_end $VSS_STRAP_X $RAIL_W
+    stack $VSS_STRAP_X $y 1 4
+    square metal4 $VSS_STRAP_X $y $STRAP_W
+}
+vline metal4 $VSS_STRAP_X $OP_Y $N1_TAP_Y $STRAP_W
+rect nwell [expr {$OP_X0 - $OP_TAP_LEFT - $WELL_MARGIN}] [expr {$P1_Y - $P1_WELL_DROP}] [expr {$p1_end + $WELL_MARGIN}] [expr {$VDD_TAP_Y + $WELL_OVER_TAP}]
+tap nsubdiff nsubdiffcont $VDD_TAP_Y [expr {$OP_X0 - $OP_TAP_LEFT}] $p1_end
+hline metal1 $VDD_TAP_Y $p1_end $VDD_STRAP_X $RAIL_W
+stack $VDD_STRAP_X $VDD_TAP_Y 1 4
+square metal4 $VDD_STRAP_X $VDD_TAP_Y $STRAP_W
+port_label vss metal1 $n0_end $OP_Y
+port_label vdd metal1 $p1_end $VDD_TAP_Y
 
 # Lay the channel tracks and label the op-amp's ports at their left ends
 set OP_PORTS {vcm ibias pd pdb inp inn outp outn}
-foreach net $OP_PORTS {lappend opreach($net) $OP_X0}
+foreach net {vcm ibias pd pdb} {lappend opreach($net) $OP_X0}
 foreach net [array names opreach] {
     set xs [lsort -real $opreach($net)]
-    hline metal3 $optrack($net) [lindex $xs 0] [lindex $xs end] $TRACK_W
+    set track_span($net) [list [lindex $xs 0] [lindex $xs end]]
+    hline metal3 $optrack($net) [lindex $xs 0] [lindex $xs end] $OP_TRACK_W
 }
-foreach net $OP_PORTS {port_label $net metal3 $OP_X0 $optrack($net)}
+foreach net $OP_PORTS {port_label $net metal3 [lindex $track_span($net) 0] $optrack($net)}
+
+# Run a link's Metal3 from x to the nearest end of its net's track
+proc reach_track {net x} {
+    global optrack track_span OP_TRACK_W PAD_W
+    square metal3 $x $optrack($net) $PAD_W
+    lassign $track_span($net) x1 x2
+    if {$x < $x1} {hline metal3 $optrack($net) $x $x1 $OP_TRACK_W}
+    if {$x > $x2} {hline metal3 $optrack($net) $x2 $x $OP_TRACK_W}
+}
 
 # Back in the network: inputs from the C1 top plates, outputs down to the C1 buses, power-down
 # gates from the rail switches, and the supply straps up to the op-amp
@@ -865,7 +955,7 @@ foreach {net cap} {inp c1p_a inn c1n_a} {
     stack $x $link_y 4 6
     vline metal4 $x $link_y $optrack($net) $LINK_W
     square via3 $x $optrack($net) $VIA_W
-    hline metal3 $optrack($net) $OP_X0 $x $TRACK_W
+    reach_track $net $x
     lappend verticals [list $x $link_y $optrack($net) $net]
 }
 
@@ -883,7 +973,7 @@ vline metal5 $OUTN_X $outn_jog $Y1N_BUS $LINK_W
 stack $OUTN_X $Y1N_BUS 4 5
 lappend bus_reach(y1p) $OUTP_X
 lappend bus_reach(y1n) $OUTN_X
-foreach {net x} [list outp $OUTP_X outn $OUTN_X] {hline metal3 $optrack($net) $OP_X0 $x $TRACK_W}
+foreach {net x} [list outp $OUTP_X outn $OUTN_X] {reach_track $net $x}
 
 set PD_X [expr {$EDGE_X - $PD_OFFSET}]
 set PDB_X [expr {$EDGE_X - $PDB_OFFSET}]
