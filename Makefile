@@ -27,7 +27,7 @@ clean:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # unit tests, every sign-off configuration, then the open items
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -36,10 +36,27 @@ test: netlists
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # transistor tone run at typical, with its spectrum
-tone: netlists
+tone: netlists layout
 	signoff sim signoff/hemdsm.toml tone --corner typical
 	$(PYTHON) benches/plot_tone.py build/signoff/hemdsm.sim.tone/spec/tone/typical doc/plots/tone_spectrum.png
 
 # flash quantizer sweep at every corner, about 13 minutes each
 flash: netlists
 	for corner in typical slow fast; do signoff sim benches/blocks.toml flash --corner $$corner || exit 1; done
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout
+
+# draw the core from an empty folder, since Magic reads back a stale .mag of the same name
+layout: build/lvs/core.spice
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl
+	$(PYTHON_EXE) layout/finish_gds.py build/layout/core.gds
+
+# core netlist for LVS, without the estimated wire loads that the layout replaces
+build/lvs/core.spice: spice/core.sp build/cells/opamp.spice build/cells/dac1unit.spice build/cells/railsw.spice build/cells/rstsw.spice
+	@mkdir -p build/lvs
+	grep -hv cparasitic $^ > $@
