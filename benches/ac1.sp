@@ -8,11 +8,17 @@ hemdsm op-amp 1 loop gain in the first integrator
 
 .param vcmval=0.6
 
-* supplies and references
+* supplies
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcmval}
-vrefp vrefp 0 {vcmval + 0.25}
-vrefn vrefn 0 {vcmval - 0.25}
+
+* references through the 10 ohm source impedance of the datasheet
+vrefp vrefps 0 {vcmval + 0.25}
+vrefn vrefns 0 {vcmval - 0.25}
+rrefp vrefps vrefp 10
+rrefn vrefns vrefn 10
+
+* controls
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 vrst rst 0 0
@@ -46,25 +52,28 @@ xnet2 y1p y1n s2p s2n y2p y2n
 xflash y2p y2n vrefp vrefn clk pd
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 vdd 0 flash
 
-* bench-only DC paths across C1 and C2. Inductors short the integrators at DC
-* and are open above a few kHz. A 1 Gohm resistor would leave int2 without
-* DC feedback, and its odd DAC2 code would push y2 to a rail
+* bench-only DC path across C1. Inductors short the integrator at DC and are
+* open above a few kHz. A 1 Gohm resistor would leave it without DC feedback
 l1p sump y1n 1k
 l1n sumn y1p 1k
-l2p s2p y2n 1k
-l2n s2n y2p 1k
+
+* bench-only damping across C2, which also gives int2 its DC feedback. With
+* int2 integrating, the resonator Rg closes a second loop around op-amp 1 that
+* notches the loop gain at the NTF zero near 1.16 MHz and hides the margin
+xd2p s2p y2n 0 rppd w=1e-6 l=3.5e-6 m=1 b=0
+xd2n s2n y2p 0 rppd w=1e-6 l=3.5e-6 m=1 b=0
 
 .control
 set num_threads=1
 save ap an sump sumn y1p y1n vbp#branch vbn#branch
 
 * voltage injection, then current injection
-ac dec 40 10k 3g
+ac dec 40 100k 3g
 alter vbp acmag=0
 alter vbn acmag=0
 alter ibp acmag=1
 alter ibn acmag=-1
-ac dec 40 10k 3g
+ac dec 40 100k 3g
 
 * differential loop gain
 let tv = -(ac1.v(sump) - ac1.v(sumn)) / (ac1.v(ap) - ac1.v(an))
@@ -72,20 +81,17 @@ let ifwd = -(ac2.i(vbp) - ac2.i(vbn)) / 2
 let iret = 1 + (ac2.i(vbp) - ac2.i(vbn)) / 2
 let ti = iret / ifwd
 let t = (tv * ti - 1) / (tv + ti + 2)
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
 
 * op-amp gain with its load, from the voltage injection run
 let a = (ac1.v(y1p) - ac1.v(y1n)) / (ac1.v(ap) - ac1.v(an))
-let adb = db(a)
 
-meas ac fugf when adb=0 cross=last
-meas ac fcross when tdb=0 cross=last
-meas ac phcross find tph when tdb=0 cross=last
-let phw = phcross - 360 * floor((phcross + 180) / 360)
-let pm = 180 + phw
-let ugf = fugf / 1e6
-echo "ugf_mhz = $&ugf"
-echo "pm_deg = $&pm"
+* write both for the margin script
+let t_re = real(t)
+let t_im = imag(t)
+let a_re = real(a)
+let a_im = imag(a)
+set wr_singlescale
+set wr_vecnames
+wrdata loop1.txt t_re t_im a_re a_im
 .endc
 .end

@@ -8,16 +8,24 @@ hemdsm op-amp 2 loop gain in the second integrator
 
 .param vcmval=0.6
 
-* supplies and references
+.param clkhigh=0
+
+* supplies
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcmval}
-vrefp vrefp 0 {vcmval + 0.25}
-vrefn vrefn 0 {vcmval - 0.25}
+
+* references through the 10 ohm source impedance of the datasheet
+vrefp vrefps 0 {vcmval + 0.25}
+vrefn vrefns 0 {vcmval - 0.25}
+rrefp vrefps vrefp 10
+rrefn vrefns vrefn 10
+
+* controls, comparators in reset while clk is low
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 vrst rst 0 0
 vrstb rstb 0 {vdd}
-vclk clk 0 0
+vclk clk 0 {clkhigh * vdd}
 
 * unit bits, eight of sixteen high and seven of fifteen high
 vhigh high 0 {vdd}
@@ -48,46 +56,66 @@ ibn 0 s2n dc 0 ac 0
 xflash y2p y2n vrefp vrefn clk pd
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 vdd 0 flash
 
-* bench-only DC paths across C1 and C2. Inductors short the integrators at DC
-* and are open above a few kHz. A 1 Gohm resistor would leave int2 without
-* DC feedback, and its odd DAC2 code would push y2 to a rail
-l1p sump y1n 1k
-l1n sumn y1p 1k
+* bench-only damping across C1, which also gives int1 its DC feedback. With
+* int1 integrating, the resonator Rg closes a second loop around op-amp 2 that
+* notches the loop gain at the NTF zero near 1.16 MHz and hides the margin
+xd1p sump y1n 0 rppd w=1e-6 l=7e-6 m=1 b=0
+xd1n sumn y1p 0 rppd w=1e-6 l=7e-6 m=1 b=0
+
+* bench-only DC path across C2. Inductors short the integrator at DC and are
+* open above a few kHz. A 1 Gohm resistor would leave int2 without DC
+* feedback, and its odd DAC2 code would push y2 to a rail
 l2p s2p y2n 1k
 l2n s2n y2p 1k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save ap an s2p s2n y2p y2n vbp#branch vbn#branch
 
-* voltage injection, then current injection
-ac dec 40 10k 3g
+* voltage then current injection, clk low
+ac dec 40 100k 3g
 alter vbp acmag=0
 alter vbn acmag=0
 alter ibp acmag=1
 alter ibn acmag=-1
-ac dec 40 10k 3g
+ac dec 40 100k 3g
 
-* differential loop gain
+* differential loop gain and op-amp 2 gain with its load
 let tv = -(ac1.v(s2p) - ac1.v(s2n)) / (ac1.v(ap) - ac1.v(an))
 let ifwd = -(ac2.i(vbp) - ac2.i(vbn)) / 2
 let iret = 1 + (ac2.i(vbp) - ac2.i(vbn)) / 2
 let ti = iret / ifwd
 let t = (tv * ti - 1) / (tv + ti + 2)
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-
-* op-amp 2 gain with its load, from the voltage injection run
 let a = (ac1.v(y2p) - ac1.v(y2n)) / (ac1.v(ap) - ac1.v(an))
-let adb = db(a)
+let t_re = real(t)
+let t_im = imag(t)
+let a_re = real(a)
+let a_im = imag(a)
+wrdata loop2_clk_low.txt t_re t_im a_re a_im
 
-meas ac fugf when adb=0 cross=last
-meas ac fcross when tdb=0 cross=last
-meas ac phcross find tph when tdb=0 cross=last
-let phw = phcross - 360 * floor((phcross + 180) / 360)
-let pm = 180 + phw
-let ugf = fugf / 1e6
-echo "ugf_mhz = $&ugf"
-echo "pm_deg = $&pm"
+* comparators deciding, which changes their input capacitance
+alterparam clkhigh=1
+reset
+ac dec 40 100k 3g
+alter vbp acmag=0
+alter vbn acmag=0
+alter ibp acmag=1
+alter ibn acmag=-1
+ac dec 40 100k 3g
+
+* differential loop gain and op-amp 2 gain with its load
+let tv = -(ac3.v(s2p) - ac3.v(s2n)) / (ac3.v(ap) - ac3.v(an))
+let ifwd = -(ac4.i(vbp) - ac4.i(vbn)) / 2
+let iret = 1 + (ac4.i(vbp) - ac4.i(vbn)) / 2
+let ti = iret / ifwd
+let t = (tv * ti - 1) / (tv + ti + 2)
+let a = (ac3.v(y2p) - ac3.v(y2n)) / (ac3.v(ap) - ac3.v(an))
+let t_re = real(t)
+let t_im = imag(t)
+let a_re = real(a)
+let a_im = imag(a)
+wrdata loop2_clk_high.txt t_re t_im a_re a_im
 .endc
 .end

@@ -8,16 +8,24 @@ hemdsm common-mode loops of both op-amps in place
 
 .param vcmval=0.6
 
-* supplies and references
+.param clkhigh=0
+
+* supplies
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcmval}
-vrefp vrefp 0 {vcmval + 0.25}
-vrefn vrefn 0 {vcmval - 0.25}
+
+* references through the 10 ohm source impedance of the datasheet
+vrefp vrefps 0 {vcmval + 0.25}
+vrefn vrefns 0 {vcmval - 0.25}
+rrefp vrefps vrefp 10
+rrefn vrefns vrefn 10
+
+* controls, comparators in reset while clk is low
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 vrst rst 0 0
 vrstb rstb 0 {vdd}
-vclk clk 0 0
+vclk clk 0 {clkhigh * vdd}
 
 * unit bits, eight of sixteen high and seven of fifteen high
 vhigh high 0 {vdd}
@@ -56,14 +64,14 @@ ibk2 0 xamp2.cms dc 0 ac 0
 
 .control
 set num_threads=1
-save y1p y1n y2p y2n xamp1.cms xamp1.cmg xamp2.cms xamp2.cmg vbk1#branch vbk2#branch
+set wr_singlescale
+set wr_vecnames
+save y1p y1n y2p y2n vcm xamp1.cms xamp1.cmg xamp2.cms xamp2.cmg vbk1#branch vbk2#branch
 
-* output common mode at the operating point
+* output common mode at the operating point, clk low
 op
-let cm1 = (v(y1p) + v(y1n)) / 2 - 0.6
-let cm2 = (v(y2p) + v(y2n)) / 2 - 0.6
-let cm1_mv = cm1 * 1000
-let cm2_mv = cm2 * 1000
+let cm1_mv = ((v(y1p) + v(y1n)) / 2 - v(vcm)) * 1000
+let cm2_mv = ((v(y2p) + v(y2n)) / 2 - v(vcm)) * 1000
 echo "cm_error_mv = $&cm1_mv"
 echo "cm_error_mv = $&cm2_mv"
 
@@ -80,30 +88,56 @@ alter vbk2 acmag=0
 alter ibk2 acmag=1
 ac dec 40 10k 3g
 
-* loop gain and margin of op-amp 1
+* loop gain of each common-mode loop
 let tv = -ac1.v(xamp1.cms) / ac1.v(xamp1.cmg)
 let ti = (1 + ac2.i(vbk1)) / (-ac2.i(vbk1))
-let t1 = (tv * ti - 1) / (tv + ti + 2)
-let t1db = db(t1)
-let t1ph = 180 / pi * cph(t1)
-let t1dc = mag(t1[0])
-meas ac f1 when t1db=0 cross=last
-meas ac ph1 find t1ph when t1db=0 cross=last
-let pm1 = 180 + ph1 - 360 * floor((ph1 + 180) / 360)
-echo "cm_gain = $&t1dc"
-echo "pm_deg = $&pm1"
-
-* same for op-amp 2
+let t = (tv * ti - 1) / (tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata cm1_clk_low.txt t_re t_im
 let tv = -ac3.v(xamp2.cms) / ac3.v(xamp2.cmg)
 let ti = (1 + ac4.i(vbk2)) / (-ac4.i(vbk2))
-let t2 = (tv * ti - 1) / (tv + ti + 2)
-let t2db = db(t2)
-let t2ph = 180 / pi * cph(t2)
-let t2dc = mag(t2[0])
-meas ac f2 when t2db=0 cross=last
-meas ac ph2 find t2ph when t2db=0 cross=last
-let pm2 = 180 + ph2 - 360 * floor((ph2 + 180) / 360)
-echo "cm_gain = $&t2dc"
-echo "pm_deg = $&pm2"
+let t = (tv * ti - 1) / (tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata cm2_clk_low.txt t_re t_im
+
+* the same with clk high, comparators deciding, which changes their input capacitance
+alterparam clkhigh=1
+reset
+
+* output common mode at the operating point, clk high
+op
+let cm1_mv = ((v(y1p) + v(y1n)) / 2 - v(vcm)) * 1000
+let cm2_mv = ((v(y2p) + v(y2n)) / 2 - v(vcm)) * 1000
+echo "cm_error_mv = $&cm1_mv"
+echo "cm_error_mv = $&cm2_mv"
+
+* voltage then current injection at op-amp 1, then at op-amp 2
+alter vbk1 acmag=1
+ac dec 40 10k 3g
+alter vbk1 acmag=0
+alter ibk1 acmag=1
+ac dec 40 10k 3g
+alter ibk1 acmag=0
+alter vbk2 acmag=1
+ac dec 40 10k 3g
+alter vbk2 acmag=0
+alter ibk2 acmag=1
+ac dec 40 10k 3g
+
+* loop gain of each common-mode loop
+let tv = -ac5.v(xamp1.cms) / ac5.v(xamp1.cmg)
+let ti = (1 + ac6.i(vbk1)) / (-ac6.i(vbk1))
+let t = (tv * ti - 1) / (tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata cm1_clk_high.txt t_re t_im
+let tv = -ac7.v(xamp2.cms) / ac7.v(xamp2.cmg)
+let ti = (1 + ac8.i(vbk2)) / (-ac8.i(vbk2))
+let t = (tv * ti - 1) / (tv + ti + 2)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata cm2_clk_high.txt t_re t_im
 .endc
 .end

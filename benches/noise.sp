@@ -4,11 +4,17 @@ hemdsm input-referred noise of the first integrator and DAC1
 
 .param vcmval=0.6
 
-* supplies and references
+* supplies
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcmval}
-vrefp vrefp 0 {vcmval + 0.25}
-vrefn vrefn 0 {vcmval - 0.25}
+
+* references through the 10 ohm source impedance of the datasheet, kept out of the noise
+vrefp vrefps 0 {vcmval + 0.25}
+vrefn vrefns 0 {vcmval - 0.25}
+rrefp vrefps vrefp 10 noisy=0
+rrefn vrefns vrefn 10 noisy=0
+
+* controls
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 vrst rst 0 0
