@@ -82,7 +82,9 @@ let y1d = v(y1p) - v(y1n)
 linearize y1d
 wrdata int1_tone.txt y1d
 
-* quasi-static sweep through both peaks of both swings
+* quasi-static sweep through both peaks of both swings. At a peak C1 carries no
+* current, so the DC point matches the tone. The power-down switches are off and
+* are left out
 save y1p y1n
 + @n.xamp1.xm1.nsg13_lv_nmos[vds] @n.xamp1.xm1.nsg13_lv_nmos[vdss]
 + @n.xamp1.xm2.nsg13_lv_nmos[vds] @n.xamp1.xm2.nsg13_lv_nmos[vdss]
