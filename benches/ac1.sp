@@ -67,7 +67,8 @@ xd2n s2n y2p 0 rppd w=1e-6 l=3.5e-6 m=1 b=0
 set num_threads=1
 save ap an sump sumn y1p y1n vbp#branch vbn#branch
 
-* voltage injection, then current injection
+* voltage injection, then current injection. The sweep starts at 100 kHz, above
+* the rising 0 dB crossing of the integrator's loop gain near 20 kHz
 ac dec 40 100k 3g
 alter vbp acmag=0
 alter vbn acmag=0

@@ -6,9 +6,7 @@ hemdsm op-amp 2 loop gain in the second integrator
 .include spice/int2.sp
 .include spice/flash.sp
 
-.param vcmval=0.6
-
-.param clkhigh=0
+.param vcmval=0.6 clkhigh=0
 
 * supplies
 vdd vdd 0 {vdd}
@@ -74,7 +72,8 @@ set wr_singlescale
 set wr_vecnames
 save ap an s2p s2n y2p y2n vbp#branch vbn#branch
 
-* voltage then current injection, clk low
+* voltage then current injection, clk low. The sweep starts at 100 kHz, above
+* the rising 0 dB crossing of the integrator's loop gain near 20 kHz
 ac dec 40 100k 3g
 alter vbp acmag=0
 alter vbn acmag=0

@@ -6,9 +6,7 @@ hemdsm common-mode loops of both op-amps in place
 .include spice/int2.sp
 .include spice/flash.sp
 
-.param vcmval=0.6
-
-.param clkhigh=0
+.param vcmval=0.6 clkhigh=0
 
 * supplies
 vdd vdd 0 {vdd}
