@@ -27,6 +27,27 @@ Second operating state with both outputs near 0.35 V
 Noise ten times too high at 1 kHz
    A trial bench left the op-amp inputs floating, so gate-current noise appeared as voltage. The noise bench drives the inputs from a source.
 
+Common-mode feedback tail out of saturation
+   At slow and fast the CMFB tail (M13) sat 0.13 to 0.18 V above ground against a vdsat of up to 0.20 V, because the pair's Vgs and the degeneration drop took the rest. The bias diode now runs at half the current density, the pair is wider, the degeneration is smaller, and the tail carries eight times the reference current, split three quarters to the sense device and an eighth to each reference device. M13 now sits 73 to 144 mV above vdsat at the five corner points.
+
+Common-mode margin 40 to 45 deg with a wider pair and no degeneration
+   The first widening raised the common-mode loop gain and put the wide sense device's gate capacitance on the sense node. The unequal tail split above raises the pcm pole, and pm_cmfb is 52.6 to 59.9 deg in place.
+
+DC gain down 3.5 dB with an equal tail split
+   The reference devices' output conductance loads dp. Each now takes an eighth of the tail.
+
+Loop bench found a false crossing at 1.13 MHz
+   The Rg resonator closes through both integrators, so op-amp 2's loop gain dips to -12 dB at the resonance and the first-crossing rule stopped there. ac1 and ac2 damp the other integrator, and the sweeps start at 100 kHz, above the integrator's own rise through 0 dB near 20 kHz.
+
+First-integrator HD3 at -68.8 dBc at slow, -40 C
+   The output stage ran out of current on the -3 dBFS swing of y1. A smaller Miller capacitor or a wider output pmos alone changed nothing. Doubling the output current gained about 8 dB. At full scale the output pmos then kept only 24 mV of margin at slow and 85 C, so it was widened to 512 um, which dropped the UGF to 148 MHz, and 17 um Miller capacitors restored it. The op-amp now draws 957 uA at typical against the plan's 0.6 mA.
+
+Output common mode +19 mV at fast, 85 C after the output stage grew
+   M14 was narrowed to 13 um, which brings every corner within 8 mV of vcm.
+
+Power-down current up from 2.3 to 4.1 uA at fast
+   The larger output devices leak more in power-down. The row is still met, with less than 1 uA of margin.
+
 DAC driver and wake sequencer
 -----------------------------
 
@@ -60,6 +81,15 @@ End thresholds off by up to 73 mV
 Offset above its budget at the end thresholds
    At an end threshold one pair is nearly cut off, so half the input gm remains and the latch mismatch counts double. Thirty mismatch draws give about 13.5 mV sigma (6.6 mV in the middle, 16 mV at the ends) against a budget of 8 mV. The calibration does not correct comparator offsets, but the loop shapes them like quantization noise.
 
+End thresholds 60 to 110 mV off behind op-amp 2
+   The flash had been matched to a 200 ohm and 1.5 pF model of op-amp 2, but op-amp 2 kicked 136 mV at the rising edge against 97 mV at the taps. Each side of y2 now enters the flash through 200 ohm of rsil with 1.5 pF to vss, so y2 and the taps kick alike. A 300 ohm and 1 pF network, or half the capacitance with the taps rescaled, left the ends more than 30 mV off, and smaller tap capacitors alone changed nothing, so the match is narrow. The 1.5 pF costs op-amp 2 about 28 MHz of UGF at slow (138 against 166 MHz).
+
+End thresholds follow y2's common mode
+   At an end threshold only the high-gate devices conduct, so one side of y2 is compared with one tap directly, and the threshold moves about 2 mV for each mV of y2's common mode. The threshold bench now measures it behind op-amp 2's own common mode, and the worst end threshold reads 16.4 mV at slow against the 16.7 mV row. Part of that margin comes from the drop of the separate reference path, which compresses the ladder by 1.6 to 1.8 %.
+
+Threshold measurement refused a comparator that dithered
+   Near its threshold q14 flipped three times within 4 mV. The measurement takes the first flip and requires the record to end flipped.
+
 Whole modulator
 ---------------
 
@@ -88,3 +118,39 @@ Power-down bench read 2.2 mA after the deck gained a second pd edge
 
 y2 peaks at 0.32 V from vcm at typical
    The first run that saved y2 showed its common mode kicked by -66 mV on average just after the rising edge (the comparators' input pairs) and by +50 mV after the falling edge (the DAC and ELD update), settled to within 1 mV before the next sample. The peak excursion of y2 is therefore set by common-mode kicks that the samples do not see. y2 is judged by its room to either rail instead of by a swing from vcm.
+
+Separate reference paths made no measurable change to DAC1's rail
+   The ladder, DAC2 and the ELD DAC now take their reference through a second path behind rppd bars with their own decoupling, and DAC1 takes it straight from the pins. Runs before and after followed different code sequences, and the spread of DAC1's rail averaged over each pulse stayed at 0.15 to 0.18 mV rms. Most of it comes from DAC1's own switching behind its rail switch inside the core (about 180 ohm), not from the pins, and the charge of the ELD kicks passes through the shared 10 ohm source whatever RC sits on chip.
+
+Modulator runs cost 40 % more on the extracted core
+   Magic extracts every finger as its own device, so the first drawn core had 330 MOS instances against 123 in its schematic, with 1,609 wiring capacitors, and a dc_p05 run cost 6.8 CPU-s a cycle against 4.9 on the schematic core.
+
+Layout
+------
+
+Bent rppd extracted as a shorted 206 um device
+   Magic's snake generator for rppd draws a device that extracts with R1 shorted to itself. Rg is drawn as five series bars of 299.2 um a side, and the schematic carries the same five bars.
+
+cap_cmim drawn smaller than asked
+   The generator clamps w and l to 30 um. The script passes lmax and wmax of 75 um, which the rules allow.
+
+Minimum-area and spacing errors at small devices
+   Strips wired only in Metal2 left Metal1 below its minimum area, and the gate link's line-end extension broke M1.b. The Metal1 strips are longer, and the link is drawn as an exact rectangle. Contacts that ran to the diffusion edge at tap ends broke Cnt.c and Cnt.g2 and are now inset, with the well extended for NW.e.
+
+Latch-up errors at the reset switches
+   The reset transmission gates had no taps within 20 um. They have their own ptap and ntap strips.
+
+pd shorted to vss, y1p shorted to y1n
+   The pd Metal1 line crossed a Metal1 vss return, which moved to Metal3. The outn Metal5 jog crossed a C1 tab that the clearance list lacked, and later held with its y range reversed. The tabs are now recorded with the right range.
+
+Capacitor plates unmatched in LVS
+   The via stacks lacked via4. They are stacked from Metal4 through TopMetal1.
+
+Subcells offset in the GDS
+   getcell places a cell by its bounding box. Each cell is placed at its own box corner, only core.gds is written, and KLayout splits it into the op-amp and network views.
+
+Closed-loop UGF of 403 MHz on the flat core
+   C1 feeds the input signal through to the output, so op-amp 1's gain measured on the whole extracted core read far too high. The core is drawn as op-amp and network cells, so the ac1 bench breaks op-amp 1's loop on the two extractions.
+
+Op-amp 1 UGF 149 MHz at slow on its extraction
+   About 55 fF of wiring on dp and dn, against the 5 fF of the schematic's estimate, cost 2.9 MHz, and the wiring of gp, gn and the outputs cost another 3.5 MHz. Moving and spacing tracks gained about 1 MHz.
