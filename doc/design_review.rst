@@ -82,3 +82,73 @@ Second review
      - Leaves the main technique unshown on transistors
      - A transistor bench of the DAC driver and the sixteen DAC1 units steps sel through every unit with differing codes and test bits.
      - ``mux_rotation`` at every corner.
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was reviewed a third time, by reviewers who read its netlists and CI waveforms, ran short block simulations and ideal loop models, and reported each fault with a failing case. The fixes below are in the circuit and its benches. Where the part is not built yet, the last column says so and the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - y1 carries the input as well as the shaped error (0.37 V a side at -3 dBFS), so op-amp 1's output pmos left saturation at ss, 1.08 V, 85 C (HD3 about -58 dBc), and the tone and DC rows could not show it.
+     - Blocks the model's SNDR and the low-supply tone
+     - C1 doubled and R2 halved, so Rin C1 = 2 T, R2 C2 = T / 2 and y1 swings half as far; op-amp 1's output stage carries twice the current.
+     - ``int1_hd3`` and ``int1_sat_margin`` at every corner and both temperature ends; ``swing_y1_*`` in every modulator run; the bin-2 tone at ss, 1.08 V, 85 C in the crossed-corner table. The model's gain against swing waits for the model.
+   * - Halving Ru2 with R2 doubles k2 and leaves y1 where it was (48 dB in an ideal loop).
+     - Would have broken every loop row
+     - Ru2 and C2 kept; the coefficients recomputed in Loop coefficients.
+     - ``dc_m05``, ``dc_zero``, ``dc_p05`` and ``code_rms_*`` at every corner.
+   * - The CMFB tail of both op-amps was out of saturation at slow and fast, which moved the output common mode by +/-11 mV.
+     - Costs ``pm_cmfb`` and the flash thresholds
+     - Wider pair, smaller degeneration, eight times the reference current in the tail, split unequally.
+     - ``pm_cmfb`` and ``cm_output`` at every corner, both temperatures and both clock phases; ``int1_sat_margin`` checks every op-amp 1 device.
+   * - The end comparators follow y2's common mode, and the flash bench drove an ideal one.
+     - Costs the model's SNDR and the DC rows
+     - y2 enters the flash through 200 ohm and 1.5 pF a side, so y2 and the taps kick alike; the thresholds are taken behind op-amp 2 in its integrator.
+     - ``flash_threshold_error`` at every corner. The sensitivity itself (about 2 mV a mV) is not removed and is listed in ``signoff/pending``.
+   * - DAC1 shared the reference pins with the ladder, DAC2 and the ELD DAC, so the ELD kicks could dip DAC1's rail by a code-times-code error.
+     - Costs the model's SNDR in use
+     - DAC1 takes its reference from the pins on its own path; the ladder, DAC2 and the ELD DAC take theirs through rppd bars with their own decoupling. The datasheet states a 10 ohm source, and every bench uses it.
+     - ``ripple_*`` in every modulator run (DAC1's rail inside the core, averaged over each pulse).
+   * - The phase margin was folded with a modulo, so a wrong-signed loop or a margin beyond 180 deg passed.
+     - ``pm_opamp1``, ``pm_opamp2`` and ``pm_cmfb`` could not fail
+     - The phase is unwrapped from the low-frequency end, and the measurement fails on a wrong sign or a margin above 180 deg.
+     - ``benches/loopgain.py`` and its tests; the planted fault ``cmfb_sense_reversed`` on ``pm_cmfb``.
+   * - The UGF took the last 0 dB crossing.
+     - ``ugf_opamp1`` could pass falsely
+     - The first falling crossing, and a failure if the gain comes back above 0 dB.
+     - ``benches/loopgain.py`` and its tests; ``ugf_opamp1``, ``ugf_opamp2``.
+   * - The modulator decks saved only the codes, so a stuck test unit, the integrator swing and the rails were never seen.
+     - DC and wake rows could pass with the test unit stuck
+     - Every modulator deck saves y1, y2, vcm, the test unit's bit and DAC1's rails.
+     - ``swing_y1_*``, ``headroom_y2_*``, ``tst_toggles_*`` and ``ripple_*`` in every modulator run, at every corner.
+   * - The DC rows read only the mean, which a loop cycling over every code keeps.
+     - The stability cover at fast could not fail
+     - The code rms over the same window is printed.
+     - ``code_rms_*`` at every corner.
+   * - The wake measurement accepted a record of any length, and nothing checked where a record starts.
+     - ``wake_time`` and the DC rows could pass a broken measurement
+     - The running mean must stay in the band for 32 cycles before the record ends.
+     - Tests of the hold, the record start, sampling before the edge, a non-periodic wake record end to end, and a white-noise SNDR averaged over 400 records.
+   * - The power-down bench never converted first, and ran at zero input.
+     - ``pd_current`` was taken in a state the circuit never reaches
+     - The bench converts at +0.5 of full scale until 385 ns, then enters power-down.
+     - ``pd_current`` and ``pd_input_current``.
+   * - A held test bit flipped on a chop edge leaves an impulse in y.
+     - Blocks the model's SNDR at slow
+     - Flip a quarter of a chop period after the edge.
+     - Model and logic, not built yet.
+   * - Correlating with t itself picks up the chop harmonics where the NTF is large.
+     - Blocks the estimate
+     - Fundamental reference, interleaved test-unit windows.
+     - Model and logic, not built yet.
+   * - The logic bench's shortened length turned t into a plain held PRBS.
+     - Costs the logic bench's coverage
+     - N = 32 in the logic bench.
+     - Logic bench, not built yet.
