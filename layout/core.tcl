@@ -147,13 +147,13 @@ set N2_RISE 6.2
 set N0_PITCH 5.0
 set CHANNEL_GAP 4.0
 set OP_TRACK_PITCH 1.0
-set P1_RISE 5.0
+set P1_RISE 6.0
 set N1_UP 1.9
 set N2_UP 3.4
 set N2_DOWN 3.7
-set P1_DOWN 3.6
-set VDD_TAP_RISE 3.9
-set P1_WELL_DROP 3.4
+set P1_DOWN 4.6
+set VDD_TAP_RISE 4.9
+set P1_WELL_DROP 4.4
 set M4_PITCH 0.65
 set PARTNER_PITCH 2.0
 set SIGNAL_PITCH 1.3
@@ -635,10 +635,10 @@ hline metal1 $rst_ntap $rst_x1 $VDD_STRAP_X $RAIL_W
 stack $VDD_STRAP_X $rst_ntap 1 4
 
 # Op-amp 1 cell over the reset switches: three nmos rows, a routing channel, the pmos row, the
-# capacitors in a row over it, and the resistor bars in two blocks beside. Every pin reaches its
-# channel track through one Metal4 vertical. Nets met mostly from below take the low tracks and
-# those met mostly from above the high ones, and every signal track lies between quiet nets, to
-# keep the signal nets' coupling low.
+# capacitors in a row over it, and the resistor bars in two blocks, one left of the pmos row and
+# one right of the capacitors. Every pin reaches its channel track through one Metal4 vertical.
+# Nets met mostly from below take the low tracks and those met mostly from above the high ones,
+# and every signal track lies between quiet nets, to keep the signal nets' coupling low.
 load opamp
 set OP_Y [expr {$STRAP_TOP + $OP_GAP}]
 set N0_Y [expr {$OP_Y + $N1_RISE}]
@@ -699,8 +699,8 @@ proc pick {net candidates y} {
 # Device rows: name, kind, w (a finger), l, fingers, up bar net, gate net, down bar net.
 # vss and vdd bars go to the taps.
 set N0_DEVICES {
-    m8 sg13_lv_nmos 2 0.5 32 outp gp vss
-    m9 sg13_lv_nmos 2 0.5 32 outn gn vss
+    m8 sg13_lv_nmos 2 0.5 64 outp gp vss
+    m9 sg13_lv_nmos 2 0.5 64 outn gn vss
 }
 set N1_DEVICES {
     m3 sg13_lv_nmos 2 0.5 32 tail ibias vss
@@ -718,16 +718,16 @@ set N2_DEVICES {
     m1b sg13_lv_nmos 5 1 8 dp inp tail
 }
 set P1_DEVICES {
-    m6 sg13_lv_pmos 6 0.3 16 vdd dp outp
+    m6 sg13_lv_pmos 8 0.3 64 vdd dp outp
     m4 sg13_lv_pmos 2 0.5 10 vdd pcm dp
     m20 sg13_lv_pmos 2 0.5 1 vdd dn dp
     m18 sg13_lv_pmos 1 0.13 1 vdd pdb dp
-    m14 sg13_lv_pmos 2.75 0.5 5 vdd pcm pcm
+    m14 sg13_lv_pmos 2.6 0.5 5 vdd pcm pcm
     m17 sg13_lv_pmos 1 0.13 1 vdd pdb pcm
     m19 sg13_lv_pmos 1 0.13 1 vdd pdb dn
     m21 sg13_lv_pmos 2 0.5 1 vdd dp dn
     m5 sg13_lv_pmos 2 0.5 10 vdd pcm dn
-    m7 sg13_lv_pmos 6 0.3 16 vdd dn outn
+    m7 sg13_lv_pmos 8 0.3 64 vdd dn outn
 }
 
 # Place a row, comb every device, and send its pins to the channel
@@ -776,7 +776,7 @@ set n2_end [mos_row $N2_DEVICES $N2_Y [expr {$N2_Y + $N2_UP}] [expr {$N2_Y - $N2
 
 # Place the capacitors in a row over the pmos row, each pin where its Metal4 stays clear
 set CAP_ROWS {
-    {c1 21 dp zp c3 14 dp gp c5 6 outp cms c6 6 outn cms c4 14 dn gn c2 21 dn zn}
+    {c1 17 dp zp c3 14 dp gp c5 6 outp cms c6 6 outn cms c4 14 dn gn c2 17 dn zn}
 }
 set row_y [expr {$VDD_TAP_Y + $CAP_ROW_GAP}]
 set cap_end $OP_X0
@@ -805,10 +805,11 @@ foreach row $CAP_ROWS {
     set row_y [expr {$row_top + $CAP_ROW_SPACING}]
 }
 
-# Resistor bars stand over the channel in two blocks, the p side's left of the pmos row and the
-# n side's right of it and of the capacitors, the shared ones with the n side. Chains of five
-# bars stand in for the schematic's bent resistors, with lengths set for the same resistance:
-# name, w, l, bars, net at the first bar's bottom, net at the last bar's top.
+# Resistor bars stand in two blocks, the p side's over the channel left of the pmos row and the
+# n side's over the pmos row right of the capacitors, the shared ones with the n side. The n
+# block goes over the row because the 64-finger output devices leave no room beside it. Chains
+# of five bars stand in for the schematic's bent resistors, with lengths set for the same
+# resistance: name, w, l, bars, net at the first bar's bottom, net at the last bar's top.
 set P_RESISTORS {
     r3 0.5 40.36 5 gp ibias
     r5 0.5 60.36 5 outp cms
@@ -823,18 +824,17 @@ set N_RESISTORS {
     r7 1.5 1 1 ctail sa
     r8 0.5 1 1 ctail sb
 }
-set RES_BOTTOM [expr {$CH_Y1 + $RES_BOTTOM_GAP}]
 
 # List a block's pins for a start x (net, x, y), and where the block ends
-proc res_pins {chains start} {
-    global RES_SPACE RES_GAP RES_BOTTOM RPPD_HEADS
+proc res_pins {chains start bottom} {
+    global RES_SPACE RES_GAP RPPD_HEADS
     set pins {}
     set x $start
     foreach {name w l bars from to} $chains {
         set pitch [expr {$w + $RES_SPACE}]
-        lappend pins [list $from $x $RES_BOTTOM]
+        lappend pins [list $from $x $bottom]
         set last [expr {$x + ($bars - 1) * $pitch}]
-        set top [expr {$RES_BOTTOM + $l + $RPPD_HEADS}]
+        set top [expr {$bottom + $l + $RPPD_HEADS}]
         lappend pins [list $to [expr {$last + $pitch / 2.0}] $top]
         set x [expr {$last + $pitch + $RES_GAP}]
     }
@@ -842,12 +842,12 @@ proc res_pins {chains start} {
 }
 
 # Stand a block at the first start where every pin's Metal4 stays clear, and return its end
-proc resistor_block {chains starts} {
-    global RES_SPACE RES_GAP RES_BOTTOM BAR_W PAD_W PLACE_TOL optrack
+proc resistor_block {chains starts bottom} {
+    global RES_SPACE RES_GAP BAR_W PAD_W PLACE_TOL optrack
     set origin ""
     foreach start $starts {
         set clear 1
-        foreach pin [lindex [res_pins $chains $start] 0] {
+        foreach pin [lindex [res_pins $chains $start $bottom] 0] {
             lassign $pin net px py
             if {[clear_of $px [expr {min($py, $optrack($net))}] [expr {max($py, $optrack($net))}] $net] ne ""} {
                 set clear 0
@@ -857,25 +857,25 @@ proc resistor_block {chains starts} {
         if {$clear} {set origin $start; break}
     }
     if {$origin eq ""} {fail "no clear place for the resistors [lindex $chains 0] and on"}
-    set planned [lindex [res_pins $chains $origin] 0]
+    set planned [lindex [res_pins $chains $origin $bottom] 0]
     set x $origin
     foreach {name w l bars from to} $chains {
         if {$bars % 2 == 0} {fail "$name needs an odd number of bars to end at its top"}
         set pitch [expr {$w + $RES_SPACE}]
         for {set k 0} {$k < $bars} {incr k} {
             set bar ${name}_$k
-            mos rppd $bar [list w $w l $l bar 0 guard 0] R2 $x $RES_BOTTOM
+            mos rppd $bar [list w $w l $l bar 0 guard 0] R2 $x $bottom
             set heads($k) [list $x [lindex [pin $bar R1] 1]]
             set x [expr {$x + $pitch}]
         }
         for {set k 0} {$k < $bars - 1} {incr k} {
             lassign $heads($k) xa ya
             set xb [expr {$xa + $pitch}]
-            if {$k % 2 == 0} {hline metal2 $ya $xa $xb $BAR_W} else {hline metal2 $RES_BOTTOM $xa $xb $BAR_W}
+            if {$k % 2 == 0} {hline metal2 $ya $xa $xb $BAR_W} else {hline metal2 $bottom $xa $xb $BAR_W}
         }
         lassign $heads(0) xa ya
-        square metal2 $xa $RES_BOTTOM $PAD_W
-        drop $from $xa $RES_BOTTOM 2
+        square metal2 $xa $bottom $PAD_W
+        drop $from $xa $bottom 2
         lassign $heads([expr {$bars - 1}]) xb yb
         set pin_x [expr {$xb + $pitch / 2.0}]
         hline metal2 $yb $xb $pin_x $BAR_W
@@ -892,16 +892,18 @@ proc resistor_block {chains starts} {
 }
 
 # Stand the p side's block left of the pmos row, sliding left until clear
-set p_width [expr {[lindex [res_pins $P_RESISTORS 0.0] 1] - $RES_GAP}]
+set p_bottom [expr {$CH_Y1 + $RES_BOTTOM_GAP}]
+set p_width [expr {[lindex [res_pins $P_RESISTORS 0.0 $p_bottom] 1] - $RES_GAP}]
 set p_start [expr {$OP_X0 - $RES_CLEAR - $p_width}]
-resistor_block $P_RESISTORS [lreverse [span [expr {$p_start - $RES_SLIDE}] $p_start $PIN_STEP]]
+resistor_block $P_RESISTORS [lreverse [span [expr {$p_start - $RES_SLIDE}] $p_start $PIN_STEP]] $p_bottom
 
 # Place the pmos row under the capacitors and resistors, its pins around theirs
 set p1_end [mos_row $P1_DEVICES $P1_Y $VDD_TAP_Y [expr {$P1_Y - $P1_DOWN}] 1 $P1_GAP]
 
-# Stand the n side's block right of the pmos row and the capacitors, sliding right until clear
-set n_start [expr {max($p1_end, $cap_end) + $RES_GAP}]
-set res_end [resistor_block $N_RESISTORS [span $n_start [expr {$n_start + $RES_SLIDE}] $PIN_STEP]]
+# Stand the n side's block right of the capacitors, sliding right until clear
+set n_start [expr {$cap_end + $RES_GAP}]
+set n_bottom [expr {$VDD_TAP_Y + $CAP_ROW_GAP}]
+set res_end [resistor_block $N_RESISTORS [span $n_start [expr {$n_start + $RES_SLIDE}] $PIN_STEP] $n_bottom]
 if {$res_end > $VSS_STRAP_X - $STRAP_CLEAR} {fail "op-amp resistors reach the supply straps at x = $res_end um"}
 set op_x1 [expr {max($n0_end, $n1_end, $n2_end, $p1_end)}]
 if {abs(($centre(m1a) + $centre(m1b)) - ($centre(m2a) + $centre(m2b))) > $CENTROID_TOL} {
