@@ -47,14 +47,22 @@ flash: netlists
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: layout
+.PHONY: layout gds
 
 # draw the core from an empty folder, since Magic reads back a stale .mag of the same name
-layout: build/lvs/core.spice
+gds: build/lvs/core.spice
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl
 	$(PYTHON_EXE) layout/finish_gds.py build/layout/core.gds
+
+# extract the core and merge each transistor's fingers for the benches
+layout: gds
+	signoff extract -D merged= signoff/core.toml core core_net opamp
+	mkdir -p build/merged
+	for cell in core core_net opamp; do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # core netlist for LVS, without the estimated wire loads that the layout replaces
 build/lvs/core.spice: spice/core.sp build/cells/opamp.spice build/cells/dac1unit.spice build/cells/railsw.spice build/cells/rstsw.spice
