@@ -15,6 +15,13 @@ Power-down and wake-up
 
 While pd is high the bias mirrors are pulled to their rails, the ladder and the DAC reference rails are opened, both integrating capacitors are shorted, one clock gate at the clk input holds every internal clock low, and the test bit is held at zero ahead of its latch, so nothing toggles even with clk and tst running. The clock must keep running during wake-up. After pd falls the bias and the op-amps start, int2 is released on the 16th gated clock edge and int1 on the 17th, and the loop settles within about 20 cycles.
 
+The input resistors stay connected in power-down, so the source that drives vinp and vinn still supplies a current: 9.9 uA at +0.5 of full scale at the fast corner, and at most 15 uA (the two input resistors alone at their lowest value).
+
+References
+----------
+
+vrefp and vrefn must come from a source of at most 10 ohm a pin, which every testbench uses. DAC1 takes its reference straight from the pins, behind its own rail switch inside the core, and the ladder, DAC2 and the ELD DAC take theirs through a second path of rppd bars with its own decoupling, so their charge kicks reach DAC1 only through the source impedance.
+
 Ports
 -----
 
@@ -23,7 +30,7 @@ Port          Direction  Description
 ============  =========  ================================================================
 vdd, vss      supply     1.08 to 1.32 V, one supply for the analog blocks and the in-loop logic
 vcm           input      common mode, 0.6 V
-vrefp, vrefn  input      references at vcm +/- 0.25 V, decoupled on chip
+vrefp, vrefn  input      references at vcm +/- 0.25 V from a source of at most 10 ohm a pin, decoupled on chip
 vinp, vinn    input      differential input, 1.0 V peak-to-peak full scale around vcm
 clk           input      64 MHz, 50 % duty cycle
 pd            input      power-down, active high
