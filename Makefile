@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlists test tone flash clean
+.PHONY: all netlists test tone flash crossed clean
 
 all: netlists
 
@@ -39,6 +39,15 @@ test: netlists layout
 tone: netlists layout
 	signoff sim signoff/hemdsm.toml tone --corner typical
 	$(PYTHON) benches/plot_tone.py build/signoff/hemdsm.sim.tone/spec/tone/typical doc/plots/tone_spectrum.png
+
+# block testbenches at the crossed corners, and the bin-2 tone at ss, 1.08 V, 85 C (about 40 minutes)
+CROSSED := slow_hot slow_cold_high fast_hot_low slow_fast_passives fast_slow_passives
+crossed: netlists layout
+	@status=0; for bench in startup mux wakeseq ac1 ac2 cmfb int1lin thresholds noise; do \
+	  for corner in $(CROSSED); do signoff sim benches/crossed.toml $$bench --corner $$corner || status=1; done; \
+	done; \
+	signoff sim benches/crossed.toml tone_bin2 --corner slow_hot || status=1; \
+	exit $$status
 
 # flash quantizer sweep at every corner, about 13 minutes each
 flash: netlists

@@ -42,28 +42,70 @@ q[14:0]       output     thermometer code, changes after the falling edge
 Performance
 -----------
 
-All figures are from the schematic with estimated wire loads and the kit's junction areas, from the CI run of commit 7365864 on 2026-12-21 (``signoff run signoff/hemdsm.toml`` in a clean clone, SIGNOFF OPEN). The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The SNDR comes from a Hann-windowed spectrum of one 256-cycle record, which for an ideal loop already spreads over about 8 dB from record to record.
+The figures below come from the CI run named in the README (``signoff run signoff/hemdsm.toml`` in a clean clone). The first integrator and DAC1 (the core) are simulated from their extracted layout in every modulator run and in the AC and noise benches. Op-amp 2, the flash, the DAC driver, the bias and the wake sequencer are schematics with estimated wire loads. The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The SNDR comes from a Hann-windowed spectrum of one 256-cycle record, which for an ideal loop already spreads over about 8 dB from record to record. The references are driven through 10 ohm a pin in every testbench.
 
-==============================================  ==================  ==========================  =======================
+==============================================  ==================  ==========================  ================================
 Parameter                                       Limit               Result                      Conditions
-==============================================  ==================  ==========================  =======================
-SNDR, -3 dBFS tone at 750 kHz, 256 cycles        >= 60 dB            68.3 dB                     typical
-Active power, vdd x (I(vdd) + I(vrefp))          <= 4 mW             1.69 mW                     typical
-Wake-up, 16-cycle mean within 0.5 LSB            <= 1.5 us           0.49 to 0.50 us             every corner
-Mean code error, -0.5, 0, +0.5 of full scale     +/-0.5 LSB          -0.11 to 0.11 LSB           every corner, no zero code at slow
-Op-amp 1 unity-gain frequency, in place          >= 150 MHz          167 to 301 MHz              every corner, -40/85 C
-Differential phase margin, int1 and int2         >= 45 deg           63.8 to 77.2 deg            every corner, -40/85 C
-Common-mode phase margin                         >= 45 deg           48.7 to 55.3 deg            every corner, -40/85 C
-Input-referred noise, 1 kHz to 2 MHz (estimate)  <= 80 uV            69.0 uV                     slow, 85 C
-Power-down current, vdd, vrefp and vrefn         <= 5 uA             2.29 uA                     fast, clk and tst running
-==============================================  ==================  ==========================  =======================
+==============================================  ==================  ==========================  ================================
+SNDR, -3 dBFS tone at 750 kHz, 256 cycles        >= 60 dB            65.7 dB                     typical
+Active power, vdd x (I(vdd) + I(vrefp))          <= 4 mW             2.73 mW                     typical
+Wake-up, 16-cycle mean within 0.5 LSB            <= 1.5 us           0.47 to 0.49 us             every corner
+Mean code error, -0.5 of full scale              +/-0.5 LSB          -0.16 to -0.05 LSB          every corner
+Mean code error, 0                               +/-0.5 LSB          0.00 LSB                    every corner
+Mean code error, +0.5 of full scale              +/-0.5 LSB          0.05 to 0.17 LSB            every corner, two mismatch draws
+Op-amp 1 unity-gain frequency, in place          >= 150 MHz          170 to 290 MHz              every corner, -40/85 C
+Op-amp 1 UGF, drawn op-amp and network           >= 150 MHz          164 to 267 MHz              every corner
+Differential phase margin, int1 and int2         >= 45 deg           59.7 to 77.6 deg            every corner, -40/85 C
+Common-mode phase margin, both clock phases      >= 45 deg           49.6 to 58.0 deg            every corner, -40/85 C
+Input-referred noise, 1 kHz to 2 MHz (estimate)  <= 80 uV            68.3 uV                     slow, 85 C
+Power-down current, vdd, vrefp and vrefn         <= 5 uA             3.62 uA                     fast, clk and tst running
+Input current in power-down, +0.5 of full scale  <= 15 uA            12.1 uA                     fast
+First-integrator HD3, -3 dBFS swing of y1        <= -74 dBc          -81.0 to -76.4 dBc          every corner, -40/85 C
+Flash threshold error, behind op-amp 2           <= 16.7 mV          5.9 to 12.5 mV              every corner
+==============================================  ==================  ==========================  ================================
 
-The zero code at the slow corner has no figure yet, because ngspice stops there with "timestep too small". The open items are listed in ``signoff/pending``.
+Rows that are missed are listed in ``signoff/pending`` with their figures: op-amp 2's unity-gain frequency (138 MHz at slow, -40 C, against the 150 MHz of the op-amp budget) and the pulse-to-pulse spread of DAC1's rail (up to 0.29 mV rms at fast against 0.25 mV).
 
 .. image:: plots/tone_spectrum.png
    :alt: spectrum of the -3 dBFS tone record at the typical corner
 
-The spectrum is the tone record of the CI run of commit 7365864, drawn by ``benches/plot_tone.py`` from its run folder.
+The spectrum is drawn by ``benches/plot_tone.py`` from the tone run named under it in the README.
+
+Crossed corners
+---------------
+
+Each block's shortest testbench was run once outside CI, with ``benches/crossed.toml`` (``make crossed``), at corners that the supply and temperature ranges allow but that the three CI corners do not cover. The core's network is its extraction in the op-amp 1, noise and tone rows and its schematic in the op-amp 2, common-mode and int1 rows, which were run before the extraction was listed there. Every other block is a schematic.
+
+=========================  ==========  ==========  ==========  ==========  ==========
+Testbench                  ss, 1.08 V  ss, 1.32 V  ff, 1.08 V  ss, 1.08 V  ff, 1.32 V
+                           85 C        -40 C       85 C        -40 C       85 C
+                           wcs         wcs         bcs         bcs         wcs
+=========================  ==========  ==========  ==========  ==========  ==========
+Bias start-up ratio        1.000       1.000       1.000       1.000       1.000
+Wrong DAC units (mux)      0           0           0           0           0
+int2 / int1 release edges  16 / 17     16 / 17     16 / 17     16 / 17     16 / 17
+Op-amp 1 UGF (MHz)         174.0       196.0       252.1       219.6       218.7
+Op-amp 1 margin (deg)      65.3        65.8        60.6        64.0        62.5
+Op-amp 2 UGF (MHz)         140.5       157.4       no figure   180.6       172.9
+Op-amp 2 margin (deg)      76.6        73.6        no figure   76.2        72.5
+CM margin (deg)            53.1        53.9        49.8        49.5        no figure
+int1 HD3 (dBc)             -76.4       -80.3       -72.4       -75.2       -79.4
+int1 saturation (mV)       62.2        84.6        47.1        71.8        60.8
+Threshold error (mV)       2.0         10.1        12.4        9.4         4.9
+Input noise (uV)           68.3        50.4        62.7        47.9        65.7
+=========================  ==========  ==========  ==========  ==========  ==========
+
+Three cases fail there and are listed in ``signoff/pending``. At ff, 1.08 V, 85 C op-amp 2's loop gain in its testbench peaks at only 15 dB, so no margin can be taken, and the first integrator misses its HD3 and saturation rows by 1.6 dB and 3 mV. At ff, 1.32 V, 85 C with slow passives op-amp 1's common-mode loop in its testbench peaks near 2.5 MHz with its phase rising through 180 deg, which the measurement refuses.
+
+One transistor tone was run at ss, 1.08 V, 85 C with the tone on bin 2 (500 kHz), so that its third harmonic falls in band: SNDR 58.3 dB, HD3 -74.6 dBc and HD2 -78.3 dBc against the tone, and the in-band floor is set by the shaped noise near the band edge (bins 7 to 8 at -69 and -62 dB), not by distortion.
+
+Layout
+------
+
+The core is drawn by ``layout/core.tcl`` (``make layout``) as one block of 232 x 524 um: the sixteen DAC1 units and the Rin bars in one common-centroid array of rppd bars with dummies at both ends, the Rg bars outside it, C1 in a p n n p row, op-amp 1 with its input pair in common centroid, and the DAC1 drivers, rail switches and reset switches below. It has no DRC error and matches its schematic in LVS (``signoff run signoff/core.toml``). Magic's extraction is simulated with the fingers of each device merged into one instance with m set to the finger count, which gives the same figures.
+
+.. image:: plots/core_layout.png
+   :alt: layout of the core
 
 Loop coefficients
 -----------------

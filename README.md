@@ -14,39 +14,60 @@ vinp/vinn --Rin--+--[int1: opamp, C1]--R2--+--[int2: opamp, C2]--y2--[flash: 15 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, none from an extracted layout, and the model rows wait for the model. They come from the CI run: `.ci/run` in a clean clone of commit 7365864 on 2026-12-21 with an empty HOME, which ran `signoff run signoff/hemdsm.toml` on 8 cores. It took 49 minutes and ended SIGNOFF OPEN, exit 0: every item that failed stands in `signoff/pending`. Each modulator figure had already been given, to the last digit, by a `signoff sim signoff/hemdsm.toml BENCH --corner CORNER` run of the same decks on the same day, the one simulator stop included. Every row that is missed or has no figure stands in `signoff/pending`, with its reason.
+The figures below come from the CI run: `.ci/run` in a clean clone of commit @@COMMIT@@ on 2026-12-21 with an empty HOME, which ran `signoff run` on `signoff/hemdsm.toml` and `signoff/core.toml` on 8 cores. It took @@WALL@@ minutes and ended SIGNOFF OPEN for hemdsm and SIGNOFF PASS for the core, exit 0. The first integrator and DAC1 (the core) are simulated from their extracted layout wherever they appear; every other block is a schematic with estimated wire loads. The model rows wait for the model. Every row that is missed or has no figure stands in `signoff/pending`, with its reason.
+
+| Row | Limit | Result | Corners | Source | Status |
+|---|---|---|---|---|---|
+| tone_typical, SNDR of a -3 dBFS tone, 256 cycles | >= 60 dB | 65.7 dB | typical | extracted core | met |
+| active_power | <= 4 mW | 2.73 mW | typical | extracted core | met |
+| wake_time | <= 1.5 us | 0.47 to 0.49 us | all three | extracted core | met |
+| wake_time_stretch (gates nothing) | <= 0.75 us | 0.47 to 0.49 us | all three | extracted core | met |
+| dc_m05, -0.5 of full scale | +/-0.5 LSB | -0.16 to -0.05 LSB | all three | extracted core | met |
+| dc_zero | +/-0.5 LSB | 0.00 LSB | all three | extracted core | met |
+| dc_p05, +0.5 of full scale | +/-0.5 LSB | 0.05 to 0.17 LSB | all three | extracted core | met |
+| dc_p05_mismatch, two samples | +/-0.5 LSB | 0.00, 0.05 LSB | typical | extracted core | met |
+| ugf_opamp1, schematic op-amp, extracted network | >= 150 MHz | 170 to 290 MHz | all, at -40 and 85 C | extracted network | met |
+| ugf_opamp1_drawn, op-amp and network extracted | >= 150 MHz | 164 to 267 MHz | all three | extracted core | met |
+| pm_opamp1 | >= 45 deg | 59.7 to 67.0 deg | all, at -40 and 85 C | extracted network | met |
+| pm_opamp2 | >= 45 deg | 69.3 to 77.6 deg | all, at -40 and 85 C | schematic | met |
+| pm_cmfb, both op-amps, both clock phases | >= 45 deg | 49.6 to 58.0 deg | all, at -40 and 85 C | schematic | met |
+| startup_bias | 0.95 to 1.05 | 1.000 | all three | schematic | met |
+| noise_input, .noise estimate | <= 80 uV | 68.3 uV | slow at 85 C | extracted network | met |
+| pd_current, pin magnitudes, clk and tst running | <= 5 uA | 3.62 uA | fast | extracted core | met |
+| sndr_model, estimate_model, agree_* | | not built | | | open: model |
+| cal_bench, cal_reset, flow_* | | not built | | | open: calibration logic |
+
+The project's own rows in the same run:
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
-| tone_typical, SNDR of a -3 dBFS tone, 256 cycles | >= 60 dB | 68.3 dB | typical | met |
-| active_power | <= 4 mW | 1.69 mW | typical | met |
-| wake_time | <= 1.5 us | 0.50, 0.49, 0.50 us | typical, slow, fast | met |
-| wake_time_stretch (gates nothing) | <= 0.75 us | 0.50, 0.49, 0.50 us | typical, slow, fast | met |
-| dc_m05, -0.5 of full scale | +/-0.5 LSB | -0.016, -0.109, 0.016 LSB | typical, slow, fast | met |
-| dc_zero | +/-0.5 LSB | 0.000 LSB, no figure at slow, -0.016 LSB | typical, slow, fast | open: ngspice stops at slow |
-| dc_p05, +0.5 of full scale | +/-0.5 LSB | 0.031, 0.109, -0.016 LSB | typical, slow, fast | met |
-| dc_p05_mismatch, two samples | +/-0.5 LSB | 0.016, 0.078 LSB | typical | met |
-| ugf_opamp1 | >= 150 MHz | 167 to 301 MHz | all, at -40 and 85 C | met |
-| pm_opamp1 | >= 45 deg | 63.8 to 70.0 deg | all, at -40 and 85 C | met |
-| pm_opamp2 | >= 45 deg | 69.3 to 77.2 deg | all, at -40 and 85 C | met |
-| pm_cmfb, both op-amps | >= 45 deg | 48.7 to 55.3 deg | all, at -40 and 85 C | met |
-| startup_bias | 0.95 to 1.05 | 1.000 | all three | met |
-| noise_input, .noise estimate | <= 80 uV | 69.0 uV | slow at 85 C | met |
-| pd_current, sum of pin magnitudes, clk and tst running | <= 5 uA | 2.29 uA | fast | met |
+| int1_hd3, first integrator at the -3 dBFS swing | <= -74 dBc | -81.0 to -76.4 dBc | all, at -40 and 85 C | met |
+| int1_sat_margin, every op-amp 1 device | >= 50 mV | 53.6 to 144.8 mV | all, at -40 and 85 C | met |
+| ugf_opamp2, comparators in both phases | >= 150 MHz | 138 to 242 MHz | all, at -40 and 85 C | missed at slow |
+| cm_output, both op-amps | +/-15 mV | -7.9 to 3.7 mV | all, at -40 and 85 C | met |
+| flash_threshold_error, behind op-amp 2 | <= 16.7 mV | 5.9 to 12.5 mV | all three | met |
+| swing_y1_*, y1 from vcm in every modulator run | <= 0.28 V | 0.016 to 0.19 V | all three | met |
+| headroom_y2_*, y2 to either rail | >= 0.15 V | 0.26 to 0.54 V | all three | met |
+| tst_toggles_*, missed test-unit toggles | 0 | 0 | all three | met |
+| code_rms_*, over the DC window | <= 1 LSB | 0.49 to 0.84 LSB | all three | met |
+| ripple_*, DAC1 rail spread from pulse to pulse | <= 0.25 mV | 0.14 to 0.29 mV | all three | missed at fast and in the tone |
+| timepoints_*, accepted timepoints a cycle | <= 150 | 127 to 135 | all three | met |
+| pd_input_current, vinp in power-down at +0.5 of full scale | <= 15 uA | 12.1 uA | fast | met |
 | mux_rotation, wrong unit bits | 0 | 0 of 2,048 checks | all three | met |
+| dac_delay, falling clk to the latest DAC bit | <= 1.5 ns | 0.52 to 1.26 ns | all three | met |
 | wake_release_int2 / int1 | 16 / 17 edges | 16 / 17 | all three | met |
-| sndr_model, estimate_model, agree_* | | not built | | open: model |
-| cal_bench, cal_reset, flow_* | | not built | | open: calibration logic |
 
-Both planted faults are caught in that run: bias_startup_never_fires fails startup_bias, and ladder_switch_left_on fails pd_current.
+The planted faults bias_startup_never_fires (startup_bias), ladder_switch_left_on (pd_current), cmfb_sense_caps_missing (pm_cmfb) and, in the core's configuration, dac1_xn_via_missing (LVS) are caught. cmfb_sense_reversed is a listed miss: the swapped feeds take the common-mode loop's gain away altogether, so its testbench refuses the run rather than reading a failing margin.
 
-The tone figure comes from a Hann-windowed spectrum of the 256-cycle record (see the design notes, "Tone figure set by the analysis, not by the circuit"). Even for an ideal loop such a short record spreads over about 8 dB from one start cycle to the next, so the 68.3 dB says more about this record than about the converter; the long records belong to the model.
+The core is 232 x 524 um with no DRC error and an LVS match. Its crossed-corner runs and the bin-2 tone at ss, 1.08 V, 85 C (58.3 dB, HD3 -74.6 dBc) are in the datasheet, section Crossed corners, made by `make crossed` on the same day.
 
-The whole transistor modulator has 965 transistors. The decks run at a reltol of 3e-4, about 136 timepoints a cycle; in that CI run, with eight simulations sharing eight cores, the modulator runs took 8.5 to 10.4 s of ngspice analysis time a cycle (the tone run 9.2 s, 2,840 s for 307 cycles) against a budget of 4 CPU-s a cycle, which is missed. A copy of the dc_p05 deck at fast run by hand alone, at a reltol of 1e-3 and an abstol of 0.1 pA, took 5.3 s a cycle at 98 timepoints, but at 1e-3 single runs stopped more often (see the design notes).
+### CPU time
+
+The modulator decks run at a reltol of 3e-4 on KLU, about 133 timepoints a cycle. In the CI run above, with the runs sharing eight cores, the modulator runs took @@CPUCYCLE@@ CPU-s of ngspice analysis a cycle, and the whole CI took @@CPUMIN@@ CPU-minutes and @@WALL@@ minutes of wall time. That misses the budget of 200 CPU-minutes (so a 2-core machine would take about @@TWOCORE@@ minutes against the 120-minute limit) and is listed in `signoff/pending`. trtol=20 stopped a slow-corner run at 190 ns, and trtol=10 changed the codes, so only KLU was adopted.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Python 3 and `signoff`, the project's sign-off tool. `signoff run` judges every row of the specification at its corners and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of what is not met yet.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout, Python 3 and `signoff`, the project's sign-off tool. `signoff run` judges every row of the specification at its corners and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of what is not met yet.
 
 Two commands do all the set-up on a fresh machine and run the work:
 
@@ -55,7 +76,7 @@ bash .ci/run        # installs the Python packages, then runs `make test`
 make tone           # transistor tone run at typical, spectrum in doc/plots/tone_spectrum.png
 ```
 
-`make test` is the test command. It netlists every cell from its xschem source, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`make test` is the test command. It netlists every cell from its xschem source, draws and extracts the core (`make layout`), runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `make crossed` runs the block testbenches at the crossed corners of the datasheet, and `make flash` the long flash sweep.
 
 ## Layout of the repository
 
@@ -63,6 +84,7 @@ make tone           # transistor tone run at typical, spectrum in doc/plots/tone
 |---|---|
 | cells/ | xschem leaf cells and their symbols |
 | spice/ | SPICE levels above the cells (core, int2, flash, hemdsm) |
+| layout/ | Magic script of the core, GDS finishing, finger merging and the layout picture |
 | benches/ | ngspice testbenches and the code measurements |
 | signoff/ | configuration, the copy of the locked limits, pending |
 | doc/ | datasheet, loop coefficients, design review, design notes, plots |
