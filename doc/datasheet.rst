@@ -42,7 +42,7 @@ q[14:0]       output     thermometer code, changes after the falling edge
 Performance
 -----------
 
-The figures below come from the CI run named in the README (``signoff run signoff/hemdsm.toml`` in a clean clone). The first integrator and DAC1 (the core) are simulated from their extracted layout in every modulator run and in the AC and noise benches. Op-amp 2, the flash, the DAC driver, the bias and the wake sequencer are schematics with estimated wire loads. The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The SNDR comes from a Hann-windowed spectrum of one 256-cycle record, which for an ideal loop already spreads over about 8 dB from record to record. The references are driven through 10 ohm a pin in every testbench.
+The figures below come from the CI run of commit d80aeb8 on 2026-12-21 (``signoff run signoff/hemdsm.toml`` and ``signoff run signoff/core.toml`` in a clean clone). The first integrator and DAC1 (the core) are simulated from their extracted layout in every modulator run and in the AC and noise benches. Op-amp 2, the flash, the DAC driver, the bias and the wake sequencer are schematics with estimated wire loads. The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The SNDR comes from a Hann-windowed spectrum of one 256-cycle record, which for an ideal loop already spreads over about 8 dB from record to record. The references are driven through 10 ohm a pin in every testbench.
 
 ==============================================  ==================  ==========================  ================================
 Parameter                                       Limit               Result                      Conditions
@@ -69,7 +69,7 @@ Rows that are missed are listed in ``signoff/pending`` with their figures: op-am
 .. image:: plots/tone_spectrum.png
    :alt: spectrum of the -3 dBFS tone record at the typical corner
 
-The spectrum is drawn by ``benches/plot_tone.py`` from the tone run named under it in the README.
+The spectrum is drawn by ``benches/plot_tone.py`` from the tone record of the CI run of commit d80aeb8.
 
 Crossed corners
 ---------------

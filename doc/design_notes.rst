@@ -48,6 +48,15 @@ Output common mode +19 mV at fast, 85 C after the output stage grew
 Power-down current up from 2.3 to 4.1 uA at fast
    The larger output devices leak more in power-down. The row is still met, with less than 1 uA of margin.
 
+Planted common-mode fault gave no figure
+   With the CMFB gate feeds swapped, the common-mode loop in the cmfb testbench has no gain at all (-114 dB at 10 kHz), because the loop-break source then ties the swapped gates together. The margin measurement refuses such a run, and signoff does not count a refused run as a catch. That fault stays in as a listed miss, and a second one, the bypass capacitors across the sense resistors left out, drops pm_cmfb to between -0.2 and 10.5 deg at every corner and is caught.
+
+Op-amp 2 loses its loop gain at ff, 1.08 V, 85 C
+   At that crossed corner the ac2 testbench finds op-amp 2's loop gain peaking at only 15 dB and below 0 dB at 100 kHz, so no margin can be taken, while op-amp 1 at the same corner reads 252 MHz and 61 deg. The cause is not found yet.
+
+Common-mode loop of op-amp 1 peaks near 2.5 MHz at ff, 1.32 V, 85 C with slow passives
+   The loop gain rises to 54 dB with its phase climbing through 180 deg, which the measurement refuses. The cmfb testbench leaves the Rg resonator closed through both integrators, so the peak may belong to the bench rather than to the circuit. Not diagnosed yet.
+
 DAC driver and wake sequencer
 -----------------------------
 
@@ -123,7 +132,10 @@ Separate reference paths made no measurable change to DAC1's rail
    The ladder, DAC2 and the ELD DAC now take their reference through a second path behind rppd bars with their own decoupling, and DAC1 takes it straight from the pins. Runs before and after followed different code sequences, and the spread of DAC1's rail averaged over each pulse stayed at 0.15 to 0.18 mV rms. Most of it comes from DAC1's own switching behind its rail switch inside the core (about 180 ohm), not from the pins, and the charge of the ELD kicks passes through the shared 10 ohm source whatever RC sits on chip.
 
 Modulator runs cost 40 % more on the extracted core
-   Magic extracts every finger as its own device, so the first drawn core had 330 MOS instances against 123 in its schematic, with 1,609 wiring capacitors, and a dc_p05 run cost 6.8 CPU-s a cycle against 4.9 on the schematic core.
+   Magic extracts every finger as its own device, so the first drawn core had 330 MOS instances against 123 in its schematic, with 1,609 wiring capacitors, and a dc_p05 run cost 6.8 CPU-s a cycle against 4.9 on the schematic core. The new op-amp's 64-finger output devices would have raised the count to 490. The simulated netlist now merges parallel fingers into one instance with m set to the finger count (123 MOS), which gives the same ac1 and noise figures to every printed digit. A merge into one device of the summed width read 12 % high, because the kit passes ng to the model as its finger count.
+
+CI at 326 CPU-minutes
+   The CI run of commit d80aeb8 took 326 CPU-minutes and 48 minutes on 8 cores. The eighteen modulator runs alone took 268 CPU-minutes of ngspice analysis at 6.7 to 9.0 CPU-s a cycle, against 4.9 for a single run on a quiet machine, so running eight at once costs about 40 % more per cycle as well.
 
 Layout
 ------

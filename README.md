@@ -14,7 +14,7 @@ vinp/vinn --Rin--+--[int1: opamp, C1]--R2--+--[int2: opamp, C2]--y2--[flash: 15 
 
 ## Results
 
-The figures below come from the CI run: `.ci/run` in a clean clone of commit @@COMMIT@@ on 2026-12-21 with an empty HOME, which ran `signoff run` on `signoff/hemdsm.toml` and `signoff/core.toml` on 8 cores. It took @@WALL@@ minutes and ended SIGNOFF OPEN for hemdsm and SIGNOFF PASS for the core, exit 0. The first integrator and DAC1 (the core) are simulated from their extracted layout wherever they appear; every other block is a schematic with estimated wire loads. The model rows wait for the model. Every row that is missed or has no figure stands in `signoff/pending`, with its reason.
+The figures below come from the CI run: `.ci/run` in a clean clone of commit d80aeb8 on 2026-12-21 with an empty HOME, which ran `signoff run` on `signoff/hemdsm.toml` and `signoff/core.toml` on 8 cores. It took 48 minutes of wall time and ended SIGNOFF OPEN for hemdsm and SIGNOFF PASS for the core, exit 0. The first integrator and DAC1 (the core) are simulated from their extracted layout wherever they appear; every other block is a schematic with estimated wire loads. The model rows wait for the model. Every row that is missed or has no figure stands in `signoff/pending`, with its reason.
 
 | Row | Limit | Result | Corners | Source | Status |
 |---|---|---|---|---|---|
@@ -59,11 +59,11 @@ The project's own rows in the same run:
 
 The planted faults bias_startup_never_fires (startup_bias), ladder_switch_left_on (pd_current), cmfb_sense_caps_missing (pm_cmfb) and, in the core's configuration, dac1_xn_via_missing (LVS) are caught. cmfb_sense_reversed is a listed miss: the swapped feeds take the common-mode loop's gain away altogether, so its testbench refuses the run rather than reading a failing margin.
 
-The core is 232 x 524 um with no DRC error and an LVS match. Its crossed-corner runs and the bin-2 tone at ss, 1.08 V, 85 C (58.3 dB, HD3 -74.6 dBc) are in the datasheet, section Crossed corners, made by `make crossed` on the same day.
+The core is 232 x 524 um with no DRC error and an LVS match. Its crossed-corner runs and the bin-2 tone at ss, 1.08 V, 85 C (58.3 dB, HD3 -74.6 dBc) are in the datasheet, section Crossed corners, made by the same testbenches through `signoff sim benches/crossed.toml` on the same day (`make crossed` runs them all).
 
 ### CPU time
 
-The modulator decks run at a reltol of 3e-4 on KLU, about 133 timepoints a cycle. In the CI run above, with the runs sharing eight cores, the modulator runs took @@CPUCYCLE@@ CPU-s of ngspice analysis a cycle, and the whole CI took @@CPUMIN@@ CPU-minutes and @@WALL@@ minutes of wall time. That misses the budget of 200 CPU-minutes (so a 2-core machine would take about @@TWOCORE@@ minutes against the 120-minute limit) and is listed in `signoff/pending`. trtol=20 stopped a slow-corner run at 190 ns, and trtol=10 changed the codes, so only KLU was adopted.
+The modulator decks run at a reltol of 3e-4 on KLU, about 133 timepoints a cycle. In the CI run above, with the runs sharing eight cores, the modulator runs took 6.7 to 9.0 CPU-s of ngspice analysis a cycle (the tone run 7.8 s, 2,407 s for 307 cycles), and the whole CI took 326 CPU-minutes (`/usr/bin/time` around `.ci/run`) and 48 minutes of wall time. That misses both the budget of 200 CPU-minutes and the 45 minutes on 8 cores. A 2-core machine would need at least 163 minutes, past the 120-minute limit, so CI as it stands passes only on a machine with more cores. This is listed in `signoff/pending`. trtol=20 stopped a slow-corner run at 190 ns, and trtol=10 changed the codes, so only KLU was adopted.
 
 ## Using it
 
