@@ -28,9 +28,11 @@ rclk clks clk 50
 vpd pds 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 200p} 0 {tsleep} 0 {tsleep + 200p} {vdd})
 rpd pds pd 1k
 
-* test bit toggles every cycle into the test unit, 3 ns after the rising edge: clear of the tst
-* latch, which closes about 0.5 ns after the edge, and well before it opens at the falling edge
-vtst tsts 0 pulse(0 {vdd} 3n 100p 100p {period - 100p} {2 * period})
+* test bit toggles every cycle into the test unit, 1.5 ns after the rising edge, as a flop of the
+* calibration logic clocked on that edge would drive it: clear of the tst latch, which closes
+* about 0.5 ns after the edge, and well before it opens at the falling edge. Inside the busy
+* stretch after the edge, so it adds no timepoints of its own.
+vtst tsts 0 pulse(0 {vdd} 1.5n 100p 100p {period - 100p} {2 * period})
 rtst tsts tst 1k
 rsel15 vdd sel15 1k
 rsel0 sel0 0 1k
@@ -71,7 +73,8 @@ cq12 q12 0 10f
 cq13 q13 0 10f
 cq14 q14 0 10f
 
-* rshunt (1 Tohm on every node), a 0.5 ns step limit, a reltol of 3e-4 and an abstol of 0.1 pA keep
-* Newton from the breakdowns ('timestep too small') that looser tolerances met at every corner.
-* KLU gives the same timepoints and codes as the default solver at about 0.75 of its CPU time.
-.options method=gear reltol=3e-4 abstol=1e-13 rshunt=1e12 klu
+* rshunt (1 Tohm on every node), a 0.5 ns step limit and an abstol of 0.1 pA keep Newton from the
+* breakdowns ('timestep too small') of the power-up after release. reltol 1e-3 with trtol 10 takes
+* 0.74 of the Newton iterations of reltol 3e-4 with the default trtol of 7 (a 38-cycle dc_0 copy at
+* slow); trtol 20, or trap, broke down within 160 ns at slow. KLU for the matrix.
+.options method=gear reltol=1e-3 trtol=10 abstol=1e-13 rshunt=1e12 klu
