@@ -8,37 +8,19 @@ import sys
 
 import numpy as np
 
+from tables import MeasureError, read_table
+
 PERIOD = 15.625e-9
 SAMPLE_BEFORE_EDGE = 1e-9
 BITS = 15
 NODES = ["y1p", "y1n", "y2p", "y2n", "vcm", "d15", "vr1p", "vr1n"]
 
 
-class MeasureError(Exception):
-    pass
-
-
 def load_table(path, columns):
-    # read a wrdata table with one scale column
-    if not os.path.exists(path):
-        raise MeasureError(f"{path}: missing")
-    rows = []
-    with open(path) as table:
-        for number, line in enumerate(table, 1):
-            words = line.split()
-            if not words or not re.match(r"^[-+0-9.]", words[0]):
-                continue
-            if len(words) != columns + 1:
-                raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {columns + 1}")
-            try:
-                rows.append([float(word) for word in words])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: no data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: garbled time axis or values")
+    # time and the given number of traces, time never running back
+    data, _ = read_table(path, columns + 1)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: garbled time axis")
     return data[:, 0], data[:, 1:]
 
 

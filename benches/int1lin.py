@@ -8,40 +8,14 @@ import sys
 
 import numpy as np
 
+from tables import MeasureError, read_named
+
 DEVICE = re.compile(r"^@n\.xamp1\.x(m\d+)\.n\w+\[(vds|vdss)\]$")
 
 
-class MeasureError(Exception):
-    pass
-
-
 def load_table(path):
-    # read a wrdata table with one scale column and a header of vector names
-    if not os.path.exists(path):
-        raise MeasureError(f"{path}: missing")
-    names, rows = None, []
-    with open(path) as table:
-        for number, line in enumerate(table, 1):
-            words = line.split()
-            if not words:
-                continue
-            if names is None:
-                if re.match(r"^[-+0-9.]", words[0]):
-                    raise MeasureError(f"{path}: no header of vector names")
-                names = words
-                continue
-            if len(words) != len(names):
-                raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {len(names)}")
-            try:
-                rows.append([float(word) for word in words])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number") from None
-    if names is None or len(rows) < 4:
-        raise MeasureError(f"{path}: no data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: values that are not finite")
-    return {name: data[:, column] for column, name in enumerate(names)}, names
+    # sweep with a header of vector names
+    return read_named(path, 4)
 
 
 def harmonics(time, values, frequency, count=3):

@@ -3,47 +3,22 @@
 import argparse
 import math
 import os
-import re
 import sys
 
 import numpy as np
 
+from tables import MeasureError, read_named
+
 MIN_POINTS = 40
 
 
-class MeasureError(Exception):
-    pass
-
-
 def load_sweep(path):
-    # read a wrdata table with one scale column and a header of vector names
-    if not os.path.exists(path):
-        raise MeasureError(f"{path}: missing")
-    names, rows = None, []
-    with open(path) as table:
-        for number, line in enumerate(table, 1):
-            words = line.split()
-            if not words:
-                continue
-            if names is None:
-                if re.match(r"^[-+0-9.]", words[0]):
-                    raise MeasureError(f"{path}: no header of vector names")
-                names = words
-                continue
-            if len(words) != len(names):
-                raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {len(names)}")
-            try:
-                rows.append([float(word) for word in words])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number") from None
-    if names is None or len(rows) < MIN_POINTS:
-        raise MeasureError(f"{path}: {len(rows)} points, expected at least {MIN_POINTS}")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: values that are not finite")
-    if np.any(data[:, 0] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
+    # frequency sweep with a header of vector names, frequencies positive and rising
+    sweep, names = read_named(path, MIN_POINTS)
+    frequency = sweep[names[0]]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: frequencies not positive and rising")
-    return {name: data[:, column] for column, name in enumerate(names)}
+    return sweep
 
 
 def complex_vector(sweep, prefix):

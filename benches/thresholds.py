@@ -2,41 +2,22 @@
 
 import argparse
 import os
-import re
 import sys
 
 import numpy as np
+
+from tables import MeasureError, read_table
 
 COLUMNS = ("clk", "y2p", "y2n", "q0", "q7", "q14", "vrefp", "vrefn")
 SAMPLE_BEFORE_EDGE = 50e-12
 READ_BEFORE_EDGE = 0.5e-9
 
 
-class MeasureError(Exception):
-    pass
-
-
 def load_record(path):
-    # read the wrdata table, one time column and the named traces
-    if not os.path.exists(path):
-        raise MeasureError(f"{path}: missing")
-    rows = []
-    with open(path) as table:
-        for number, line in enumerate(table, 1):
-            words = line.split()
-            if not words or not re.match(r"^[-+0-9.]", words[0]):
-                continue
-            if len(words) != len(COLUMNS) + 1:
-                raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {len(COLUMNS) + 1}")
-            try:
-                rows.append([float(word) for word in words])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: no data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: garbled time axis or values")
+    # time and the named traces, time strictly rising
+    data, _ = read_table(path, len(COLUMNS) + 1)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: garbled time axis")
     return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(COLUMNS)}
 
 

@@ -36,32 +36,35 @@ def sweep_table(path, devices, peak=0.6, points=161):
             table.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
-def test_third_harmonic_of_a_known_tone():
-    time, values = tone(0.3717, -74.0, hd2_dbc=-40.0)
-    assert int1lin.third_harmonic_dbc(time, values, FIN, 0.3717) == pytest.approx(-74.0, abs=0.01)
+@pytest.mark.parametrize("hd3, hd2, tolerance", [(-74.0, -40.0, 0.01), (-90.0, -60.0, 0.05)])
+def test_third_harmonic_of_a_known_tone(hd3, hd2, tolerance):
+    # the second case puts HD2 30 dB above HD3, so a leak from bin 2 would show
+    time, values = tone(0.3717, hd3, hd2_dbc=hd2)
+    assert int1lin.third_harmonic_dbc(time, values, FIN, 0.3717) == pytest.approx(hd3, abs=tolerance)
 
 
-def test_third_harmonic_not_taken_from_the_second():
-    time, values = tone(0.3717, -90.0, hd2_dbc=-60.0)
-    assert int1lin.third_harmonic_dbc(time, values, FIN, 0.3717) == pytest.approx(-90.0, abs=0.05)
+def doubled_swing():
+    return tone(0.3717 * 2, -80.0)
 
 
-def test_swing_off_by_two_fails():
-    time, values = tone(0.3717 * 2, -80.0)
-    with pytest.raises(int1lin.MeasureError, match="fundamental"):
-        int1lin.third_harmonic_dbc(time, values, FIN, 0.3717)
+def partial_period():
+    return tone(0.3717, -80.0, periods=1.5)
 
 
-def test_partial_period_fails():
-    time, values = tone(0.3717, -80.0, periods=1.5)
-    with pytest.raises(int1lin.MeasureError, match="whole number"):
-        int1lin.third_harmonic_dbc(time, values, FIN, 0.3717)
-
-
-def test_uneven_step_fails():
+def uneven_step():
     time, values = tone(0.3717, -80.0)
     time[100] += 0.5 * STEP
-    with pytest.raises(int1lin.MeasureError, match="even time step"):
+    return time, values
+
+
+@pytest.mark.parametrize("record, message", [
+    (doubled_swing, "fundamental"),
+    (partial_period, "whole number"),
+    (uneven_step, "even time step"),
+])
+def test_bad_tone_record_fails(record, message):
+    time, values = record()
+    with pytest.raises(int1lin.MeasureError, match=message):
         int1lin.third_harmonic_dbc(time, values, FIN, 0.3717)
 
 
