@@ -73,8 +73,7 @@ cq12 q12 0 10f
 cq13 q13 0 10f
 cq14 q14 0 10f
 
-* rshunt (1 Tohm on every node), a 0.5 ns step limit and an abstol of 0.1 pA keep Newton from the
-* breakdowns ('timestep too small') of the power-up after release. reltol 1e-3 with trtol 10 takes
-* 0.74 of the Newton iterations of reltol 3e-4 with the default trtol of 7 (a 38-cycle dc_0 copy at
-* slow); trtol 20, or trap, broke down within 160 ns at slow. KLU for the matrix.
-.options method=gear reltol=1e-3 trtol=10 abstol=1e-13 rshunt=1e12 klu
+* rshunt (1 Tohm on every node), a 0.5 ns step limit, a reltol of 3e-4 and an abstol of 0.1 pA keep
+* Newton from the breakdowns ('timestep too small') that a reltol of 1e-3 met at every corner, at
+* power-up and in steady conversion alike. trtol 10 takes about 0.9 of the default's iterations.
+.options method=gear reltol=3e-4 trtol=10 abstol=1e-13 rshunt=1e12 klu
