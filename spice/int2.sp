@@ -43,7 +43,7 @@ xwon outn vss cparasitic C=30f
 .subckt int2 y1p y1n y2p y2n
 + e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14
 + vrefp vrefn ib2 pd pdb rst2 rst2b vcm vdd vss
-xamp sump sumn y2p y2n vcm ib2 pd pdb vdd vss opamp
+xamp sump sumn y2p y2n vcm ib2 pd pdb vdd vss opamp2
 xnet y1p y1n sump sumn y2p y2n
 + e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14
 + vrefp vrefn pd pdb rst2 rst2b vdd vss int2_net
