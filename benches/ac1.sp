@@ -45,7 +45,7 @@ ibp 0 sump dc 0 ac 0
 ibn 0 sumn dc 0 ac 0
 
 * second integrator and the quantizer as load
-xamp2 s2p s2n y2p y2n vcm ib2 pd pdb vdd 0 opamp
+xamp2 s2p s2n y2p y2n vcm ib2 pd pdb vdd 0 opamp2
 xnet2 y1p y1n s2p s2n y2p y2n
 + high high high high high high high low low low low low low low low
 + vrefp vrefn pd pdb rst rstb vdd 0 int2_net

@@ -72,14 +72,15 @@ set wr_singlescale
 set wr_vecnames
 save ap an s2p s2n y2p y2n vbp#branch vbn#branch
 
-* voltage then current injection, clk low. The sweep starts at 100 kHz, above
-* the rising 0 dB crossing of the integrator's loop gain near 20 kHz
-ac dec 40 100k 3g
+* voltage then current injection, clk low. The loop gain rises through 0 dB
+* between 80 and 134 kHz, because C2 opens the feedback at DC, so the sweep
+* starts at 500 kHz
+ac dec 40 500k 3g
 alter vbp acmag=0
 alter vbn acmag=0
 alter ibp acmag=1
 alter ibn acmag=-1
-ac dec 40 100k 3g
+ac dec 40 500k 3g
 
 * differential loop gain and op-amp 2 gain with its load
 let tv = -(ac1.v(s2p) - ac1.v(s2n)) / (ac1.v(ap) - ac1.v(an))
@@ -97,12 +98,12 @@ wrdata loop2_clk_low.txt t_re t_im a_re a_im
 * comparators deciding, which changes their input capacitance
 alterparam clkhigh=1
 reset
-ac dec 40 100k 3g
+ac dec 40 500k 3g
 alter vbp acmag=0
 alter vbn acmag=0
 alter ibp acmag=1
 alter ibn acmag=-1
-ac dec 40 100k 3g
+ac dec 40 500k 3g
 
 * differential loop gain and op-amp 2 gain with its load
 let tv = -(ac3.v(s2p) - ac3.v(s2n)) / (ac3.v(ap) - ac3.v(an))

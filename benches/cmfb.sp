@@ -39,7 +39,7 @@ xnet1 vcm vcm sump sumn y1p y1n y2p y2n
 + vrefp vrefn pd pdb rst rstb vdd 0 core_net
 
 * op-amp 2, its network and the quantizer
-xamp2 s2p s2n y2p y2n vcm ib2 pd pdb vdd 0 opamp
+xamp2 s2p s2n y2p y2n vcm ib2 pd pdb vdd 0 opamp2
 xnet2 y1p y1n s2p s2n y2p y2n
 + high high high high high high high low low low low low low low low
 + vrefp vrefn pd pdb rst rstb vdd 0 int2_net

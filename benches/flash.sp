@@ -37,7 +37,7 @@ xib1 ib1 ib1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 ad=0.68p as=0.68p pd=4.68
 * op-amp 2 in its network, DAC2 and ELD units held at eight of fifteen high
 vhigh high 0 {vdd}
 vlow low 0 0
-xamp2 s2p s2n y2p y2n vcm ib2 pd pdb vdd vss opamp
+xamp2 s2p s2n y2p y2n vcm ib2 pd pdb vdd vss opamp2
 xnet2 y1p y1n s2p s2n y2p y2n
 + high high high high high high high high low low low low low low low
 + vrefpl vrefnl pd pdb rst rstb vdd vss int2_net

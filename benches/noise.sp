@@ -39,7 +39,7 @@ xnet vinp vinn sump sumn y1p y1n vcm vcm
 + vrefp vrefn pd pdb rst rstb vdd 0 core_net
 
 * op-amp 2 idle, loads the bias as in the modulator
-xamp2 vcm vcm idle_p idle_n vcm ib2 pd pdb vdd 0 opamp
+xamp2 vcm vcm idle_p idle_n vcm ib2 pd pdb vdd 0 opamp2
 
 * next stage, int2 summing nodes held at vcm
 xr2p y1p vcm 0 rppd w=1e-6 l=38.42e-6 m=2 b=0

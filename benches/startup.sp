@@ -14,7 +14,7 @@ xbiasa iba1 iba2 pda vdda vdda 0 bias
 vsa1 iba1 ia1 0
 vsa2 iba2 ia2 0
 xampa1 vcma vcma oa1p oa1n vcma ia1 pda vdda vdda 0 opamp
-xampa2 vcma vcma oa2p oa2n vcma ia2 pda vdda vdda 0 opamp
+xampa2 vcma vcma oa2p oa2n vcma ia2 pda vdda vdda 0 opamp2
 rla1p oa1p vcma 10k
 rla1n oa1n vcma 10k
 rla2p oa2p vcma 10k
@@ -29,7 +29,7 @@ xbiasb ibb1 ibb2 pdr vddb vddb 0 bias
 vsb1 ibb1 ib1 0
 vsb2 ibb2 ib2 0
 xampb1 vcmb vcmb ob1p ob1n vcmb ib1 pdr vddb vddb 0 opamp
-xampb2 vcmb vcmb ob2p ob2n vcmb ib2 pdr vddb vddb 0 opamp
+xampb2 vcmb vcmb ob2p ob2n vcmb ib2 pdr vddb vddb 0 opamp2
 rlb1p ob1p vcmb 10k
 rlb1n ob1n vcmb 10k
 rlb2p ob2p vcmb 10k
