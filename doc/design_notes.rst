@@ -52,7 +52,10 @@ Planted common-mode fault gave no figure
    With the CMFB gate feeds swapped, the common-mode loop in the cmfb testbench has no gain at all (-114 dB at 10 kHz), because the loop-break source then ties the swapped gates together. The margin measurement refuses such a run, and signoff does not count a refused run as a catch. That fault stays in as a listed miss, and a second one, the bypass capacitors across the sense resistors left out, drops pm_cmfb to between -0.2 and 10.5 deg at every corner and is caught.
 
 Op-amp 2 loses its loop gain at ff, 1.08 V, 85 C
-   At that crossed corner the ac2 testbench finds op-amp 2's loop gain peaking at only 15 dB and below 0 dB at 100 kHz, so no margin can be taken, while op-amp 1 at the same corner reads 252 MHz and 61 deg. The cause is not found yet.
+   At that crossed corner the ac2 testbench found op-amp 2's loop gain below 0 dB at 100 kHz, where its sweep started, so no margin could be taken. Below op-amp 2's dominant pole the integrator's loop gain is about A0 times 2 pi f R C2, because C2 opens the feedback at DC, so it rises through 0 dB between 80 and 134 kHz depending on the corner, not near 20 kHz as the bench assumed. That corner has both the lowest DC gain (51.1 dB) and the smallest RC. The sweep now starts at 500 kHz, and the corner reads 252 MHz and 81 deg.
+
+Op-amp 2 UGF 138 MHz at slow, -40 C behind the flash isolation
+   The 200 ohm and 1.5 pF at each flash input, which the end thresholds need, lowered op-amp 2's UGF from 166 to 138 MHz. The output pole sits near the UGF, set by the heavy load against the 0.66 pF at the output pmos gate, and the 165 ohm nulling resistor put its zero in the GHz range. A smaller Miller capacitor lowered that pole further and cost common-mode margin (13 um plates: 159 MHz but 43.6 deg at fast, -40 C). Op-amp 2 is now its own cell with a 2.7 kohm nulling resistor (ten squares), which gives 180 MHz at slow, -40 C and raises pm_opamp2 to 86 deg there. Op-amp 1 keeps its drawn cell.
 
 Common-mode loop of op-amp 1 peaks near 2.5 MHz at ff, 1.32 V, 85 C with slow passives
    The loop gain rises to 54 dB with its phase climbing through 180 deg, which the measurement refuses. The cmfb testbench leaves the Rg resonator closed through both integrators, so the peak may belong to the bench rather than to the circuit. Not diagnosed yet.
@@ -120,7 +123,7 @@ Tone figure set by the analysis, not by the circuit
    With the Hann window alone, the behavioural loop still read 61.0 dB or less in 5 % of 256-cycle records taken from a long steady run (median 68.6 dB, against 73.6 dB on a 4,096-cycle record), and the low records all carried a large bin 0 and bin 1. Removing the plain mean of the record leaves a DC term of about one code step over 256 from the noise at the record's ends, and the window spreads that DC into bin 1. The analysis now removes the window-weighted mean, which empties the DC bin of the windowed record; the behavioural loop then reads 65.7 dB at 5 %, 70.8 dB at the median. Even so a 256-cycle figure of the ideal loop spreads over about 8 dB from record to record, and comparator threshold errors of 0.27 LSB, about the kickback error of the flash at typical, lower its median by up to 6 dB in the same behavioural loop, so the tone row has less margin than the long-record figure suggests. Two transistor tone runs at typical (signoff sim, 2026-12-20), whose decks differ only by the gate that holds the test bit low in power-down, read 68.4 and 59.1 dB with the Hann window and a plain mean, and 71.3 and 63.2 dB with the weighted mean; the first also read 57.3 dB with the rectangular window.
 
 Solver options tried for CPU time
-   Copies of the dc_0 deck at the slow corner were run with trtol=20, with trtol=20 and KLU, with trtol=10 and KLU, and with KLU alone. Both runs at trtol=20 stopped with "timestep too small" at 190.1 ns, while the wake-up counter's bit 2 and bit 3 flops flipped in one step (qb2 from 1.12 to 0.22 V, the slave of bit 3 following), so a larger truncation allowance lets the step run into that ripple edge. trtol=10 with KLU completed with 10 % fewer timepoints, but its codes differ from the reference run in 105 of 115 cycles (the same mean, the 7/8 alternation shifted), so it was not taken. KLU alone gave the same 15,939 timepoints and the same codes in 580 CPU-s against 771 for the default solver (the two ran on a loaded machine, so the ratio is rough). The modulator decks now use KLU and keep the default trtol.
+   Copies of the dc_0 deck at the slow corner were run with trtol=20, with trtol=20 and KLU, with trtol=10 and KLU, and with KLU alone. Both runs at trtol=20 stopped with "timestep too small" at 190.1 ns, while the wake-up counter's bit 2 and bit 3 flops flipped in one step (qb2 from 1.12 to 0.22 V, the slave of bit 3 following), so a larger truncation allowance lets the step run into that ripple edge. trtol=10 with KLU completed with 10 % fewer timepoints, but its codes differ from the reference run in 105 of 115 cycles (the same mean, the 7/8 alternation shifted), so it was not taken. KLU alone gave the same 15,939 timepoints and the same codes in 580 CPU-s against 771 for the default solver (the two ran on a loaded machine, so the ratio is rough). The modulator decks then used KLU and kept the default trtol. Every change to a run moves its code sequence, so a changed sequence with the same means was no reason to refuse trtol=10, which the decks now use (see below).
 
 Power-down bench read 2.2 mA after the deck gained a second pd edge
    The fixture declared a default time for the second pd edge after the deck's own .param line, and ngspice keeps the last definition, so pd never rose again. Every deck now sets that time itself.
@@ -135,7 +138,13 @@ Modulator runs cost 40 % more on the extracted core
    Magic extracts every finger as its own device, so the first drawn core had 330 MOS instances against 123 in its schematic, with 1,609 wiring capacitors, and a dc_p05 run cost 6.8 CPU-s a cycle against 4.9 on the schematic core. The new op-amp's 64-finger output devices would have raised the count to 490. The simulated netlist now merges parallel fingers into one instance with m set to the finger count (123 MOS), which gives the same ac1 and noise figures to every printed digit. A merge into one device of the summed width read 12 % high, because the kit passes ng to the model as its finger count.
 
 CI at 326 CPU-minutes
-   The CI run of commit d80aeb8 took 326 CPU-minutes and 48 minutes on 8 cores. The eighteen modulator runs alone took 268 CPU-minutes of ngspice analysis at 6.7 to 9.0 CPU-s a cycle, against 4.9 for a single run on a quiet machine, so running eight at once costs about 40 % more per cycle as well.
+   The CI run of commit d80aeb8 took 326 CPU-minutes and 48 minutes on 8 cores (``/usr/bin/time`` around ``.ci/run``). The eighteen modulator runs alone took 268 minutes of ngspice analysis time at 6.7 to 9.0 s a cycle, and that analysis time is a wall-clock figure (next note).
+
+ngspice's analysis time runs by the wall clock
+   A dc_0 run that shared eight cores with eleven other processes printed 1,083 s of transient analysis time, while ``/usr/bin/time`` gave 675 CPU-s for the whole run. A small deck pinned to one core beside a busy loop printed 4.46 s of analysis against 1.49 CPU-s. So the per-cycle seconds of earlier CI runs were wall-clock seconds on an oversubscribed machine, and the reading that running eight copies at once costs 40 % more CPU was wrong: four and eight copies of one 19-cycle deck on eight cores each took 79 to 94 CPU-s, against 94 for one alone. Each modulator deck now writes ngspice's own CPU time from /proc after the analysis (benches/cputime.py), and the cost line prints both.
+
+A reltol of 1e-3 stops at every corner again
+   To save CPU time the decks were tried at a reltol of 1e-3 with trtol 10, which takes 0.74 of the Newton iterations of the reltol 3e-4 decks on a 38-cycle copy at slow. Of 14 runs that ended, 8 stopped with "timestep too small" at vcm, at every corner, both in the power-up (32 to 126 ns) and in steady conversion (0.67 to 2.05 us). Saving every node of the dc_m05 run at fast, which stopped at 94.4 ns, showed that the last accepted step carried the wake-up counter's clock ck0 from 0.08 to 0.92 V, and its slave node from 0.02 to 0.55 V, in one step of 63 ps. The charge on nodes of a few fF stays below the truncation tolerance's absolute term (chgtol), so a looser reltol lets the step run across a logic edge, and Newton must then find a latch's new state in one step. Copies with trapezoidal integration, trtol 20, gmin 1e-10, chgtol 1e-15 or 1e-16, a 2e-3 reltol, smooth tanh clock edges, plain capacitors in place of cap_cmim or the floating wiring nets tied down stopped as well, and a tighter chgtol cost more iterations than it saved. The decks keep a reltol of 3e-4 and take trtol 10, which completed all 16 modulator runs of the next round at every corner with 112 to 122 timepoints a cycle, against 127 to 135 before (the test bit also moved into the busy stretch after the rising edge).
 
 Layout
 ------
