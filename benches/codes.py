@@ -99,16 +99,24 @@ def mean_over(time, values, start, stop):
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def simulator_cost(log_path):
-    # read CPU seconds and accepted timepoints from the ngspice log
-    if not os.path.exists(log_path):
-        raise MeasureError(f"{log_path}: missing")
+def simulator_cost(folder):
+    # ngspice's own CPU time, written by cputime.py, and its timepoints and analysis time from the
+    # log; ngspice times the analysis by the wall clock, which runs fast on a shared machine
+    log_path = os.path.join(folder, "run.log")
+    cpu_path = os.path.join(folder, "cpu.txt")
+    for path in (log_path, cpu_path):
+        if not os.path.exists(path):
+            raise MeasureError(f"{path}: missing")
     text = open(log_path, errors="replace").read()
-    seconds = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", text)
+    elapsed = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", text)
     points = re.findall(r"Accepted timepoints\s*=\s*([0-9]+)", text)
-    if not seconds or not points:
+    if not elapsed or not points:
         raise MeasureError(f"{log_path}: no rusage lines")
-    return float(seconds[-1]), int(points[-1])
+    try:
+        cpu = float(open(cpu_path).read().split()[0])
+    except (ValueError, IndexError):
+        raise MeasureError(f"{cpu_path}: no CPU seconds") from None
+    return cpu, float(elapsed[-1]), int(points[-1])
 
 
 def loop_figures(time, nodes, first, count, supply, period=PERIOD):
@@ -220,8 +228,9 @@ def main(argv=None):
             report(name, value)
 
         # simulator cost; seconds are printed for the record and judged nowhere, timepoints are judged
-        seconds, points = simulator_cost(os.path.join(folder, "run.log"))
-        print(f"cost: {seconds:.0f} CPU-s, {seconds / cycles:.2f} CPU-s a cycle, {points} timepoints", flush=True)
+        cpu, elapsed, points = simulator_cost(folder)
+        print(f"cost: {cpu:.0f} CPU-s, {cpu / cycles:.2f} CPU-s a cycle, {points} timepoints, "
+              f"{elapsed:.0f} s of analysis by the wall clock", flush=True)
         report("points_per_cycle", points / cycles)
     except MeasureError as error:
         print(f"codes: {error}", file=sys.stderr, flush=True)

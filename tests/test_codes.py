@@ -132,10 +132,13 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     garbled.write_text("0 1 2 3\n1e-9 1 x 3\n")
     with pytest.raises(codes.MeasureError):
         codes.load_table(garbled, 3)
-    log = tmp_path / "run.log"
-    log.write_text("Transient analysis time = 12.5\n")
-    with pytest.raises(codes.MeasureError):
-        codes.simulator_cost(log)
+    (tmp_path / "run.log").write_text("Transient analysis time = 12.5\nAccepted timepoints = 7000\n")
+    with pytest.raises(codes.MeasureError, match="cpu.txt"):
+        codes.simulator_cost(tmp_path)
+    (tmp_path / "cpu.txt").write_text("12.0\n")
+    (tmp_path / "run.log").write_text("Transient analysis time = 12.5\n")
+    with pytest.raises(codes.MeasureError, match="rusage"):
+        codes.simulator_cost(tmp_path)
     assert codes.main(["dc", "--ideal", "11.25", "--folder", str(tmp_path)]) == 1
 
 
@@ -144,6 +147,7 @@ def test_dc_mode_end_to_end(tmp_path, capsys):
     write_bits(tmp_path / "codes.txt", sequence)
     write_nodes(tmp_path / "nodes.txt", 141)
     (tmp_path / "run.log").write_text("Transient analysis time = 100.0\nAccepted timepoints = 7000\n")
+    (tmp_path / "cpu.txt").write_text("80.0\n")
     assert codes.main(["dc", "--ideal", "11.25", "--folder", str(tmp_path), "--settle", "32", "--loop-start", "16", "--count", "64", "--vdd", "1.2"]) == 0
     printed = capsys.readouterr().out
     assert "err_lsb = 0" in printed
@@ -282,6 +286,7 @@ def test_wake_mode_end_to_end_non_periodic(tmp_path, capsys):
     write_bits(tmp_path / "codes.txt", sequence)
     write_nodes(tmp_path / "nodes.txt", len(sequence) + 1)
     (tmp_path / "run.log").write_text("Transient analysis time = 100.0\nAccepted timepoints = 7000\n")
+    (tmp_path / "cpu.txt").write_text("80.0\n")
     assert codes.main(["wake", "--ideal", "11.25", "--release", "200e-9", "--folder", str(tmp_path), "--vdd", "1.2"]) == 0
     printed = capsys.readouterr().out
     # one code of 0 keeps a 16-cycle mean 0.7 low, so the mean comes in at edge 76, the first
