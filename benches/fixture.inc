@@ -75,5 +75,6 @@ cq14 q14 0 10f
 
 * rshunt (1 Tohm on every node), a 0.5 ns step limit, a reltol of 3e-4 and an abstol of 0.1 pA keep
 * Newton from the breakdowns ('timestep too small') that a reltol of 1e-3 met at every corner, at
-* power-up and in steady conversion alike. trtol 10 takes about 0.9 of the default's iterations.
+* power-up and in steady conversion alike. trtol 10 takes about 0.9 of the default's iterations,
+* and leaves the DC means as they were; the tone decks set it back.
 .options method=gear reltol=3e-4 trtol=10 abstol=1e-13 rshunt=1e12 klu

@@ -3,6 +3,9 @@ hemdsm -3 dBFS tone, 256-cycle record
 .param vd=0 amp=0.35355 fin=750k tpd=10n tsleep=1
 .include benches/fixture.inc
 
+* the default truncation tolerance, because trtol 10 lowered this record's SNDR by about 4 dB
+.options trtol=7
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -146,6 +146,9 @@ ngspice's analysis time runs by the wall clock
 A reltol of 1e-3 stops at every corner again
    To save CPU time the decks were tried at a reltol of 1e-3 with trtol 10, which takes 0.74 of the Newton iterations of the reltol 3e-4 decks on a 38-cycle copy at slow. Of 14 runs that ended, 8 stopped with "timestep too small" at vcm, at every corner, both in the power-up (32 to 126 ns) and in steady conversion (0.67 to 2.05 us). Saving every node of the dc_m05 run at fast, which stopped at 94.4 ns, showed that the last accepted step carried the wake-up counter's clock ck0 from 0.08 to 0.92 V, and its slave node from 0.02 to 0.55 V, in one step of 63 ps. The charge on nodes of a few fF stays below the truncation tolerance's absolute term (chgtol), so a looser reltol lets the step run across a logic edge, and Newton must then find a latch's new state in one step. Copies with trapezoidal integration, trtol 20, gmin 1e-10, chgtol 1e-15 or 1e-16, a 2e-3 reltol, smooth tanh clock edges, plain capacitors in place of cap_cmim or the floating wiring nets tied down stopped as well, and a tighter chgtol cost more iterations than it saved. The decks keep a reltol of 3e-4 and take trtol 10, which completed all 16 modulator runs of the next round at every corner with 112 to 122 timepoints a cycle, against 127 to 135 before (the test bit also moved into the busy stretch after the rising edge).
 
+Tone SNDR 4 dB lower at trtol 10
+   The same round read 62.4 dB in the tone run against 65.7 dB in CI, and a second pair of runs on the same commit with op-amp 2's new cell read 62.5 dB at trtol 10 and 66.7 dB at the default of 7. The DC means of that round matched the earlier CI run within 0.02 LSB, so the larger truncation allowance acts as in-band error that a mean averages out and a spectrum does not. The tone decks keep the default trtol; the DC, wake-up and power-down decks take trtol 10.
+
 Layout
 ------
 
