@@ -13,6 +13,7 @@ set BAR_W 0.3
 set TRACK_W 0.3
 set LINK_W 0.4
 set RAIL_W 0.4
+set REF_RAIL_W 1.2
 set STRAP_W 0.8
 set OP_TRACK_W 0.2
 set OP_LINK_W 0.2
@@ -90,8 +91,8 @@ set RAIL_NMOS_Y -5.0
 set RAIL_PMOS_Y 12.0
 set RAIL_WN 5
 set RAIL_WP 5
-set RAIL_NMOS_FINGERS 2
-set RAIL_PMOS_FINGERS 4
+set RAIL_NMOS_FINGERS 6
+set RAIL_PMOS_FINGERS 12
 set RAIL_WELL_LEFT 3.0
 set RAIL_WELL_TOP 3.6
 set RAIL_TAP_LEFT 2.5
@@ -485,10 +486,12 @@ for {set i 0} {$i < $UNITS} {incr i} {
     strap [expr {$cb - $STRIP_OFFSET}] $PMOS_Y $VRP_RAIL_Y via2
 }
 
-# Lay the rails and taps of the unit row
+# Lay the rails and taps of the unit row. The reference rails are wider than the supply rails,
+# because 0.4 um of Metal3 along the row would add about 30 ohm to the rail switches' resistance
+# and the extraction, capacitance only, would not show it.
 tap psubdiff psubdiffcont $VSS_RAIL_Y $ROW_X1 $ROW_X2
-hline metal3 $VRN_RAIL_Y $ROW_X1 $ROW_X2 $RAIL_W
-hline metal3 $VRP_RAIL_Y $ROW_X1 $ROW_X2 $RAIL_W
+hline metal3 $VRN_RAIL_Y $ROW_X1 $ROW_X2 $REF_RAIL_W
+hline metal3 $VRP_RAIL_Y $ROW_X1 $ROW_X2 $REF_RAIL_W
 rect nwell [expr {$ROW_X1 - $WELL_MARGIN}] $ROW_WELL_Y [expr {$ROW_X2 + $WELL_MARGIN}] [expr {$VDD_RAIL_Y + $WELL_OVER_TAP}]
 tap nsubdiff nsubdiffcont $VDD_RAIL_Y $ROW_X1 $ROW_X2
 
@@ -514,10 +517,10 @@ rect nwell [expr {$RAIL_X - $RAIL_WELL_LEFT}] $ROW_WELL_Y [expr {$ROW_X1 + 0.1}]
 
 # Run the rails out to the switches
 set decap_landing [expr {$DECAP_Y1 - $DECAP_W / 2.0 - $DECAP_LANDING}]
-hline metal3 $VRP_RAIL_Y $VRP_X $ROW_X1 $RAIL_W
-vline metal3 $VRP_X $VRP_RAIL_Y $decap_landing $RAIL_W
-hline metal3 $VRN_RAIL_Y $VRN_X $ROW_X1 $RAIL_W
-hline metal3 $VRN_RAIL_Y $RAIL_X $VRN_X $RAIL_W
+hline metal3 $VRP_RAIL_Y $VRP_X $ROW_X1 $REF_RAIL_W
+vline metal3 $VRP_X $VRP_RAIL_Y $decap_landing $REF_RAIL_W
+hline metal3 $VRN_RAIL_Y $VRN_X $ROW_X1 $REF_RAIL_W
+hline metal3 $VRN_RAIL_Y $RAIL_X $VRN_X $REF_RAIL_W
 
 # Place the decoupling above the switches, top plates on the rails, bottom plates to vss.
 # Room is left above them for more.
