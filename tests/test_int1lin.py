@@ -81,31 +81,37 @@ def test_least_margin_over_devices_and_peaks(tmp_path, order):
     assert min(margins, key=margins.get) == "m6"
 
 
-def test_sweep_short_of_the_swing_fails(tmp_path):
-    path = tmp_path / "sweep.txt"
+def short_sweep(path):
     sweep_table(path, {"m6": ("pmos", -0.2, 0.12)}, peak=0.4)
-    sweep, names = int1lin.load_table(path)
-    with pytest.raises(int1lin.MeasureError, match="sweep covers"):
-        int1lin.device_margins(sweep, names, 0.525)
 
 
-def test_sweep_without_vdsat_fails(tmp_path):
-    path = tmp_path / "sweep.txt"
+def sweep_without_vdsat(path):
     sweep_table(path, {"m6": ("pmos", -0.2, 0.12)})
     text = open(path).read().replace("[vdss]", "[vgs]")
     open(path, "w").write(text)
-    sweep, names = int1lin.load_table(path)
-    with pytest.raises(int1lin.MeasureError, match="pairs"):
-        int1lin.device_margins(sweep, names, 0.5)
 
 
-def test_fold_in_the_sweep_fails(tmp_path):
-    path = tmp_path / "sweep.txt"
+def plain_sweep(path):
     sweep_table(path, {"m6": ("pmos", -0.2, 0.12)})
-    sweep, names = int1lin.load_table(path)
+
+
+def fold(sweep):
     sweep["y1d"][80] = sweep["y1d"][78]
-    with pytest.raises(int1lin.MeasureError, match="monotonic"):
-        int1lin.device_margins(sweep, names, 0.5)
+
+
+@pytest.mark.parametrize("write, spoil, peak, message", [
+    (short_sweep, None, 0.525, "sweep covers"),
+    (sweep_without_vdsat, None, 0.5, "pairs"),
+    (plain_sweep, fold, 0.5, "monotonic"),
+])
+def test_bad_sweep_fails(tmp_path, write, spoil, peak, message):
+    path = tmp_path / "sweep.txt"
+    write(path)
+    sweep, names = int1lin.load_table(path)
+    if spoil:
+        spoil(sweep)
+    with pytest.raises(int1lin.MeasureError, match=message):
+        int1lin.device_margins(sweep, names, peak)
 
 
 def test_whole_run_reports_both_figures(tmp_path, capsys):
