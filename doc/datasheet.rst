@@ -86,16 +86,16 @@ Wrong DAC units (mux)      0           0           0           0           0
 int2 / int1 release edges  16 / 17     16 / 17     16 / 17     16 / 17     16 / 17
 Op-amp 1 UGF (MHz)         174.0       196.0       252.1       219.6       218.7
 Op-amp 1 margin (deg)      65.3        65.8        60.6        64.0        62.5
-Op-amp 2 UGF (MHz)         140.5       157.4       no figure   180.6       172.9
-Op-amp 2 margin (deg)      76.6        73.6        no figure   76.2        72.5
-CM margin (deg)            53.1        53.9        49.8        49.5        no figure
-int1 HD3 (dBc)             -76.4       -80.3       -72.4       -75.2       -79.4
-int1 saturation (mV)       62.2        84.6        47.1        71.8        60.8
-Threshold error (mV)       2.0         10.1        12.4        9.4         4.9
+Op-amp 2 UGF (MHz)         185.1       210.1       252.5       220.7       236.6
+Op-amp 2 margin (deg)      86.4        82.1        81.1        83.5        81.0
+CM margin (deg)            56.2        58.4        52.2        53.2        no figure
+int1 HD3 (dBc)             -76.4       -80.3       -72.5       -75.2       -79.4
+int1 saturation (mV)       62.2        84.7        47.1        71.8        60.7
+Threshold error (mV)       5.5         5.4         13.3        4.5         9.8
 Input noise (uV)           68.3        50.4        62.7        47.9        65.7
 =========================  ==========  ==========  ==========  ==========  ==========
 
-Three cases fail there and are listed in ``signoff/pending``. At ff, 1.08 V, 85 C op-amp 2's loop gain in its testbench peaks at only 15 dB, so no margin can be taken, and the first integrator misses its HD3 and saturation rows by 1.6 dB and 3 mV. At ff, 1.32 V, 85 C with slow passives op-amp 1's common-mode loop in its testbench peaks near 2.5 MHz with its phase rising through 180 deg, which the measurement refuses.
+Two cases fail there and are listed in ``signoff/pending``. At ff, 1.08 V, 85 C the first integrator misses its HD3 and saturation rows by 1.5 dB and 3 mV. At ff, 1.32 V, 85 C with slow passives op-amp 1's common-mode loop in its testbench peaks near 2.5 MHz with its phase rising through 180 deg, which the measurement refuses. The op-amp 2, common-mode, int1, threshold and start-up rows were run again on 2026-12-21 with op-amp 2's own cell (its 2.7 kohm nulling resistor), which gives op-amp 2 a margin at every crossed corner; the other rows are from the runs before that change.
 
 One transistor tone was run at ss, 1.08 V, 85 C with the tone on bin 2 (500 kHz), so that its third harmonic falls in band: SNDR 58.3 dB, HD3 -74.6 dBc and HD2 -78.3 dBc against the tone, and the in-band floor is set by the shaped noise near the band edge (bins 7 to 8 at -69 and -62 dB), not by distortion.
 
