@@ -74,7 +74,7 @@ The spectrum is drawn by ``benches/plot_tone.py`` from the tone record of the CI
 Crossed corners
 ---------------
 
-Each block's shortest testbench was run once outside CI, with ``benches/crossed.toml`` (``make crossed``), at corners that the supply and temperature ranges allow but that the three CI corners do not cover. The core's network is its extraction in the op-amp 1, noise and tone rows and its schematic in the op-amp 2, common-mode and int1 rows, which were run before the extraction was listed there. Every other block is a schematic.
+Each block's shortest testbench was run once outside CI, with ``benches/crossed.toml`` (``make crossed``), at corners that the supply and temperature ranges allow but that the three CI corners do not cover. The core is its extraction in every row that contains it, and every other block is a schematic.
 
 =========================  ==========  ==========  ==========  ==========  ==========
 Testbench                  ss, 1.08 V  ss, 1.32 V  ff, 1.08 V  ss, 1.08 V  ff, 1.32 V
