@@ -20,7 +20,7 @@ The input resistors stay connected in power-down, so the source that drives vinp
 References
 ----------
 
-vrefp and vrefn must come from a source of at most 10 ohm a pin, which every testbench uses. DAC1 takes its reference straight from the pins, behind its own rail switch inside the core, and the ladder, DAC2 and the ELD DAC take theirs through a second path of rppd bars with its own decoupling, so their charge kicks reach DAC1 only through the source impedance.
+vrefp and vrefn must come from a source of at most 10 ohm a pin, which every testbench uses. DAC1 takes its reference straight from the pins, behind its own rail switch inside the core (about 114 ohm across both sides at typical), and the ladder, DAC2 and the ELD DAC take theirs through a second path of rppd bars with its own decoupling, so their charge kicks reach DAC1 only through the source impedance.
 
 Ports
 -----
@@ -42,29 +42,31 @@ q[14:0]       output     thermometer code, changes after the falling edge
 Performance
 -----------
 
-The figures below come from the CI run of commit d80aeb8 on 2026-12-21 (``signoff run signoff/hemdsm.toml`` and ``signoff run signoff/core.toml`` in a clean clone). The first integrator and DAC1 (the core) are simulated from their extracted layout in every modulator run and in the AC and noise benches. Op-amp 2, the flash, the DAC driver, the bias and the wake sequencer are schematics with estimated wire loads. The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The SNDR comes from a Hann-windowed spectrum of one 256-cycle record, which for an ideal loop already spreads over about 8 dB from record to record. The references are driven through 10 ohm a pin in every testbench.
+The figures below come from the CI run of commit f53448e on 2026-12-21 (``signoff run signoff/hemdsm.toml`` and ``signoff run signoff/core.toml`` in a clean clone). The first integrator and DAC1 (the core) are simulated from their extracted layout in every modulator run and in the AC and noise benches. Op-amp 2 (its own cell, with a larger nulling resistor than op-amp 1), the flash, the DAC driver, the bias and the wake sequencer are schematics with estimated wire loads. The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The SNDR comes from a Hann-windowed spectrum of one 256-cycle record, which for an ideal loop already spreads over about 8 dB from record to record. The references are driven through 10 ohm a pin in every testbench.
 
 ==============================================  ==================  ==========================  ================================
 Parameter                                       Limit               Result                      Conditions
 ==============================================  ==================  ==========================  ================================
-SNDR, -3 dBFS tone at 750 kHz, 256 cycles        >= 60 dB            65.7 dB                     typical
+SNDR, -3 dBFS tone at 750 kHz, 256 cycles        >= 60 dB            63.7 dB                     typical
 Active power, vdd x (I(vdd) + I(vrefp))          <= 4 mW             2.73 mW                     typical
 Wake-up, 16-cycle mean within 0.5 LSB            <= 1.5 us           0.47 to 0.49 us             every corner
-Mean code error, -0.5 of full scale              +/-0.5 LSB          -0.16 to -0.05 LSB          every corner
-Mean code error, 0                               +/-0.5 LSB          0.00 LSB                    every corner
-Mean code error, +0.5 of full scale              +/-0.5 LSB          0.05 to 0.17 LSB            every corner, two mismatch draws
+Mean code error, -0.5 of full scale              +/-0.5 LSB          -0.08 to -0.02 LSB          every corner
+Mean code error, 0                               +/-0.5 LSB          0.00 to 0.02 LSB            every corner
+Mean code error, +0.5 of full scale              +/-0.5 LSB          -0.02 to 0.09 LSB           every corner, two mismatch draws
 Op-amp 1 unity-gain frequency, in place          >= 150 MHz          170 to 290 MHz              every corner, -40/85 C
 Op-amp 1 UGF, drawn op-amp and network           >= 150 MHz          164 to 267 MHz              every corner
-Differential phase margin, int1 and int2         >= 45 deg           59.7 to 77.6 deg            every corner, -40/85 C
-Common-mode phase margin, both clock phases      >= 45 deg           49.6 to 58.0 deg            every corner, -40/85 C
-Input-referred noise, 1 kHz to 2 MHz (estimate)  <= 80 uV            68.3 uV                     slow, 85 C
-Power-down current, vdd, vrefp and vrefn         <= 5 uA             3.62 uA                     fast, clk and tst running
+Op-amp 2 unity-gain frequency, in place          >= 150 MHz          180 to 309 MHz              every corner, -40/85 C
+DAC1 rail spread, mean of each pulse (rms)       <= 0.25 mV          0.08 to 0.16 mV             every corner, every run
+Differential phase margin, int1 and int2         >= 45 deg           59.7 to 86.9 deg            every corner, -40/85 C
+Common-mode phase margin, both clock phases      >= 45 deg           52.6 to 64.3 deg            every corner, -40/85 C
+Input-referred noise, 1 kHz to 2 MHz (estimate)  <= 80 uV            68.4 uV                     slow, 85 C
+Power-down current, vdd, vrefp and vrefn         <= 5 uA             3.60 uA                     fast, clk and tst running
 Input current in power-down, +0.5 of full scale  <= 15 uA            12.1 uA                     fast
 First-integrator HD3, -3 dBFS swing of y1        <= -74 dBc          -81.0 to -76.4 dBc          every corner, -40/85 C
-Flash threshold error, behind op-amp 2           <= 16.7 mV          5.9 to 12.5 mV              every corner
+Flash threshold error, behind op-amp 2           <= 16.7 mV          5.4 to 13.4 mV              every corner
 ==============================================  ==================  ==========================  ================================
 
-Rows that are missed are listed in ``signoff/pending`` with their figures: op-amp 2's unity-gain frequency (138 MHz at slow, -40 C, against the 150 MHz of the op-amp budget) and the pulse-to-pulse spread of DAC1's rail (up to 0.29 mV rms at fast against 0.25 mV).
+Every transistor row of this table is met. The rows of the model, the calibration logic and its flow are not built yet and stand in ``signoff/pending``.
 
 .. image:: plots/tone_spectrum.png
    :alt: spectrum of the -3 dBFS tone record at the typical corner

@@ -134,6 +134,9 @@ y2 peaks at 0.32 V from vcm at typical
 Separate reference paths made no measurable change to DAC1's rail
    The ladder, DAC2 and the ELD DAC now take their reference through a second path behind rppd bars with their own decoupling, and DAC1 takes it straight from the pins. Runs before and after followed different code sequences, and the spread of DAC1's rail averaged over each pulse stayed at 0.15 to 0.18 mV rms. Most of it comes from DAC1's own switching behind its rail switch inside the core (about 180 ohm), not from the pins, and the charge of the ELD kicks passes through the shared 10 ohm source whatever RC sits on chip.
 
+DAC1's rail spread 0.25 to 0.30 mV at fast
+   Every cycle the units that switch draw their charge through the resistance behind DAC1's rail, about 345 ohm across both rail switches at typical, and in the dc_m05 run at fast each cycle's rail average followed the code step with a correlation of -0.99. A deck with the rail switch, the sixteen units driven from ideal sources, the 10 ohm source and the pin capacitors read 0.38 mV with the old switch, 0.18 mV with twice its width and 0.12 mV with three times, and 0.42 mV with 2 pF more from vrp1 to vrn1, because the mean over a pulse is the switched charge times the resistance whatever the capacitance. The rail switches are now three times wider (60 um pmos, 30 um nmos; about 114 ohm at typical), and the Metal3 reference rails of the unit row are 1.2 um wide instead of 0.4 um, which would have added about 30 ohm a rail that the capacitance-only extraction does not show. The spread is now 0.11 to 0.16 mV at fast and in the tone. What is left, about 170 uV a code step against 51 uV from DAC1 alone in the small deck, most likely reaches the rail through the pins' 10 ohm from the ELD DAC and DAC2; that was not checked.
+
 Modulator runs cost 40 % more on the extracted core
    Magic extracts every finger as its own device, so the first drawn core had 330 MOS instances against 123 in its schematic, with 1,609 wiring capacitors, and a dc_p05 run cost 6.8 CPU-s a cycle against 4.9 on the schematic core. The new op-amp's 64-finger output devices would have raised the count to 490. The simulated netlist now merges parallel fingers into one instance with m set to the finger count (123 MOS), which gives the same ac1 and noise figures to every printed digit. A merge into one device of the summed width read 12 % high, because the kit passes ng to the model as its finger count.
 

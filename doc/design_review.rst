@@ -114,7 +114,7 @@ The first whole circuit was reviewed a third time, by reviewers who read its net
      - ``flash_threshold_error`` at every corner. The sensitivity itself (about 2 mV a mV) is not removed and is listed in ``signoff/pending``.
    * - DAC1 shared the reference pins with the ladder, DAC2 and the ELD DAC, so the ELD kicks could dip DAC1's rail by a code-times-code error.
      - Costs the model's SNDR in use
-     - DAC1 takes its reference from the pins on its own path; the ladder, DAC2 and the ELD DAC take theirs through rppd bars with their own decoupling. The datasheet states a 10 ohm source, and every bench uses it.
+     - DAC1 takes its reference from the pins on its own path; the ladder, DAC2 and the ELD DAC take theirs through rppd bars with their own decoupling. The datasheet states a 10 ohm source, and every bench uses it. DAC1's rail switches are three times wider (about 114 ohm across both sides at typical), because the rail's mean over a pulse follows the switched charge times the resistance behind it.
      - ``ripple_*`` in every modulator run (DAC1's rail inside the core, averaged over each pulse).
    * - The phase margin was folded with a modulo, so a wrong-signed loop or a margin beyond 180 deg passed.
      - ``pm_opamp1``, ``pm_opamp2`` and ``pm_cmfb`` could not fail

@@ -14,26 +14,26 @@ vinp/vinn --Rin--+--[int1: opamp, C1]--R2--+--[int2: opamp, C2]--y2--[flash: 15 
 
 ## Results
 
-The figures below come from the CI run: `.ci/run` in a clean clone of commit d80aeb8 on 2026-12-21 with an empty HOME, which ran `signoff run` on `signoff/hemdsm.toml` and `signoff/core.toml` on 8 cores. It took 48 minutes of wall time and ended SIGNOFF OPEN for hemdsm and SIGNOFF PASS for the core, exit 0. The first integrator and DAC1 (the core) are simulated from their extracted layout wherever they appear; every other block is a schematic with estimated wire loads. The model rows wait for the model. Every row that is missed or has no figure stands in `signoff/pending`, with its reason.
+The figures below come from the CI run: `.ci/run` in a clean clone of commit f53448e on 2026-12-21 with an empty HOME, which ran `signoff run` on `signoff/hemdsm.toml` and `signoff/core.toml` on 8 cores. It took 40 minutes of wall time and ended SIGNOFF OPEN for hemdsm and SIGNOFF PASS for the core, exit 0. The first integrator and DAC1 (the core) are simulated from their extracted layout wherever they appear; every other block, op-amp 2's own cell among them, is a schematic with estimated wire loads. The model rows wait for the model. Every row that is missed or has no figure stands in `signoff/pending`, with its reason.
 
 | Row | Limit | Result | Corners | Source | Status |
 |---|---|---|---|---|---|
-| tone_typical, SNDR of a -3 dBFS tone, 256 cycles | >= 60 dB | 65.7 dB | typical | extracted core | met |
+| tone_typical, SNDR of a -3 dBFS tone, 256 cycles | >= 60 dB | 63.7 dB | typical | extracted core | met |
 | active_power | <= 4 mW | 2.73 mW | typical | extracted core | met |
 | wake_time | <= 1.5 us | 0.47 to 0.49 us | all three | extracted core | met |
 | wake_time_stretch (gates nothing) | <= 0.75 us | 0.47 to 0.49 us | all three | extracted core | met |
-| dc_m05, -0.5 of full scale | +/-0.5 LSB | -0.16 to -0.05 LSB | all three | extracted core | met |
-| dc_zero | +/-0.5 LSB | 0.00 LSB | all three | extracted core | met |
-| dc_p05, +0.5 of full scale | +/-0.5 LSB | 0.05 to 0.17 LSB | all three | extracted core | met |
-| dc_p05_mismatch, two samples | +/-0.5 LSB | 0.00, 0.05 LSB | typical | extracted core | met |
+| dc_m05, -0.5 of full scale | +/-0.5 LSB | -0.08 to -0.02 LSB | all three | extracted core | met |
+| dc_zero | +/-0.5 LSB | 0.00 to 0.02 LSB | all three | extracted core | met |
+| dc_p05, +0.5 of full scale | +/-0.5 LSB | -0.02 to 0.09 LSB | all three | extracted core | met |
+| dc_p05_mismatch, two samples | +/-0.5 LSB | 0.02, 0.02 LSB | typical | extracted core | met |
 | ugf_opamp1, schematic op-amp, extracted network | >= 150 MHz | 170 to 290 MHz | all, at -40 and 85 C | extracted network | met |
 | ugf_opamp1_drawn, op-amp and network extracted | >= 150 MHz | 164 to 267 MHz | all three | extracted core | met |
 | pm_opamp1 | >= 45 deg | 59.7 to 67.0 deg | all, at -40 and 85 C | extracted network | met |
-| pm_opamp2 | >= 45 deg | 69.3 to 77.6 deg | all, at -40 and 85 C | schematic | met |
-| pm_cmfb, both op-amps, both clock phases | >= 45 deg | 49.6 to 58.0 deg | all, at -40 and 85 C | schematic | met |
+| pm_opamp2 | >= 45 deg | 75.7 to 86.9 deg | all, at -40 and 85 C | schematic | met |
+| pm_cmfb, both op-amps, both clock phases | >= 45 deg | 52.6 to 64.3 deg | all, at -40 and 85 C | schematic | met |
 | startup_bias | 0.95 to 1.05 | 1.000 | all three | schematic | met |
-| noise_input, .noise estimate | <= 80 uV | 68.3 uV | slow at 85 C | extracted network | met |
-| pd_current, pin magnitudes, clk and tst running | <= 5 uA | 3.62 uA | fast | extracted core | met |
+| noise_input, .noise estimate | <= 80 uV | 68.4 uV | slow at 85 C | extracted network | met |
+| pd_current, pin magnitudes, clk and tst running | <= 5 uA | 3.60 uA | fast | extracted core | met |
 | sndr_model, estimate_model, agree_* | | not built | | | open: model |
 | cal_bench, cal_reset, flow_* | | not built | | | open: calibration logic |
 
@@ -43,15 +43,15 @@ The project's own rows in the same run:
 |---|---|---|---|---|
 | int1_hd3, first integrator at the -3 dBFS swing | <= -74 dBc | -81.0 to -76.4 dBc | all, at -40 and 85 C | met |
 | int1_sat_margin, every op-amp 1 device | >= 50 mV | 53.6 to 144.8 mV | all, at -40 and 85 C | met |
-| ugf_opamp2, comparators in both phases | >= 150 MHz | 138 to 242 MHz | all, at -40 and 85 C | missed at slow |
+| ugf_opamp2, comparators in both phases | >= 150 MHz | 180 to 309 MHz | all, at -40 and 85 C | met |
 | cm_output, both op-amps | +/-15 mV | -7.9 to 3.7 mV | all, at -40 and 85 C | met |
-| flash_threshold_error, behind op-amp 2 | <= 16.7 mV | 5.9 to 12.5 mV | all three | met |
-| swing_y1_*, y1 from vcm in every modulator run | <= 0.28 V | 0.016 to 0.19 V | all three | met |
-| headroom_y2_*, y2 to either rail | >= 0.15 V | 0.26 to 0.54 V | all three | met |
+| flash_threshold_error, behind op-amp 2 | <= 16.7 mV | 5.4 to 13.4 mV | all three | met |
+| swing_y1_*, y1 from vcm in every modulator run | <= 0.28 V | 0.013 to 0.19 V | all three | met |
+| headroom_y2_*, y2 to either rail | >= 0.15 V | 0.28 to 0.52 V | all three | met |
 | tst_toggles_*, missed test-unit toggles | 0 | 0 | all three | met |
-| code_rms_*, over the DC window | <= 1 LSB | 0.49 to 0.84 LSB | all three | met |
-| ripple_*, DAC1 rail spread from pulse to pulse | <= 0.25 mV | 0.14 to 0.29 mV | all three | missed at fast and in the tone |
-| timepoints_*, accepted timepoints a cycle | <= 150 | 127 to 135 | all three | met |
+| code_rms_*, over the DC window | <= 1 LSB | 0.47 to 0.82 LSB | all three | met |
+| ripple_*, DAC1 rail spread from pulse to pulse | <= 0.25 mV | 0.08 to 0.16 mV | all three | met |
+| timepoints_*, accepted timepoints a cycle | <= 150 | 112 to 133 | all three | met |
 | pd_input_current, vinp in power-down at +0.5 of full scale | <= 15 uA | 12.1 uA | fast | met |
 | mux_rotation, wrong unit bits | 0 | 0 of 2,048 checks | all three | met |
 | dac_delay, falling clk to the latest DAC bit | <= 1.5 ns | 0.52 to 1.26 ns | all three | met |
@@ -59,11 +59,13 @@ The project's own rows in the same run:
 
 The planted faults bias_startup_never_fires (startup_bias), ladder_switch_left_on (pd_current), cmfb_sense_caps_missing (pm_cmfb) and, in the core's configuration, dac1_xn_via_missing (LVS) are caught. cmfb_sense_reversed is a listed miss: the swapped feeds take the common-mode loop's gain away altogether, so its testbench refuses the run rather than reading a failing margin.
 
-The core is 232 x 524 um with no DRC error and an LVS match. Its crossed-corner runs and the bin-2 tone at ss, 1.08 V, 85 C (58.3 dB, HD3 -74.6 dBc) are in the datasheet, section Crossed corners, made by the same testbenches through `signoff sim benches/crossed.toml` on the same day (`make crossed` runs them all).
+The core is 232 x 524 um with no DRC error and an LVS match. Its crossed-corner runs and the bin-2 tone at ss, 1.08 V, 85 C (58.3 dB, HD3 -74.6 dBc) are in the datasheet, section Crossed corners, made by the same testbenches through `signoff sim benches/crossed.toml` (`make crossed` runs them all); the op-amp 2, common-mode, int1, threshold and start-up rows there were run again on 2026-12-21 with op-amp 2's own cell, the others on 2026-12-20 and 2026-12-21 before it.
 
 ### CPU time
 
-The modulator decks run at a reltol of 3e-4 on KLU, about 133 timepoints a cycle. In the CI run above, with the runs sharing eight cores, the modulator runs took 6.7 to 9.0 CPU-s of ngspice analysis a cycle (the tone run 7.8 s, 2,407 s for 307 cycles), and the whole CI took 326 CPU-minutes (`/usr/bin/time` around `.ci/run`) and 48 minutes of wall time. That misses both the budget of 200 CPU-minutes and the 45 minutes on 8 cores. A 2-core machine would need at least 163 minutes, past the 120-minute limit, so CI as it stands passes only on a machine with more cores. This is listed in `signoff/pending`. trtol=20 stopped a slow-corner run at 190 ns, and trtol=10 changed the codes, so only KLU was adopted.
+The whole CI run above took 238 CPU-minutes (14,231 s user and 53 s system, `/usr/bin/time` around `.ci/run`) and 40 minutes of wall time on 8 cores. That meets the 45 minutes on 8 cores and misses the budget of 200 CPU-minutes, so on a 2-core machine CI would need about 119 minutes even if both cores were kept busy the whole time, with no margin to the 120-minute limit. The miss is listed in `signoff/pending`.
+
+The sixteen modulator runs take 188 of those CPU-minutes. Every modulator deck records ngspice's own CPU time after its analysis (ngspice's analysis times are wall-clock times), and in this run they took 5.3 to 6.5 CPU-s a cycle (5.6 to 6.3 in the DC runs, 5.3 to 5.6 in the wake-up runs, 6.5 in the tone run: 1,986 CPU-s for 307 cycles), with 112 to 123 accepted timepoints a cycle in the DC and wake-up runs and 133 in the tone run. About 89 % of the analysis goes into loading the devices, most of it into the PSP model of the modulator's 965 transistors (ngspice's own counters and a perf profile of a copy of the dc_0 deck). The decks run at a reltol of 3e-4 with KLU and gear integration; the DC, wake-up and power-down decks take trtol 10, and the tone decks keep the default of 7, because trtol 10 cost their SNDR about 4 dB. A reltol of 1e-3 would take about 0.74 of the iterations but stopped with "timestep too small" at every corner. The DC means take their 32 cycles of settling from the power-down release, so the DC decks run 98 cycles instead of 115. The CI run of commit d80aeb8, before these changes, took 326 CPU-minutes and 48 minutes.
 
 ## Using it
 
