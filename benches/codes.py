@@ -193,11 +193,10 @@ def main(argv=None):
 
         edges, codes = read_codes(folder)
         cycles = len(codes)
-        first = record_start(options.release, options.loop_start, options.settle)
-        if options.mode == "dc":
-            # the DC mean's 32 cycles of settling count from the power-down release and take in
-            # the wake sequence, as a user sees the converter
-            first = record_start(options.release, 0, options.settle)
+        # the DC mean's 32 cycles of settling count from the power-down release and take in the
+        # wake sequence, as a user sees the converter; the tone record starts after int1 settles
+        loop_start = 0 if options.mode == "dc" else options.loop_start
+        first = record_start(options.release, loop_start, options.settle)
         print(f"read {cycles} cycles, record from cycle {first}", flush=True)
         ntime, nodes = load_table(os.path.join(folder, "nodes.txt"), len(NODES))
         if not math.isfinite(options.vdd):
