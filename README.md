@@ -29,33 +29,33 @@ The figures below come from the CI run: `.ci/run` in a clean clone of commit f53
 | ugf_opamp1, schematic op-amp, extracted network | >= 150 MHz | 170 to 290 MHz | all, at -40 and 85 C | extracted network | met |
 | ugf_opamp1_drawn, op-amp and network extracted | >= 150 MHz | 164 to 267 MHz | all three | extracted core | met |
 | pm_opamp1 | >= 45 deg | 59.7 to 67.0 deg | all, at -40 and 85 C | extracted network | met |
-| pm_opamp2 | >= 45 deg | 75.7 to 86.9 deg | all, at -40 and 85 C | schematic | met |
-| pm_cmfb, both op-amps, both clock phases | >= 45 deg | 52.6 to 64.3 deg | all, at -40 and 85 C | schematic | met |
+| pm_opamp2 | >= 45 deg | 75.7 to 86.9 deg | all, at -40 and 85 C | extracted network | met |
+| pm_cmfb, both op-amps, both clock phases | >= 45 deg | 52.6 to 64.3 deg | all, at -40 and 85 C | extracted network | met |
 | startup_bias | 0.95 to 1.05 | 1.000 | all three | schematic | met |
 | noise_input, .noise estimate | <= 80 uV | 68.4 uV | slow at 85 C | extracted network | met |
 | pd_current, pin magnitudes, clk and tst running | <= 5 uA | 3.60 uA | fast | extracted core | met |
 | sndr_model, estimate_model, agree_* | | not built | | | open: model |
 | cal_bench, cal_reset, flow_* | | not built | | | open: calibration logic |
 
-The project's own rows in the same run:
+The project's own rows in the same run. "Extracted network" means op-amp 1's network (Rin, C1, Rg, DAC1) from the core's extraction, with the op-amps from their schematics.
 
-| Row | Limit | Result | Corners | Status |
-|---|---|---|---|---|
-| int1_hd3, first integrator at the -3 dBFS swing | <= -74 dBc | -81.0 to -76.4 dBc | all, at -40 and 85 C | met |
-| int1_sat_margin, every op-amp 1 device | >= 50 mV | 53.6 to 144.8 mV | all, at -40 and 85 C | met |
-| ugf_opamp2, comparators in both phases | >= 150 MHz | 180 to 309 MHz | all, at -40 and 85 C | met |
-| cm_output, both op-amps | +/-15 mV | -7.9 to 3.7 mV | all, at -40 and 85 C | met |
-| flash_threshold_error, behind op-amp 2 | <= 16.7 mV | 5.4 to 13.4 mV | all three | met |
-| swing_y1_*, y1 from vcm in every modulator run | <= 0.28 V | 0.013 to 0.19 V | all three | met |
-| headroom_y2_*, y2 to either rail | >= 0.15 V | 0.28 to 0.52 V | all three | met |
-| tst_toggles_*, missed test-unit toggles | 0 | 0 | all three | met |
-| code_rms_*, over the DC window | <= 1 LSB | 0.47 to 0.82 LSB | all three | met |
-| ripple_*, DAC1 rail spread from pulse to pulse | <= 0.25 mV | 0.08 to 0.16 mV | all three | met |
-| timepoints_*, accepted timepoints a cycle | <= 150 | 112 to 133 | all three | met |
-| pd_input_current, vinp in power-down at +0.5 of full scale | <= 15 uA | 12.1 uA | fast | met |
-| mux_rotation, wrong unit bits | 0 | 0 of 2,048 checks | all three | met |
-| dac_delay, falling clk to the latest DAC bit | <= 1.5 ns | 0.52 to 1.26 ns | all three | met |
-| wake_release_int2 / int1 | 16 / 17 edges | 16 / 17 | all three | met |
+| Row | Limit | Result | Corners | Source | Status |
+|---|---|---|---|---|---|
+| int1_hd3, first integrator at the -3 dBFS swing | <= -74 dBc | -81.0 to -76.4 dBc | all, at -40 and 85 C | extracted network | met |
+| int1_sat_margin, every op-amp 1 device | >= 50 mV | 53.6 to 144.8 mV | all, at -40 and 85 C | extracted network | met |
+| ugf_opamp2, comparators in both phases | >= 150 MHz | 180 to 309 MHz | all, at -40 and 85 C | extracted network | met |
+| cm_output, both op-amps | +/-15 mV | -7.9 to 3.7 mV | all, at -40 and 85 C | extracted network | met |
+| flash_threshold_error, behind op-amp 2 | <= 16.7 mV | 5.4 to 13.4 mV | all three | schematic | met |
+| swing_y1_*, y1 from vcm in every modulator run | <= 0.28 V | 0.013 to 0.19 V | all three | extracted core | met |
+| headroom_y2_*, y2 to either rail | >= 0.15 V | 0.28 to 0.52 V | all three | extracted core | met |
+| tst_toggles_*, missed test-unit toggles | 0 | 0 | all three | extracted core | met |
+| code_rms_*, over the DC window | <= 1 LSB | 0.47 to 0.82 LSB | all three | extracted core | met |
+| ripple_*, DAC1 rail spread from pulse to pulse | <= 0.25 mV | 0.08 to 0.16 mV | all three | extracted core | met |
+| timepoints_*, accepted timepoints a cycle | <= 150 | 112 to 133 | all three | extracted core | met |
+| pd_input_current, vinp in power-down at +0.5 of full scale | <= 15 uA | 12.1 uA | fast | extracted core | met |
+| mux_rotation, wrong unit bits | 0 | 0 of 2,048 checks | all three | schematic | met |
+| dac_delay, falling clk to the latest DAC bit | <= 1.5 ns | 0.52 to 1.26 ns | all three | schematic | met |
+| wake_release_int2 / int1 | 16 / 17 edges | 16 / 17 | all three | schematic | met |
 
 The planted faults bias_startup_never_fires (startup_bias), ladder_switch_left_on (pd_current), cmfb_sense_caps_missing (pm_cmfb) and, in the core's configuration, dac1_xn_via_missing (LVS) are caught. cmfb_sense_reversed is a listed miss: the swapped feeds take the common-mode loop's gain away altogether, so its testbench refuses the run rather than reading a failing margin.
 
