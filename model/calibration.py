@@ -139,6 +139,7 @@ class Calibration:
         self._ccf = {}
         self._pending = None
         self._block = None
+        self.active_index = np.zeros(0, np.int64)
 
     @property
     def rotation(self):
@@ -171,6 +172,7 @@ class Calibration:
 
         tst = self.schedule.test_bit(count).astype(np.int8)
         sel = self.schedule.unit(count).astype(np.int8)
+        self.active_index = count
         self._block = (active, count, tst, sel)
         return tst, sel
 
@@ -263,8 +265,11 @@ class PinReference:
         self.rotation = 0
         self.started = 0
 
-        # pipeline stage
-        self.stage = None
+        # pipeline stage, from its reset values
+        self.stage = {
+            "q": 0, "tst": 0, "sel": TEST_UNIT, "reference": 0, "active": False,
+            "last": False, "test": False, "started": 0, "write": False, "unit": 0,
+        }
 
         # correlator and divider
         self.accumulator = 0
@@ -304,8 +309,7 @@ class PinReference:
         }
 
         # back end on the pipeline stage
-        if self.stage is not None:
-            self._back_end(self.stage)
+        self._back_end(self.stage)
         self.stage = stage
 
         # synchroniser and skip counter
