@@ -12,6 +12,7 @@ SKIP = 96
 LFSR_PERIOD = (1 << 15) - 1
 ROTATION = 30
 ROTATION_MAX = 15
+DIVIDER_CYCLES = 17 * 55
 
 
 def _lfsr_bits():
@@ -116,12 +117,12 @@ class Calibration:
     """
 
     def __init__(self, len_log2=18, hold_log2=13, lag=2, sign=1, expect=1 << 18,
-                 cal_en=True, d_div=20):
+                 cal_en=True, d_div=960):
         self.schedule = Schedule(len_log2, hold_log2, lag, sign)
         if expect < 1 or (expect << len_log2) >> 2 < 1:
             raise ValueError("the bad-window threshold must be at least 1")
-        if not 18 <= d_div <= (1 << len_log2):
-            raise ValueError("the divider needs 18 cycles and must finish within a window")
+        if not DIVIDER_CYCLES < d_div <= (1 << len_log2):
+            raise ValueError("the serial divider needs 936 cycles and must finish within a window")
         self.len_log2 = len_log2
         self.hold_log2 = hold_log2
         self.lag = lag
@@ -242,7 +243,7 @@ class PinReference:
     on the pipeline's active flag.
     """
 
-    def __init__(self, len_log2=10, hold_log2=5, lag=2, sign=1, expect=1 << 18, d_div=20):
+    def __init__(self, len_log2=10, hold_log2=5, lag=2, sign=1, expect=1 << 18, d_div=960):
         self.schedule = Schedule(len_log2, hold_log2, lag, sign)
         self.len_log2 = len_log2
         self.hold_log2 = hold_log2

@@ -4,7 +4,7 @@ module hemdsm_cal #(
   parameter int LAG = 2,
   parameter int SIGN = 1,
   parameter int EXPECT = 262144,
-  parameter int D_DIV = 20
+  parameter int D_DIV = 960
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -21,13 +21,14 @@ module hemdsm_cal #(
   output logic [3:0]         rotation
 );
 
-  localparam int ONE = 16384;
-  localparam int CLAMP = 2048;
   localparam int CCF_BITS = 53;
+  localparam int SERIAL_BITS = 55;
+  localparam int PASSES = 17;
+  localparam logic [31:0] EXPECT_BITS = EXPECT;
 
-  // check the parameters, since the divider takes 18 cycles to form a factor
-  if (D_DIV < 18) begin : short_divider
-    $fatal(1, "hemdsm_cal: D_DIV must be at least 18");
+  // check the parameters, since the serial divider takes 17 passes of 55 cycles
+  if (D_DIV < PASSES * SERIAL_BITS + 1) begin : short_divider
+    $fatal(1, "hemdsm_cal: D_DIV must be at least 936");
   end
   if (SIGN != 1 && SIGN != -1) begin : bad_sign
     $fatal(1, "hemdsm_cal: SIGN must be +1 or -1");
@@ -154,70 +155,129 @@ module hemdsm_cal #(
 
   // factor registers, c_15 = 0
   logic signed [12:0] factors [15];
-  logic signed [12:0] unit_factor [16];
+
+  // Code part and corrected output are split at the unit weight 2^14. The
+  // high part counts the code bits. The low part sums the factors of all
+  // fifteen code bits in offset binary (each term plus 2^12, so no term needs
+  // a sign extension), then moves the unit under test from its code bit to
+  // the test bit.
+  function automatic logic [3:0] count_ones(input logic [14:0] bits);
+    count_ones = '0;
+    for (int i = 0; i < 15; i++) count_ones = count_ones + 4'(bits[i]);
+  endfunction
+
+  wire [14:0] tested = sel_stage[14:0];
+  wire [3:0]  code = count_ones(q_stage);
+  wire        tested_bit = |(q_stage & tested);
+
+  logic [12:0]        terms [15];
+  logic [16:0]        offset_sum;
+  logic signed [12:0] selected;
 
   always_comb begin
-    for (int i = 0; i < 15; i++) unit_factor[i] = factors[i];
-    unit_factor[15] = '0;
-  end
-
-  // unit bits as the multiplexer sets them
-  wire [14:0] code_bits = q_stage & ~sel_stage[14:0] | {15{tst_stage}} & sel_stage[14:0];
-  wire        test_unit_bit = sel_stage[15] ? tst_stage : |(q_stage & sel_stage[14:0]);
-  wire [15:0] bits = {test_unit_bit, code_bits};
-
-  // corrected output and its code part
-  logic signed [19:0] y_next, selected, code_part;
-
-  always_comb begin
-    y_next = '0;
     selected = '0;
-    for (int i = 0; i < 16; i++) begin
-      if (bits[i]) y_next = y_next + (20'sd16384 + unit_factor[i]);
-      else y_next = y_next - (20'sd16384 + unit_factor[i]);
-      if (sel_stage[i]) selected = selected | 20'(unit_factor[i]);
+    offset_sum = 17'(4'd15 - code);
+    for (int i = 0; i < 15; i++) begin
+      terms[i] = (q_stage[i] ? factors[i] : ~factors[i]) ^ 13'h1000;
+      offset_sum = offset_sum + 17'(terms[i]);
+      if (tested[i]) selected = selected | factors[i];
     end
-    code_part = tst_stage ? y_next - (20'sd16384 + selected) : y_next + (20'sd16384 + selected);
   end
+
+  wire signed [16:0] all_low = $signed(offset_sum) - 17'sd61440;
+  wire signed [16:0] code_low = tested_bit ? all_low - 17'(selected) : all_low + 17'(selected);
+  wire signed [16:0] y_low = tst_stage ? code_low + 17'(selected) : code_low - 17'(selected);
+  wire signed [5:0]  code_high = $signed({1'b0, code, 1'b0}) - 6'sd15;
+  wire signed [5:0]  y_high = tst_stage ? code_high + 6'sd1 : code_high - 6'sd1;
+  wire signed [19:0] y_next = (20'(y_high) <<< 14) + 20'(y_low);
+  wire signed [19:0] code_part = (20'(code_high) <<< 14) + 20'(code_low);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) y <= '0;
     else y <= y_next;
 
-  // fundamental reference from the cosine table
-  logic signed [7:0] cosine;
+  // The product with the cosine table uses the radix-4 digits of its four
+  // magnitudes (125, 106, 71, 25), negated with the sign of the reference.
+  logic [1:0] magnitude;
+  logic       negative_reference;
+
+  always_comb begin
+    case (index_stage)
+      4'd0, 4'd7, 4'd8, 4'd15:  magnitude = 2'd0;
+      4'd1, 4'd6, 4'd9, 4'd14:  magnitude = 2'd1;
+      4'd2, 4'd5, 4'd10, 4'd13: magnitude = 2'd2;
+      default:                  magnitude = 2'd3;
+    endcase
+    negative_reference = (index_stage >= 4'd4 && index_stage <= 4'd11) ^ !delayed_stage ^ (SIGN < 0);
+  end
+
+  logic signed [2:0] digits [4];
 
   always_comb
-    case (index_stage)
-      4'd0, 4'd15:  cosine = 8'(SIGN * 125);
-      4'd1, 4'd14:  cosine = 8'(SIGN * 106);
-      4'd2, 4'd13:  cosine = 8'(SIGN * 71);
-      4'd3, 4'd12:  cosine = 8'(SIGN * 25);
-      4'd4, 4'd11:  cosine = 8'(SIGN * -25);
-      4'd5, 4'd10:  cosine = 8'(SIGN * -71);
-      4'd6, 4'd9:   cosine = 8'(SIGN * -106);
-      default:      cosine = 8'(SIGN * -125);
+    case (magnitude)
+      2'd0:    digits = '{3'sd1, -3'sd1, 3'sd0, 3'sd2};
+      2'd1:    digits = '{3'sd2, 3'sd2, 3'sd2, 3'sd1};
+      2'd2:    digits = '{-3'sd1, 3'sd2, 3'sd0, 3'sd1};
+      default: digits = '{3'sd1, 3'sd2, 3'sd1, 3'sd0};
     endcase
 
-  wire signed [7:0]  reference = delayed_stage ? cosine : -cosine;
-  wire signed [27:0] product = code_part * reference;
+  // partial products as one's complements, their carries added once
+  logic signed [2:0]  digit [4];
+  logic signed [20:0] multiple [4];
+  logic signed [27:0] product;
+  logic [7:0]         carries;
 
-  // correlator and divider
-  logic signed [CCF_BITS-1:0] accumulator, ccf_test, ccf_unit;
-  logic signed [CCF_BITS:0]   ccf_new;
-  logic [4:0]                 step;
-  logic [14:0]                quotient;
-  logic                       low_test, bad, negative, saturated, due;
-  logic [3:0]                 divide_unit;
+  always_comb begin
+    product = '0;
+    carries = '0;
+    for (int d = 0; d < 4; d++) begin
+      digit[d] = negative_reference ? -digits[d] : digits[d];
+      if (digit[d] == 3'sd0) multiple[d] = '0;
+      else if (digit[d] == 3'sd2 || digit[d] == -3'sd2) multiple[d] = 21'(code_part) <<< 1;
+      else multiple[d] = 21'(code_part);
+      carries[2 * d] = digit[d] < 0;
+      product = product + (28'(digit[d] < 0 ? ~multiple[d] : multiple[d]) <<< (2 * d));
+    end
+    product = product + 28'(carries);
+  end
+
+  // correlator
+  logic signed [CCF_BITS-1:0] accumulator;
 
   wire signed [CCF_BITS-1:0] total = accumulator + CCF_BITS'(product);
-  wire signed [CCF_BITS-1:0] threshold = (CCF_BITS'(EXPECT) << len_log2) >> 2;
-  wire                       low_new = $signed(ccf_new[CCF_BITS-1:0]) < threshold;
 
-  // restoring division of the remainder, held in ccf_unit, by the denominator
-  wire [CCF_BITS:0]   trial = step == 5'd2 ? {1'b0, ccf_unit} : {ccf_unit, 1'b0};
-  wire [CCF_BITS+1:0] difference = {1'b0, trial} - {1'b0, ccf_new};
-  wire                fits = !difference[CCF_BITS+1];
+  // The divider works one bit a cycle, LSB first, on registers that shift
+  // right. Pass 0 adds the two test-unit correlations into ccf_new and
+  // compares the newer one with the threshold, pass 1 subtracts the
+  // denominator from the unit correlation (saturation), and passes 2 to 16
+  // give the quotient bits by non-restoring division.
+  logic [SERIAL_BITS-1:0] ccf_test, ccf_new, remainder;
+  logic [5:0]             bit_count;
+  logic [4:0]             pass;
+  logic                   carry, borrow, previous, remainder_negative;
+  logic [14:0]            quotient;
+  logic                   low_test, bad, negative, saturated, due;
+  logic [3:0]             divide_unit;
+
+  wire first_bit = bit_count == 6'd0;
+  wire last_bit = bit_count == 6'(SERIAL_BITS - 1);
+  wire running = pass != 5'(PASSES);
+  wire adding = pass == 5'd0;
+  wire subtract = pass == 5'd1 || (pass != 5'd0 && !remainder_negative);
+
+  // one full adder for every pass
+  wire operand_a = adding ? ccf_new[0] : pass == 5'd1 ? remainder[0] : !first_bit && previous;
+  wire operand_b = adding ? ccf_test[0] : ccf_new[0] ^ subtract;
+  wire carry_in = first_bit ? subtract : carry;
+  wire sum = operand_a ^ operand_b ^ carry_in;
+  wire carry_out = operand_a && operand_b || carry_in && (operand_a ^ operand_b);
+
+  // threshold (EXPECT << len_log2) >> 2, one bit a cycle, subtracted from ccf_new
+  wire signed [7:0] threshold_index = $signed({2'b0, bit_count}) + 8'sd2 - $signed({3'b0, len_log2});
+  wire threshold_bit = threshold_index >= 0 && threshold_index < 32 && EXPECT_BITS[threshold_index[4:0]];
+  wire borrow_in = first_bit || borrow;
+  wire compare = ccf_new[0] ^ !threshold_bit ^ borrow_in;
+  wire borrow_out = ccf_new[0] && !threshold_bit || borrow_in && (ccf_new[0] ^ !threshold_bit);
 
   wire signed [15:0] offset = $signed({1'b0, quotient}) - 16'sd16384;
   wire signed [12:0] new_factor =
@@ -228,9 +288,14 @@ module hemdsm_cal #(
     if (!rst_n) begin
       accumulator <= '0;
       ccf_test <= '0;
-      ccf_unit <= '0;
       ccf_new <= '0;
-      step <= '0;
+      remainder <= '0;
+      bit_count <= '0;
+      pass <= 5'(PASSES);
+      carry <= 1'b0;
+      borrow <= 1'b0;
+      previous <= 1'b0;
+      remainder_negative <= 1'b0;
       quotient <= '0;
       low_test <= 1'b0;
       bad <= 1'b0;
@@ -239,38 +304,46 @@ module hemdsm_cal #(
       due <= 1'b0;
       divide_unit <= '0;
     end else if (active_stage) begin
-      case (step)
-        5'd0: ;
-        5'd1: begin
-          ccf_new <= ccf_new + ccf_test;
-          ccf_test <= ccf_new[CCF_BITS-1:0];
-          low_test <= low_new;
-          bad <= low_test || low_new;
-          negative <= ccf_unit[CCF_BITS-1];
-          step <= 5'd2;
+      if (running) begin
+        carry <= carry_out;
+        borrow <= borrow_out;
+        if (adding) begin
+          ccf_new <= {sum, ccf_new[SERIAL_BITS-1:1]};
+          ccf_test <= {ccf_new[0], ccf_test[SERIAL_BITS-1:1]};
+        end else begin
+          ccf_new <= {ccf_new[0], ccf_new[SERIAL_BITS-1:1]};
+          remainder <= {sum, remainder[SERIAL_BITS-1:1]};
+          previous <= remainder[0];
         end
-        5'd2: begin
-          saturated <= fits;
-          step <= 5'd3;
+        if (pass == 5'd1 && first_bit) negative <= remainder[SERIAL_BITS-1];
+        if (last_bit) begin
+          bit_count <= '0;
+          pass <= pass + 5'd1;
+          remainder_negative <= sum;
+          if (adding) begin
+            low_test <= compare;
+            bad <= low_test || compare;
+          end else if (pass == 5'd1) begin
+            saturated <= !sum;
+          end else begin
+            quotient <= {quotient[13:0], !sum};
+          end
+        end else begin
+          bit_count <= bit_count + 6'd1;
         end
-        default: begin
-          if (fits) ccf_unit <= difference[CCF_BITS-1:0];
-          else ccf_unit <= trial[CCF_BITS-1:0];
-          quotient <= {quotient[13:0], fits};
-          step <= step == 5'd17 ? 5'd0 : step + 5'd1;
-        end
-      endcase
+      end
 
       if (write_stage && due) due <= 1'b0;
 
       if (last_stage) begin
         accumulator <= '0;
         if (test_stage) begin
-          ccf_new <= total;
-          step <= 5'd1;
+          ccf_new <= SERIAL_BITS'(total);
+          bit_count <= '0;
+          pass <= '0;
           due <= started_stage;
         end else begin
-          ccf_unit <= total;
+          remainder <= SERIAL_BITS'(total);
           divide_unit <= unit_stage;
         end
       end else begin

@@ -5,7 +5,7 @@ module cal_tb #(
   parameter int LAG = 2,
   parameter int SIGN = 1,
   parameter int EXPECT = 262144,
-  parameter int D_DIV = 20
+  parameter int D_DIV = 960
 );
 
   logic               clk = 1'b0, rst_n = 1'b0, pd = 1'b1, cal_en = 1'b0;

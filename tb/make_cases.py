@@ -16,18 +16,28 @@ from model.loop import Loop, Params  # noqa: E402
 
 LEN_LOG2 = 10
 HOLD_LOG2 = 5
-D_DIV = 20
+D_DIV = 960
 WINDOW = 1 << LEN_LOG2
 BLOCK = 256
 START = 2 + cal.SKIP
 
 
-def simulate(cycles, events=(), disabled=(), stuck=(), seed=1):
+# codes as the logic sees them in an altered window, from the codes and the reference
+ALTERATIONS = {
+    "stuck": lambda codes, reference: np.full_like(codes, 7),
+    "mirrored": lambda codes, reference: 15 - codes,
+    "boosted": lambda codes, reference: np.clip(codes + 2 * np.sign(reference), 0, 15),
+    "doubled": lambda codes, reference: np.clip(2 * codes - 7, 0, 15),
+}
+
+
+def simulate(cycles, events=(), disabled=(), altered=None, seed=1):
     """Run the loop model with the calibration, one block at a time
 
     events are pd pulses (start, length) in clock cycles, disabled are
-    (start, length) stretches with cal_en low, and stuck are active-cycle
-    windows whose codes the logic sees stuck at mid-scale.
+    (start, length) stretches with cal_en low, and altered maps an
+    active-cycle window to one of ALTERATIONS, applied to the codes that
+    the logic sees (the loop itself runs on).
     """
     params = run.with_unit_errors(Params.nominal(), 0.01, seed)
     loop = Loop(params, seed=seed)
@@ -54,10 +64,13 @@ def simulate(cycles, events=(), disabled=(), stuck=(), seed=1):
         block = loop.run(source(first, last - first), tst, sel, reset[first:last])
         codes[first:last] = block
 
-        # stuck codes as the logic sees them, by active-cycle window
+        # altered codes as the logic sees them, by active-cycle window
         view = np.array(block, np.int64)
-        for window in stuck:
-            view[(calibration.active_index >> LEN_LOG2) == window] = 7
+        for window, alteration in (altered or {}).items():
+            count = calibration.active_index
+            inside = (count >> LEN_LOG2) == window
+            reference = calibration.schedule.reference(count[inside])
+            view[inside] = ALTERATIONS[alteration](view[inside], reference)
         seen[first:last] = view
         y[first:last] = calibration.take(view)
         if first // (8 * WINDOW) != last // (8 * WINDOW):
@@ -96,8 +109,9 @@ def write_case(name, cycles, source, **conditions):
     if [(unit, value) for _, unit, value in writes] != expected[:len(writes)]:
         raise SystemExit(f"{name}: block model and pin reference disagree on the factors")
     bad = sum(value is None for _, _, value, _ in calibration.history)
+    clamped = sum(value is not None and abs(value) == cal.CLAMP for _, _, value, _ in calibration.history)
     print(f"  {len(calibration.history)} divisions, {len(writes)} factor writes, {bad} bad windows, "
-          f"rotation {calibration.rotation}", flush=True)
+          f"{clamped} clamped, rotation {calibration.rotation}", flush=True)
 
     changes = {cycle: (unit, value) for cycle, unit, value in writes}
     path = os.path.join(ROOT, "tests", "cases", f"cal_{name}.txt")
@@ -126,11 +140,11 @@ def main():
 
     # two whole rotations and the test-unit window that closes the second
     if arguments.only in (None, "loop"):
-        write_case("loop", START + 61 * WINDOW + 64, source)
+        write_case("loop", START + 61 * WINDOW + D_DIV + 64, source)
 
     # pd pulses inside a window, inside a chop period, over a window end and over the divider
     if arguments.only in (None, "pd"):
-        cycles = START + 11 * WINDOW + 2000
+        cycles = START + 12 * WINDOW + 2000
         pulses = [(WINDOW + 200 + 8, 37), (WINDOW + 600 + 3, 1), (2 * WINDOW - 3, 9),
                   (3 * WINDOW + 5, 12), (5 * WINDOW + D_DIV - 1, 2), (6 * WINDOW + 500, 300),
                   (8 * WINDOW + 12, 150)]
@@ -138,11 +152,16 @@ def main():
         disabled = [(events[-1][0] + 2000, 77)]
         write_case("pd", cycles, source, events=events, disabled=disabled)
 
-    # codes stuck for one test-unit window, so that its correlation falls below a quarter
+    # Codes stuck for one test-unit window, so that its correlation falls
+    # below a quarter, then a unit window seen mirrored (negative correlation)
+    # and two with a larger correlation (moved with the reference for a ratio
+    # above 2, doubled for one just past the clamp), for both clamps.
     if arguments.only in (None, "bad"):
-        bad, _ = write_case("bad", START + 9 * WINDOW + 64, source + ", codes stuck in window 4",
-                            stuck=(4,))
-        if bad < 2:
+        altered = {4: "stuck", 7: "mirrored", 9: "boosted", 11: "doubled"}
+        text = (", codes stuck in window 4, mirrored in window 7, boosted in window 9, "
+                "doubled in window 11")
+        bad, _ = write_case("bad", START + 13 * WINDOW + D_DIV + 64, source + text, altered=altered)
+        if bad != 2:
             raise SystemExit("the stuck window did not make the divisions on both sides bad")
 
 
