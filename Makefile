@@ -77,3 +77,13 @@ layout: gds
 build/lvs/core.spice: spice/core.sp build/cells/opamp.spice build/cells/dac1unit.spice build/cells/railsw.spice build/cells/rstsw.spice
 	@mkdir -p build/lvs
 	grep -hv cparasitic $^ > $@
+
+.PHONY: cal cal-cases
+
+# calibration logic bench: every case file and the reset test (Icarus)
+cal:
+	bash tb/run_cal.sh
+
+# case files of the calibration logic bench, from the loop model
+cal-cases:
+	$(PYTHON) tb/make_cases.py
