@@ -35,8 +35,13 @@ for case in "${cases[@]}"; do
   iverilog -g2012 -o "$out/$name.vvp" -s cal_tb \
     -Pcal_tb.LAG="$lag" -Pcal_tb.SIGN="$sign" -Pcal_tb.EXPECT="$expect" -Pcal_tb.D_DIV="$divide" \
     rtl/hemdsm_cal.sv tb/cal_tb.sv
-  vvp -n "$out/$name.vvp" +case="$case" | tee "$out/$name.log"
-  grep -q "^cal_tb: case refused" "$out/$name.log" && exit 1
+  # the figures of one case stay in its log, so that each figure is printed once
+  if ! vvp -n "$out/$name.vvp" +case="$case" > "$out/$name.log" 2>&1; then
+    cat "$out/$name.log" >&2
+    echo "run_cal: $name failed" >&2
+    exit 1
+  fi
+  grep "^misses" "$out/$name.log"
 
   # every line must have been compared, five outputs a cycle
   count=$(figure checked "$out/$name.log")
@@ -44,13 +49,21 @@ for case in "${cases[@]}"; do
     echo "run_cal: $name checked $count outputs of $((5 * cycles))" >&2
     exit 1
   fi
-  mismatches=$((mismatches + $(figure mismatches "$out/$name.log")))
+  misses=$(figure mismatches "$out/$name.log")
+  echo "run_cal: $name, $misses mismatches in $count outputs"
+  mismatches=$((mismatches + misses))
   checked=$((checked + count))
 done
 
 # reset test
+echo "run_cal: reset test"
 iverilog -g2012 -o "$out/reset.vvp" -s reset_tb rtl/hemdsm_cal.sv tb/reset_tb.sv
-vvp -n "$out/reset.vvp" | tee "$out/reset.log"
+if ! vvp -n "$out/reset.vvp" > "$out/reset.log" 2>&1; then
+  cat "$out/reset.log" >&2
+  echo "run_cal: reset test failed" >&2
+  exit 1
+fi
+grep -v " = " "$out/reset.log" | grep -v "finish called"
 unknown=$(figure reset_unknown "$out/reset.log")
 
 echo "mismatches = $mismatches"
