@@ -12,7 +12,7 @@ SKIP = 96
 LFSR_PERIOD = (1 << 15) - 1
 ROTATION = 30
 ROTATION_MAX = 15
-DIVIDER_CYCLES = 17 * 55
+DIVIDER_CYCLES = 17 * 55 + 1
 
 
 def _lfsr_bits():
@@ -122,7 +122,7 @@ class Calibration:
         if expect < 1 or (expect << len_log2) >> 2 < 1:
             raise ValueError("the bad-window threshold must be at least 1")
         if not DIVIDER_CYCLES < d_div <= (1 << len_log2):
-            raise ValueError("the serial divider needs 936 cycles and must finish within a window")
+            raise ValueError("the serial divider needs 937 cycles and must finish within a window")
         self.len_log2 = len_log2
         self.hold_log2 = hold_log2
         self.lag = lag

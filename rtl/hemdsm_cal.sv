@@ -26,9 +26,9 @@ module hemdsm_cal #(
   localparam int PASSES = 17;
   localparam logic [31:0] EXPECT_BITS = EXPECT;
 
-  // check the parameters, since the serial divider takes 17 passes of 55 cycles
-  if (D_DIV < PASSES * SERIAL_BITS + 1) begin : short_divider
-    $fatal(1, "hemdsm_cal: D_DIV must be at least 936");
+  // check the parameters, since the serial divider takes 17 passes of 55 cycles one clock late
+  if (D_DIV < PASSES * SERIAL_BITS + 2) begin : short_divider
+    $fatal(1, "hemdsm_cal: D_DIV must be at least 937");
   end
   if (SIGN != 1 && SIGN != -1) begin : bad_sign
     $fatal(1, "hemdsm_cal: SIGN must be +1 or -1");
@@ -170,23 +170,32 @@ module hemdsm_cal #(
   wire [3:0]  code = count_ones(q_stage);
   wire        tested_bit = |(q_stage & tested);
 
-  logic [12:0]        terms [15];
+  // terms summed as a balanced tree, the count of complemented terms as the sixteenth
+  logic [12:0]        terms [16];
+  logic [13:0]        pairs [8];
+  logic [14:0]        quads [4];
+  logic [15:0]        octets [2];
   logic [16:0]        offset_sum;
   logic signed [12:0] selected;
 
   always_comb begin
     selected = '0;
-    offset_sum = 17'(4'd15 - code);
     for (int i = 0; i < 15; i++) begin
       terms[i] = (q_stage[i] ? factors[i] : ~factors[i]) ^ 13'h1000;
-      offset_sum = offset_sum + 17'(terms[i]);
       if (tested[i]) selected = selected | factors[i];
     end
+    terms[15] = 13'(4'd15 - code);
+    for (int i = 0; i < 8; i++) pairs[i] = 14'(terms[2 * i]) + 14'(terms[2 * i + 1]);
+    for (int i = 0; i < 4; i++) quads[i] = 15'(pairs[2 * i]) + 15'(pairs[2 * i + 1]);
+    for (int i = 0; i < 2; i++) octets[i] = 16'(quads[2 * i]) + 16'(quads[2 * i + 1]);
+    offset_sum = 17'(octets[0]) + 17'(octets[1]);
   end
 
+  // the unit under test: its code bit leaves the code part, its test bit enters y
   wire signed [16:0] all_low = $signed(offset_sum) - 17'sd61440;
   wire signed [16:0] code_low = tested_bit ? all_low - 17'(selected) : all_low + 17'(selected);
-  wire signed [16:0] y_low = tst_stage ? code_low + 17'(selected) : code_low - 17'(selected);
+  wire signed [16:0] y_low = tst_stage == tested_bit ? all_low :
+                             tst_stage ? all_low + 17'(selected) * 2 : all_low - 17'(selected) * 2;
   wire signed [5:0]  code_high = $signed({1'b0, code, 1'b0}) - 6'sd15;
   wire signed [5:0]  y_high = tst_stage ? code_high + 6'sd1 : code_high - 6'sd1;
   wire signed [19:0] y_next = (20'(y_high) <<< 14) + 20'(y_low);
@@ -196,8 +205,7 @@ module hemdsm_cal #(
     if (!rst_n) y <= '0;
     else y <= y_next;
 
-  // The product with the cosine table uses the radix-4 digits of its four
-  // magnitudes (125, 106, 71, 25), negated with the sign of the reference.
+  // reference magnitude class and sign
   logic [1:0] magnitude;
   logic       negative_reference;
 
@@ -211,10 +219,42 @@ module hemdsm_cal #(
     negative_reference = (index_stage >= 4'd4 && index_stage <= 4'd11) ^ !delayed_stage ^ (SIGN < 0);
   end
 
+  // Second pipeline stage: the code part and its reference, with the flags
+  // of the correlator and divider, which run one clock behind. The factor
+  // write stays on the first stage's flags, so a new factor reaches y on the
+  // cycle the model gives.
+  logic signed [19:0] code_late;
+  logic [1:0]         magnitude_late;
+  logic               negative_late, active_late, last_late, test_late, started_late;
+  logic [3:0]         unit_late;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      code_late <= '0;
+      magnitude_late <= '0;
+      negative_late <= 1'b0;
+      active_late <= 1'b0;
+      last_late <= 1'b0;
+      test_late <= 1'b0;
+      started_late <= 1'b0;
+      unit_late <= '0;
+    end else begin
+      code_late <= code_part;
+      magnitude_late <= magnitude;
+      negative_late <= negative_reference;
+      active_late <= active_stage;
+      last_late <= last_stage;
+      test_late <= test_stage;
+      started_late <= started_stage;
+      unit_late <= unit_stage;
+    end
+
+  // The product with the cosine table uses the radix-4 digits of its four
+  // magnitudes (125, 106, 71, 25), negated with the sign of the reference.
   logic signed [2:0] digits [4];
 
   always_comb
-    case (magnitude)
+    case (magnitude_late)
       2'd0:    digits = '{3'sd1, -3'sd1, 3'sd0, 3'sd2};
       2'd1:    digits = '{3'sd2, 3'sd2, 3'sd2, 3'sd1};
       2'd2:    digits = '{-3'sd1, 3'sd2, 3'sd0, 3'sd1};
@@ -231,10 +271,10 @@ module hemdsm_cal #(
     product = '0;
     carries = '0;
     for (int d = 0; d < 4; d++) begin
-      digit[d] = negative_reference ? -digits[d] : digits[d];
+      digit[d] = negative_late ? -digits[d] : digits[d];
       if (digit[d] == 3'sd0) multiple[d] = '0;
-      else if (digit[d] == 3'sd2 || digit[d] == -3'sd2) multiple[d] = 21'(code_part) <<< 1;
-      else multiple[d] = 21'(code_part);
+      else if (digit[d] == 3'sd2 || digit[d] == -3'sd2) multiple[d] = 21'(code_late) <<< 1;
+      else multiple[d] = 21'(code_late);
       carries[2 * d] = digit[d] < 0;
       product = product + (28'(digit[d] < 0 ? ~multiple[d] : multiple[d]) <<< (2 * d));
     end
@@ -303,8 +343,8 @@ module hemdsm_cal #(
       saturated <= 1'b0;
       due <= 1'b0;
       divide_unit <= '0;
-    end else if (active_stage) begin
-      if (running) begin
+    end else begin
+      if (active_late && running) begin
         carry <= carry_out;
         borrow <= borrow_out;
         if (adding) begin
@@ -333,20 +373,20 @@ module hemdsm_cal #(
         end
       end
 
-      if (write_stage && due) due <= 1'b0;
+      if (active_stage && write_stage && due) due <= 1'b0;
 
-      if (last_stage) begin
+      if (active_late && last_late) begin
         accumulator <= '0;
-        if (test_stage) begin
+        if (test_late) begin
           ccf_new <= SERIAL_BITS'(total);
           bit_count <= '0;
           pass <= '0;
-          due <= started_stage;
+          due <= started_late;
         end else begin
           remainder <= SERIAL_BITS'(total);
-          divide_unit <= unit_stage;
+          divide_unit <= unit_late;
         end
-      end else begin
+      end else if (active_late) begin
         accumulator <= total;
       end
     end
