@@ -72,6 +72,8 @@ module hemdsm_cal #(
   wire [3:0]  phase = position[3:0] + 4'd4;
   wire        chop = !phase[3];
 
+  // tst and sel pass a few gates after their flops and must settle within
+  // the high clock phase, because the modulator latches them on the falling edge.
   assign tst = !(prbs ^ chop);
   assign sel = unit_window ? 16'd1 << unit : 16'h8000;
 
@@ -201,6 +203,7 @@ module hemdsm_cal #(
   wire signed [19:0] y_next = (20'(y_high) <<< 14) + 20'(y_low);
   wire signed [19:0] code_part = (20'(code_high) <<< 14) + 20'(code_low);
 
+  // corrected output
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) y <= '0;
     else y <= y_next;
@@ -319,11 +322,13 @@ module hemdsm_cal #(
   wire compare = ccf_new[0] ^ !threshold_bit ^ borrow_in;
   wire borrow_out = ccf_new[0] && !threshold_bit || borrow_in && (ccf_new[0] ^ !threshold_bit);
 
+  // new factor, clamped to +/-1/8
   wire signed [15:0] offset = $signed({1'b0, quotient}) - 16'sd16384;
   wire signed [12:0] new_factor =
       negative || offset < -16'sd2048 ? -13'sd2048 :
       saturated || offset > 16'sd2048 ? 13'sd2048 : offset[12:0];
 
+  // correlator and divider registers
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       accumulator <= '0;
@@ -402,6 +407,7 @@ module hemdsm_cal #(
     end
   endgenerate
 
+  // factor readout
   assign factor = factor_index == 4'd15 ? 16'sd0 : 16'(factors[factor_index]);
 
 endmodule
