@@ -78,11 +78,15 @@ build/lvs/core.spice: spice/core.sp build/cells/opamp.spice build/cells/dac1unit
 	@mkdir -p build/lvs
 	grep -hv cparasitic $^ > $@
 
-.PHONY: cal cal-cases
+.PHONY: cal cal-gates cal-cases
 
 # calibration logic bench: every case file and the reset test (Icarus)
 cal:
 	bash tb/run_cal.sh
+
+# the same bench on a Yosys netlist of the RTL (about two minutes)
+cal-gates:
+	bash tb/run_cal.sh --gates
 
 # case files of the calibration logic bench, from the loop model
 cal-cases:

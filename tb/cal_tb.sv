@@ -18,7 +18,12 @@ module cal_tb #(
   logic signed [15:0] factor;
   logic [3:0]         rotation;
 
+  // a synthesised netlist carries its parameters already
+`ifdef GATES
+  hemdsm_cal dut (.*);
+`else
   hemdsm_cal #(.LAG(LAG), .SIGN(SIGN), .EXPECT(EXPECT), .D_DIV(D_DIV)) dut (.*);
+`endif
 
   // 64 MHz
   always #7.8125 clk = !clk;
