@@ -56,14 +56,12 @@ def simulate(cycles, settings, events=(), disabled=(), altered=None, seed=1):
         edges |= {start, min(start + length, cycles)}
     edges = sorted(edges)
 
-    codes = np.empty(cycles, np.int64)
     seen = np.empty(cycles, np.int64)
     y = np.empty(cycles, np.int64)
     for first, last in zip(edges[:-1], edges[1:]):
         calibration.cal_en = bool(enable[first])
         tst, sel = calibration.drive(pd[first:last])
         block = loop.run(source(first, last - first), tst, sel, reset[first:last])
-        codes[first:last] = block
 
         # altered codes as the logic sees them, by active-cycle window
         view = np.array(block, np.int64)
