@@ -131,7 +131,7 @@ def write_case(name, cycles, source, settings=SETTINGS, **conditions):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--only", choices=["loop", "pd", "bad", "other"], help="write one case")
+    parser.add_argument("--only", choices=["loop", "pd", "bad", "other", "sign"], help="write one case")
     arguments = parser.parse_args()
     source = "the loop model (1 % unit errors, -3 dBFS tone at 0.5 MHz)"
 
@@ -166,6 +166,14 @@ def main():
         settings = dict(SETTINGS, len_log2=11, hold_log2=4, lag=1, d_div=1000)
         write_case("other", START + 7 * 2 * WINDOW + 1000 + 64, source + ", len_log2 11, hold_log2 4, lag 1",
                    settings=settings)
+
+    # the other table sign and no lag, with every code seen mirrored so that
+    # the test-unit correlations stay positive
+    if arguments.only in (None, "sign"):
+        settings = dict(SETTINGS, lag=0, sign=-run.SIGN, d_div=WINDOW)
+        altered = {window: "mirrored" for window in range(8)}
+        write_case("sign", START + 7 * WINDOW + WINDOW + 64, source + f", lag 0, sign {-run.SIGN}, "
+                   "codes mirrored", settings=settings, altered=altered)
 
 
 if __name__ == "__main__":
