@@ -114,6 +114,10 @@ class Calibration:
     drive(pd) gives tst and sel of the next block, take(codes) the corrected
     output of the same block. pd reaches the estimator through two flops that
     leave reset high, so the estimator starts 2 + 96 cycles after reset.
+    active_index holds the active-cycle count of every clock of the block
+    last driven. A new factor reaches y d_div active cycles after the end of
+    its test-unit window, so a run needs at least d_div cycles after the last
+    window before all its factors are in y.
     """
 
     def __init__(self, len_log2=18, hold_log2=13, lag=2, sign=1, expect=1 << 18,
