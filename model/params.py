@@ -14,8 +14,8 @@ DECKS = os.path.join(ROOT, "model", "decks")
 SOURCE_OHMS = 50.0
 
 FS = 64e6
-INPUT_STEP = 0.01
-Y1_STEP = 0.01
+LSB = 1 / 15
+Y1_STEP = -0.07
 NOISE_BAND = (1e3, 2e6)
 SEARCH_START = 0.024
 SEARCH_STEPS = 8
@@ -141,12 +141,21 @@ def blocks(folder, header, netlist):
     deck = assemble(os.path.join(DECKS, "blocks.sp"), "blocks", folder, header, netlist)
     simulate(deck, folder)
     flips = read_columns(os.path.join(folder, "flips.txt"), 3)
-    if flips.shape[0] != 18 or np.any(np.abs(flips[:, 0] - np.arange(18)) > 1e-6):
-        raise ParameterError("flips.txt: not the eighteen points of the unit sweep")
-    y1 = flips[:, 1]
-    values = {"vref1": float(flips[0, 2]), "input_step": float(y1[17] - y1[0])}
+    if flips.shape[0] != 19 or np.any(np.abs(flips[:, 0] - np.arange(19)) > 1e-6):
+        raise ParameterError("flips.txt: not the nineteen points of the unit sweep")
+    y1 = flips[:, 1] - flips[0, 1]
+    up, down = y1[17], y1[18]
+    if not (up > 0 > down or up < 0 < down):
+        raise ParameterError("flips.txt: the input steps do not move y1 apart")
+    values = {"vref1": float(flips[0, 2])}
+
+    # input that moves y1 as far as each flip, on the side that the flip went
     for unit in range(16):
-        values[f"unit{unit}"] = float(y1[unit + 1] - y1[0])
+        shift = y1[unit + 1]
+        step = up if np.sign(shift) == np.sign(up) else down
+        if np.sign(shift) != np.sign(step) or not 0.5 < shift / step < 2:
+            raise ParameterError(f"unit {unit}: flip of {shift:.4g} V against input steps of {up:.4g} and {down:.4g} V")
+        values[f"unit{unit}"] = float(LSB * shift / step)
     amp = read_columns(os.path.join(folder, "amp1.txt"), 3)
     values["amp1"] = open_loop(amp[:, 0], amp[:, 1] + 1j * amp[:, 2])
     swing = read_columns(os.path.join(folder, "swing.txt"), 3)
@@ -220,19 +229,17 @@ def measure_values(folder=None):
     print("params: op-amp 2 in place", flush=True)
     values.update(amp2(folder, header, netlist))
 
-    # unit resistance from its flip against the input step, both through the same transimpedance
+    # unit resistance from the input that carries as much current as its flip (vref1 / Ru1 a side)
     rin = values["rin"] + SOURCE_OHMS
-    flips = np.array([values[f"unit{u}"] for u in range(16)])
-    flips[:8] = -flips[:8]
-    if np.any(np.sign(flips) == np.sign(values["input_step"])):
-        raise ParameterError("a DAC1 unit pushes y1 the same way as a positive input")
-    values["ru1_units"] = rin * 2 * values["vref1"] * np.abs(values["input_step"]) / (INPUT_STEP * np.abs(flips))
+    equivalent = np.array([values[f"unit{u}"] for u in range(16)])
+    values["ru1_units"] = 2 * values["vref1"] * rin / equivalent
 
     # DAC2 unit likewise, against a y1 step through R2 and the 50 ohm of the y1 sources
-    if np.sign(values["unit2_flip"]) == np.sign(values["unit2_step"]):
-        raise ParameterError("a DAC2 unit pushes y2 the same way as a positive y1")
-    values["ru2_unit"] = ((values["r2"] + SOURCE_OHMS) * 2 * values["vref2"] * abs(values["unit2_step"])
-                          / (Y1_STEP * abs(values["unit2_flip"])))
+    ratio = values["unit2_flip"] / values["unit2_step"]
+    if not 0.5 < ratio < 2:
+        raise ParameterError(f"DAC2 unit flip of {values['unit2_flip']:.4g} V against a y1 step of "
+                             f"{values['unit2_step']:.4g} V")
+    values["ru2_unit"] = 2 * values["vref2"] * (values["r2"] + SOURCE_OHMS) / (abs(Y1_STEP) * ratio)
 
     print("params: flash thresholds", flush=True)
     values["thresholds"] = thresholds(folder, header, netlist, values["y2cm"])

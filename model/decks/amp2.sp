@@ -23,8 +23,8 @@ vindex index 0 0
 * through R2, because fifteen units can only balance to within one
 vy1p y1ps y1pt dc {vcmval + y1off / 2} ac 0.5
 vy1n y1ns y1nt dc {vcmval - y1off / 2} ac 0.5 180
-by1p y1pt 0 v = v(index) > 1.5 ? 0.005 : 0
-by1n y1nt 0 v = v(index) > 1.5 ? -0.005 : 0
+by1p y1pt 0 v = v(index) > 1.5 ? -0.035 : 0
+by1n y1nt 0 v = v(index) > 1.5 ? 0.035 : 0
 ry1p y1ps y1p 50
 ry1n y1ns y1n 50
 
@@ -60,7 +60,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* base point, one DAC2 unit flipped and a 10 mV step of y1
+* base point, one DAC2 unit flipped and a 70 mV step of y1 that moves y2 as far the same way
 dc vindex 0 2 1
 let y2u = v(y2p) - v(y2n)
 wrdata unit2.txt y2u

@@ -1,5 +1,5 @@
 loop parameters: the extracted core, its op-amp, DAC1 units and rails
-.param vcmval=0.6 vd=0
+.param vcmval=0.6 vd=0 lsb='1 / 15'
 
 * supplies, and references through the 10 ohm source of the datasheet
 vdd vdd 0 {vdd}
@@ -16,9 +16,9 @@ vpdb pdb 0 {vdd}
 vrst rst 0 {vdd}
 vrstb rstb 0 0
 
-* differential input through 50 ohm a side, with a 10 mV step at the last index
+* differential input through 50 ohm a side, one LSB up at index 17 and down at index 18
 vdiff dd mid dc {vd} ac 1
-bstep mid 0 v = v(index) > 16.5 ? 0.01 : 0
+bstep mid 0 v = abs(v(index) - 17) < 0.5 ? {lsb} : (v(index) > 17.5 ? -{lsb} : 0)
 einp inps vcm dd 0 0.5
 einn inns vcm dd 0 -0.5
 rsp inps vinp 50
@@ -26,6 +26,8 @@ rsn inns vinn 50
 
 * unit bits, eight of sixteen high, and unit k - 1 flipped at index k of one DC sweep, so each operating
 * point starts from the last one (every lone operating point needed gmin stepping, 1.3 s each)
+* A flip moves as much current as the one-LSB input steps, so the reset switch's nonlinear transimpedance,
+* which at the slow corner read a unit 23 % off against a 10 mV step, cancels between them.
 vindex index 0 0
 bd0 d0 0 v = abs(v(index) - 1) < 0.5 ? 0 : {vdd}
 bd1 d1 0 v = abs(v(index) - 2) < 0.5 ? 0 : {vdd}
@@ -64,8 +66,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* base point, sixteen unit flips and the input step
-dc vindex 0 17 1
+* base point, sixteen unit flips and the input steps
+dc vindex 0 18 1
 let y1d = v(y1p) - v(y1n)
 let rail1 = v(xcore.xnet_vrp1) - v(xcore.xnet_vrn1)
 wrdata flips.txt y1d rail1
