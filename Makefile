@@ -77,3 +77,13 @@ layout: gds
 build/lvs/core.spice: spice/core.sp build/cells/opamp.spice build/cells/dac1unit.spice build/cells/railsw.spice build/cells/rstsw.spice
 	@mkdir -p build/lvs
 	grep -hv cparasitic $^ > $@
+
+.PHONY: model-length rc-sweep
+
+# calibration estimate against the correlation length, three unit seeds each (about 15 CPU-minutes)
+model-length:
+	$(PYTHON) -m model.length
+
+# loop stability and SQNR over the RC scale, 0.8 to 1.35
+rc-sweep:
+	$(PYTHON) -m model.rc_sweep
