@@ -77,10 +77,11 @@ class Params:
         }
 
 
-def amp1_offset_table(swing, gain, nominal_gain, points=401):
+def amp1_offset_table(swing, gain, nominal_gain, points=4001):
     # Input error of op-amp 1 beyond its nominal DC gain, against y1 on a uniform grid: the
     # incremental gain is integrated to the large-signal input voltage, and the part that the
-    # matrices already hold (y1 / nominal gain) is taken off. A one-sided sweep is mirrored.
+    # matrices already hold (y1 / nominal gain) is taken off. A one-sided sweep is mirrored. The
+    # grid is fine enough for the nearest point, which the cycle loop takes to save time.
     swing = np.asarray(swing, float)
     gain = np.asarray(gain, float)
     if swing.ndim != 1 or swing.shape != gain.shape or len(swing) < 2:
@@ -266,7 +267,7 @@ class Loop:
         correct = self.offset_grid is not None
         if correct:
             grid_start, grid_rate, offsets = self.offset_grid
-            last = len(offsets) - 2
+            last = len(offsets) - 1
         previous = self.previous_index
         if previous is None:
             previous = self.table_index(TEST_UNIT, 1, 8)
@@ -280,10 +281,12 @@ class Loop:
             o0, o1, o2, o3, o4, o5 = table_old[previous]
             n0, n1, n2, n3, n4, n5 = table_new[index]
             if correct:
-                position = (x2 - grid_start) * grid_rate
-                cell = min(max(int(position), 0), last)
-                below = offsets[cell]
-                error = below + (offsets[cell + 1] - below) * (position - cell)
+                cell = int((x2 - grid_start) * grid_rate + 0.5)
+                if cell < 0:
+                    cell = 0
+                elif cell > last:
+                    cell = last
+                error = offsets[cell]
                 u0 += q0 * error
                 u1 += q1 * error
                 u2 += q2 * error

@@ -148,3 +148,25 @@ def test_sndr_refuses_short_or_garbled_records():
         run.sndr(y, 20001)
     with pytest.raises(run.RecordError):
         run.sndr(y.reshape(2, -1), 8191)
+
+
+def test_op_amp1_gain_table():
+    # a flat table at the DC gain changes nothing, a falling gain adds third-order distortion
+    length = 1 << 16
+    source, signal_bin = run.coherent_tone(-1.0, 0.3e6, length)
+    cycles = length + 4096
+    base = dataclasses.replace(Params.nominal(), noise=0.0)
+    swing = np.linspace(0, 0.4, 9)
+    tables = {"none": base,
+              "flat": dataclasses.replace(base, amp1_swing=swing, amp1_gain=np.full(9, base.amp1_dc_gain)),
+              "falling": dataclasses.replace(base, amp1_swing=swing, amp1_gain=316 - 241 * np.linspace(0, 1, 9) ** 2)}
+    hd3 = {}
+    for name, params in tables.items():
+        codes = Loop(params).run(source(0, cycles), toggling(cycles), np.full(cycles, TEST_UNIT))[4096:].astype(float)
+        window = np.hanning(length + 1)[:-1]
+        spectrum = np.abs(np.fft.rfft((codes - codes.mean()) * window)) ** 2
+        tone_power = spectrum[signal_bin - 1:signal_bin + 2].sum()
+        hd3[name] = 10 * math.log10(spectrum[3 * signal_bin - 1:3 * signal_bin + 2].sum() / tone_power)
+    print(f"HD3 in dBc: {hd3}")
+    assert hd3["none"] < -90 and hd3["flat"] < -90
+    assert -70 < hd3["falling"] < -50
