@@ -9,7 +9,7 @@ from scipy import signal
 from model.loop import RESET_INT1, RESET_INT2, TEST_UNIT, Loop
 
 # Correlator constants found on the nominal loop by lag_correlation (test-unit window, -3 dBFS
-# tone at 0.5 MHz, test bit chopped as in the product): the lag that gives the largest
+# tone at 0.5 MHz, test bit chopped as in the product, 2^18 cycles): the lag that gives the largest
 # correlation, the table sign that makes it positive, and its size a cycle, rounded down.
 LAG = 2
 SIGN = -1
@@ -210,12 +210,12 @@ def est_rms_pct(cal, truth):
 
 # agreement with the transistor DC benches
 
-PERIOD_RELEASE = 10e-9
+DC_RELEASE = 10e-9
 DC_SETTLE = 32
 DC_COUNT = 64
 
 
-def dc_codes(params, vd, cycles, release=PERIOD_RELEASE, seed=0):
+def dc_codes(params, vd, cycles, release=DC_RELEASE, seed=0):
     # Codes of a DC input from power-down, as in the transistor DC decks: pd high until release,
     # then the wake sequence's resets, the test bit toggling every cycle on the test unit.
     # codes[n] is the code sampled at the rising edge nT, which the decks read before edge n + 1.
@@ -227,7 +227,7 @@ def dc_codes(params, vd, cycles, release=PERIOD_RELEASE, seed=0):
     return loop.run(np.full(cycles, float(vd)), tst, np.full(cycles, TEST_UNIT), reset)
 
 
-def dc_mean_code(params, vd, release=PERIOD_RELEASE, settle=DC_SETTLE, count=DC_COUNT, seed=0):
+def dc_mean_code(params, vd, release=DC_RELEASE, settle=DC_SETTLE, count=DC_COUNT, seed=0):
     # mean code over the transistor record's window: settle cycles from the release, then count
     period = 1 / params.fs
     first = int(math.ceil(release / period)) + settle
