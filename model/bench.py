@@ -15,6 +15,7 @@ LEN_LOG2 = 19
 HOLD_LOG2 = 13
 RECORD = 1 << 20
 CASES_LEN_LOG2 = 19
+ESTIMATOR_START = 2 + 96
 
 
 def report(name, value):
@@ -64,16 +65,17 @@ def model_bench(params, seed, len_log2=LEN_LOG2):
 
 
 def case_sources(params, seed, length):
-    # every case's input, power-down events and drift
+    # Every case's input, power-down events and drift. pd_sync leaves reset high, so active
+    # cycle n is clock cycle n + ESTIMATOR_START until the first power-down, and pd freezes the
+    # count two cycles after it rises.
     tone, _ = run.coherent_tone(run.TONE_DBFS, 0.5e6, RECORD, params.fs)
-    window_middle = 31 * length + length // 2
+    window_middle = ESTIMATOR_START + 31 * length + length // 2
     burst = 2048
     return [
         ("est_noise_pct", run.band_noise(-12.0, seed + 1000, params.fs), (), 0.0),
         ("est_tone10k_pct", run.tone(run.TONE_DBFS, 10e3, params.fs), (), 0.0),
         ("est_edge_pct", run.tone(run.TONE_DBFS, 1.99e6, params.fs), (), 0.0),
         ("est_idle_pct", run.silence, (), 0.0),
-        # pd two cycles ahead of the freeze, which pd_sync delays
         ("est_pd_window_pct", tone, ((window_middle - 2, burst),), 0.0),
         ("est_pd_chop_pct", tone, ((window_middle + (1 << HOLD_LOG2) // 2 + 8 - 2, burst),), 0.0),
         ("est_drift_pct", tone, (), 0.01),

@@ -21,8 +21,8 @@ TONE_DBFS = -3.0
 BAND = 2e6
 WAKE_INT2 = 16
 WAKE_INT1 = 17
-# cycles run after the last window so that its factor is written
-DIVIDER_MARGIN = 256
+# cycles run after the last window so that its factor is written (the serial divider takes 960)
+DIVIDER_MARGIN = 1024
 
 
 class RecordError(ValueError):
@@ -135,6 +135,9 @@ def calibrate(params, source, len_log2=20, hold_log2=13, rotations=2, record=1 <
 
     # divider latency, then the record
     step(DIVIDER_MARGIN)
+    window, unit, value, _ = cal.history[-1]
+    if value is not None and cal.factors[unit] != value:
+        raise RuntimeError(f"factor of unit {unit} from window {window} not written {DIVIDER_MARGIN} cycles on")
     parts = []
     taken = 0
     while taken < record:
