@@ -6,11 +6,12 @@ import resource
 import sys
 import time
 
-
 from model import run
 from model.loop import Params
 
 SIGMA = 0.01
+# The estimate error levels off near 0.05 % rms from L = 2^19 on (make model-length), so the
+# benches run 2^19 at half the CPU time of the product's 2^20.
 LEN_LOG2 = 19
 HOLD_LOG2 = 13
 RECORD = 1 << 20
