@@ -91,3 +91,13 @@ cal-gates:
 # case files of the calibration logic bench, from the loop model
 cal-cases:
 	$(PYTHON) tb/make_cases.py
+
+.PHONY: model-length rc-sweep
+
+# calibration estimate against the correlation length, three unit seeds each (about 15 CPU-minutes)
+model-length:
+	$(PYTHON) -m model.length
+
+# loop stability and SQNR over the RC scale, 0.8 to 1.35
+rc-sweep:
+	$(PYTHON) -m model.rc_sweep
