@@ -181,3 +181,45 @@ Closed-loop UGF of 403 MHz on the flat core
 
 Op-amp 1 UGF 149 MHz at slow on its extraction
    About 55 fF of wiring on dp and dn, against the 5 fF of the schematic's estimate, cost 2.9 MHz, and the wiring of gp, gn and the outputs cost another 3.5 MHz. Moving and spacing tracks gained about 1 MHz.
+
+Loop model and its parameters
+-----------------------------
+
+Every operating point of the parameter deck took 1.3 s
+   Each lone ``op`` after an ``alter`` of a unit bit started from zero and needed dynamic gmin stepping. The sixteen unit flips and the input steps are now the points of one DC sweep of an index source, so each point starts from the last one, and the deck takes 12 s instead of 34 s.
+
+A DAC1 unit read 23 % high at the slow corner
+   The unit flips were measured against a 10 mV input step through the closed reset switch of C1, whose transimpedance at ss, 1.08 V, -40 C is several times higher and no longer linear over the flip's swing. The input steps now carry one LSB, as much current as a flip, and each flip is read on its own side of the sweep.
+
+Op-amp 1's gain came back above one at 1.3 GHz
+   With C1 shorted by its reset switch, the switch feeds the output through to the summing node, so the ratio of y1 to the input pair is not the op-amp's gain there. The AC point is taken with the reset open and the resonator resistor as the DC path, and the sweep stops at 1 GHz, where the Miller capacitor's feed-forward takes over.
+
+End thresholds at their 48 mV search limit
+   One comparator behind a stiff source, or behind the whole 200 ohm and 1.5 pF of the flash isolation, moved the end thresholds by about 100 mV, because the flash matches the kick of its fifteen signal gates on one node to the kick of each isolated tap. Behind a fifteenth of the isolation (3 kohm and 100 fF) each probe gets the same charge a farad, and the end thresholds sit about 25 mV inside the ladder's. The thresholds bench on the whole flash reads 5 to 13 mV there, so the model's end thresholds are still off by up to about 20 mV.
+
+Corrected tone near 63 dB with exact factors
+   DAC2 and the ELD DAC follow the ideal code, so in the band the loop makes DAC1 divided by (1 + k2 sT) follow the input, and the unit mismatch stays in y high-passed by k2 sT / (1 + k2 sT), only about 12.5 dB below it over the band. The same leak sets the estimate's floor near 0.05 %. The factor part of y and of the correlator's code part is low-passed by a shift-add filter.
+
+Op-amp 1's gain table cost 1 us a cycle
+   Interpolation and clamping inside the cycle loop. The table is a 4001-point grid read at its nearest point.
+
+Last factor of the second rotation never written
+   The runner waited 256 cycles after the last window, less than the 960-cycle latency of the serial divider. It waits 1024 cycles and refuses a run whose last factor is missing.
+
+Power-down cases placed late
+   The two pd synchroniser flops reset high, so the estimator starts 98 cycles after reset. The cases count that offset in.
+
+Calibration logic
+-----------------
+
+6,642 cells against 5,000
+   A parallel divider, a generic multiplier and sign-extended sums of sixteen terms. The divider is bit-serial (17 passes of 55 cycles through one full adder), the factor sum works on offset-binary code bits, and the reference product is a radix-4 digit product, for 4,647 cells.
+
+y off by 2 whenever a unit was under test
+   In Icarus Verilog 13, ``$countones`` of a masked vector inside ``always_comb`` gave 14 instead of 12 after a warning on constant selects. The count is a function on a continuous assignment.
+
+Setup slack of -2.3 ns at the slow corner
+   The factor sum, the reference product and the 53-bit accumulator sat in one cycle. A second pipeline stage and a balanced adder tree, with the unit under test handled in parallel, gave +0.58 ns before the flow.
+
+29 of 30 factor writes in the loop case
+   The case ended 64 cycles after the last window, before the longer divider had written. Cases now run D_DIV + 64 cycles past it.

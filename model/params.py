@@ -18,7 +18,7 @@ LSB = 1 / 15
 Y1_STEP = -0.07
 NOISE_BAND = (1e3, 2e6)
 SEARCH_START = 0.024
-SEARCH_STEPS = 8
+SEARCH_STEPS = 7
 
 
 class ParameterError(Exception):
