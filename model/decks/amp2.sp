@@ -20,7 +20,7 @@ vrstb rstb 0 0
 vindex index 0 0
 
 * y1 held by 50 ohm sources, as op-amp 1's output would, apart by the current of one DAC2 unit
-* through R2, because fifteen units can only balance to within one
+* through R2, because fifteen units can only balance to within one (refined after the unit sweep)
 vy1p y1ps y1pt dc {vcmval + y1off / 2} ac 0.5
 vy1n y1ns y1nt dc {vcmval - y1off / 2} ac 0.5 180
 by1p y1pt 0 v = v(index) > 1.5 ? -0.035 : 0
@@ -66,6 +66,13 @@ let y2u = v(y2p) - v(y2n)
 wrdata unit2.txt y2u
 let vs = v(vdd)[0]
 set vsup = "$&vs"
+
+* move y1 so that it cancels the odd unit's current whatever the unit's size, from the step just taken
+let shift = y2u[0] * 0.07 / (y2u[2] - y2u[0])
+let y1p_new = v(y1ps)[0] + shift / 2
+let y1n_new = v(y1ns)[0] - shift / 2
+alter vy1p dc = $&y1p_new
+alter vy1n dc = $&y1n_new
 
 * open-loop gain in place, reset open
 alter vrst dc = 0
