@@ -13,6 +13,8 @@ LFSR_PERIOD = (1 << 15) - 1
 ROTATION = 30
 ROTATION_MAX = 15
 DIVIDER_CYCLES = 17 * 55 + 1
+# cycles a chunk of the vectorised low pass, so that 2^K m fits in int64
+LOW_PASS_CHUNK = 32
 
 
 def _lfsr_bits():
@@ -91,8 +93,8 @@ class Schedule:
         return self.prbs(delayed) * self.table[delayed % CHOP]
 
 
-def code_sums(codes, tst, sel, factors):
-    """Corrected output y and its code part e, one entry a cycle, for fixed factors"""
+def factor_sums(codes, tst, sel, factors):
+    """Factor part m of y and m_e of the code part, one entry a cycle, for fixed factors"""
     codes = np.asarray(codes, np.int64)
     tst = np.asarray(tst, np.int64)
     sel = np.asarray(sel, np.int64)
@@ -100,12 +102,55 @@ def code_sums(codes, tst, sel, factors):
 
     # the fifteen code units summed through a prefix of the factors
     prefix = np.concatenate(([0], np.cumsum(factors[:TEST_UNIT])))
-    code_part = ONE * (2 * codes - 15) + 2 * prefix[codes] - prefix[TEST_UNIT]
+    code_part = 2 * prefix[codes] - prefix[TEST_UNIT]
 
-    # unit sel carries t, and the test unit carries code bit sel at unit weight
+    # unit sel carries t, and the test unit carries code bit sel with c_15 = 0
     bit_sel = np.where(sel < codes, 1, -1)
     code_part -= bit_sel * factors[sel]
-    return code_part + tst * (ONE + factors[sel]), code_part
+    return code_part + tst * factors[sel], code_part
+
+
+def unit_sums(codes, tst):
+    """Unit part of y and of its code part, 2^F times the sum of the unit bits"""
+    code_part = ONE * (2 * np.asarray(codes, np.int64) - 15)
+    return code_part + ONE * np.asarray(tst, np.int64), code_part
+
+
+def low_pass(values, state=0):
+    """h[n] = (h[n-1] + m[n-1]) >> 1 over a block, and the state after it
+
+    The loop makes DAC1 low-passed by about 1/(1 + k2 sT) follow the input,
+    so the factor part of y must take the same low pass to cancel the unit
+    errors in the band. h[0] is the state given. Nested floors of halving
+    compose, so within a chunk of K cycles h[k] = (h[0] + sum of 2^j m[j]
+    for j < k) >> k exactly, and only the state from one chunk to the next
+    is carried in a loop.
+    """
+    values = np.asarray(values, np.int64)
+    size = len(values)
+    chunks = -(-size // LOW_PASS_CHUNK)
+    padded = np.zeros(chunks * LOW_PASS_CHUNK, np.int64)
+    padded[:size] = values
+    weighted = padded.reshape(chunks, LOW_PASS_CHUNK) << np.arange(LOW_PASS_CHUNK)
+    sums = np.cumsum(weighted, axis=1)
+
+    # chunk starts
+    starts = np.empty(chunks, np.int64)
+    for chunk, total in enumerate(sums[:, -1].tolist()):
+        starts[chunk] = state
+        state = (state + total) >> LOW_PASS_CHUNK
+
+    # every cycle of a chunk from its start
+    out = np.empty((chunks, LOW_PASS_CHUNK), np.int64)
+    out[:, 0] = starts
+    out[:, 1:] = (starts[:, None] + sums[:, :-1]) >> np.arange(1, LOW_PASS_CHUNK)
+    out = out.ravel()[:size]
+    if size % LOW_PASS_CHUNK:
+        # the padding after the block must not move the state
+        last = (chunks - 1) * LOW_PASS_CHUNK
+        tail = size - last
+        state = int((int(starts[-1]) + int(sums[-1, tail - 1])) >> tail)
+    return out, int(state)
 
 
 class Calibration:
@@ -117,10 +162,11 @@ class Calibration:
     active_index holds the active-cycle count of every clock of the block
     last driven. A new factor reaches y d_div active cycles after the end of
     its test-unit window, so a run needs at least d_div cycles after the last
-    window before all its factors are in y.
+    window before all its factors are in y. The factor parts of y and of its
+    code part pass low_pass on every clock, frozen or not, from 0 at reset.
     """
 
-    def __init__(self, len_log2=18, hold_log2=13, lag=2, sign=1, expect=1 << 18,
+    def __init__(self, len_log2=18, hold_log2=13, lag=2, sign=-1, expect=1314920,
                  cal_en=True, d_div=960):
         self.schedule = Schedule(len_log2, hold_log2, lag, sign)
         if expect < 1 or (expect << len_log2) >> 2 < 1:
@@ -141,6 +187,8 @@ class Calibration:
         self._sync = [True, True]
         self._skip = 0
         self._accumulator = 0
+        self._filter_y = 0
+        self._filter_e = 0
         self._ccf = {}
         self._pending = None
         self._block = None
@@ -199,9 +247,14 @@ class Calibration:
             window_end = (self.window + 1) << self.len_log2
             event = window_end if self._pending is None else min(window_end, self._pending[0])
             stop = max(start, int(np.searchsorted(count, event, side="left")))
-            y[start:stop], code_part = code_sums(codes[start:stop], tst[start:stop],
-                                                 sel[start:stop], self.factors)
-            used = active[start:stop]
+            part = slice(start, stop)
+            unit_y, unit_e = unit_sums(codes[part], tst[part])
+            factor_y, factor_e = factor_sums(codes[part], tst[part], sel[part], self.factors)
+            filtered_y, self._filter_y = low_pass(factor_y, self._filter_y)
+            filtered_e, self._filter_e = low_pass(factor_e, self._filter_e)
+            y[part] = unit_y + filtered_y
+            code_part = unit_e + filtered_e
+            used = active[part]
             self._accumulator += int(np.dot(code_part[used],
                                             self.schedule.reference(count[start:stop][used])))
             if stop >= len(codes):
@@ -243,11 +296,12 @@ class PinReference:
     tst and sel come from the estimator's own registers. q is taken on the
     next rising edge into a pipeline stage with the tst and sel it was
     driven with, and y is registered one edge later, so y trails the code
-    by one clock and the test bit by two. The divider and factor write run
-    on the pipeline's active flag.
+    by one clock and the test bit by two. The two low-pass registers step
+    on every clock with the pipeline stage. The divider and factor write
+    run on the pipeline's active flag.
     """
 
-    def __init__(self, len_log2=10, hold_log2=5, lag=2, sign=1, expect=1 << 18, d_div=960):
+    def __init__(self, len_log2=10, hold_log2=5, lag=2, sign=-1, expect=1314920, d_div=960):
         self.schedule = Schedule(len_log2, hold_log2, lag, sign)
         self.len_log2 = len_log2
         self.hold_log2 = hold_log2
@@ -284,6 +338,8 @@ class PinReference:
         self.due = False
         self.divide_unit = 0
         self.factors = [0] * UNITS
+        self.filter_y = 0
+        self.filter_e = 0
         self.y = 0
 
     def outputs(self):
@@ -353,11 +409,17 @@ class PinReference:
         else:
             bits.append((stage["q"] >> stage["sel"]) & 1)
 
-        # corrected output and its code part
-        y = sum((2 * bit - 1) * (ONE + factor) for bit, factor in zip(bits, self.factors))
-        test = (2 * stage["tst"] - 1) * (ONE + self.factors[stage["sel"]])
-        code_part = y - test
-        self.y = y
+        # unit and factor parts of y and of its code part
+        signs = [2 * bit - 1 for bit in bits]
+        test = 2 * stage["tst"] - 1
+        factor_y = sum(sign * factor for sign, factor in zip(signs, self.factors))
+        factor_e = factor_y - test * self.factors[stage["sel"]]
+        self.y = ONE * sum(signs) + self.filter_y
+        code_part = ONE * (sum(signs) - test) + self.filter_e
+
+        # both filters run on every clock, frozen or not
+        self.filter_y = (self.filter_y + factor_y) >> 1
+        self.filter_e = (self.filter_e + factor_e) >> 1
         if not stage["active"]:
             return
 

@@ -2,8 +2,8 @@
 
 module hemdsm_cal #(
   parameter int LAG = 2,
-  parameter int SIGN = 1,
-  parameter int EXPECT = 262144,
+  parameter int SIGN = -1,
+  parameter int EXPECT = 1314920,
   parameter int D_DIV = 960
 ) (
   input  logic               clk,
@@ -198,10 +198,28 @@ module hemdsm_cal #(
   wire signed [16:0] code_low = tested_bit ? all_low - 17'(selected) : all_low + 17'(selected);
   wire signed [16:0] y_low = tst_stage == tested_bit ? all_low :
                              tst_stage ? all_low + 17'(selected) * 2 : all_low - 17'(selected) * 2;
+
+  // Each factor part passes h[n] = (h[n-1] + m[n-1]) >>> 1 before it enters y,
+  // because the loop makes DAC1 low-passed by about 1/(1 + k2 sT) follow the
+  // input. Both registers step on every clock, frozen or not, and 16 bits hold
+  // h because |m| <= 15 * 2^11.
+  logic signed [15:0] filtered_y, filtered_code;
+  wire signed [16:0]  sum_y = 17'(filtered_y) + y_low;
+  wire signed [16:0]  sum_code = 17'(filtered_code) + code_low;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      filtered_y <= '0;
+      filtered_code <= '0;
+    end else begin
+      filtered_y <= sum_y[16:1];
+      filtered_code <= sum_code[16:1];
+    end
+
   wire signed [5:0]  code_high = $signed({1'b0, code, 1'b0}) - 6'sd15;
   wire signed [5:0]  y_high = tst_stage ? code_high + 6'sd1 : code_high - 6'sd1;
-  wire signed [19:0] y_next = (20'(y_high) <<< 14) + 20'(y_low);
-  wire signed [19:0] code_part = (20'(code_high) <<< 14) + 20'(code_low);
+  wire signed [19:0] y_next = (20'(y_high) <<< 14) + 20'(filtered_y);
+  wire signed [19:0] code_part = (20'(code_high) <<< 14) + 20'(filtered_code);
 
   // corrected output
   always_ff @(posedge clk or negedge rst_n)

@@ -3,8 +3,8 @@
 
 module cal_tb #(
   parameter int LAG = 2,
-  parameter int SIGN = 1,
-  parameter int EXPECT = 262144,
+  parameter int SIGN = -1,
+  parameter int EXPECT = 1314920,
   parameter int D_DIV = 960
 );
 

@@ -78,7 +78,7 @@ done
 echo "run_cal: reset test"
 design=rtl/hemdsm_cal.sv
 if [ $gates = 1 ]; then
-  netlist reset.gates 2 1 262144 960
+  netlist reset.gates 2 -1 1314920 960
   design="$out/reset.gates.v"
 fi
 iverilog -g2012 -o "$out/reset.vvp" -s reset_tb "$design" tb/reset_tb.sv

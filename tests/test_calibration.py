@@ -43,7 +43,7 @@ def run_windows(levels, expect=EXPECT):
         weight[inside & (position < 16 * flipped)] *= -1
     codes = (15 + weight * signs) // 2
 
-    calibration = cal.Calibration(len_log2=LEN_LOG2, hold_log2=HOLD_LOG2, expect=expect)
+    calibration = cal.Calibration(len_log2=LEN_LOG2, hold_log2=HOLD_LOG2, sign=1, expect=expect)
     calibration.drive(np.zeros(cycles, bool))
     calibration.take(codes)
     return calibration
@@ -101,6 +101,91 @@ def test_divide():
     assert cal.divide(1 << 20, -1, 1 << 20, 0, 4) == -cal.CLAMP
     assert cal.divide(3, 1, 3, 0, 4) == -cal.CLAMP
     assert cal.divide(0, 1, 3, 0, 4) is None
+
+
+def plain_low_pass(values, state=0):
+    out = []
+    for value in values:
+        out.append(state)
+        state = (state + int(value)) >> 1
+    return out, state
+
+
+def test_low_pass_impulse():
+    # an impulse halves every cycle, floored, so a negative one settles at -1
+    impulse = np.zeros(12, np.int64)
+    impulse[0] = 1000
+    assert list(cal.low_pass(impulse)[0]) == [0, 500, 250, 125, 62, 31, 15, 7, 3, 1, 0, 0]
+    assert list(cal.low_pass(-impulse)[0]) == [0, -500, -250, -125, -63, -32, -16, -8, -4, -2, -1, -1]
+    assert cal.low_pass(-impulse)[1] == -1
+    assert list(cal.low_pass(np.zeros(3, np.int64), 7)[0]) == [7, 3, 1]
+
+
+def test_low_pass_blocks():
+    # the chunked filter against a plain loop, over blocks of awkward lengths
+    rng = np.random.default_rng(3)
+    values = rng.integers(-15 * 2048, 15 * 2048 + 1, 5000)
+    expected, final = plain_low_pass(values)
+    state = 0
+    parts = []
+    edges = [0, 1, 2, 33, 64, 65, 1000, 1031, 1032, 4999, 5000]
+    for first, last in zip(edges[:-1], edges[1:]):
+        part, state = cal.low_pass(values[first:last], state)
+        parts.append(part)
+    assert list(np.concatenate(parts)) == expected
+    assert state == final
+
+
+def unit_signs(codes, tst, sel):
+    """Unit bits as +1/-1, one row a cycle, as the multiplexer sets them"""
+    signs = np.where(np.arange(15)[None, :] < np.asarray(codes)[:, None], 1, -1)
+    signs = np.concatenate((signs, np.zeros((len(codes), 1), np.int64)), axis=1)
+    for cycle, (test, unit) in enumerate(zip(tst, sel)):
+        if unit != cal.TEST_UNIT:
+            signs[cycle, cal.TEST_UNIT] = signs[cycle, unit]
+        signs[cycle, unit] = test
+    return signs
+
+
+def test_filtered_output_and_forms_agree():
+    # y and e are 2^F times their unit bits plus their low-passed factor parts
+    cycles = 3600
+    rng = np.random.default_rng(5)
+    factors = np.append(rng.integers(-cal.CLAMP, cal.CLAMP + 1, 15), 0)
+    codes = rng.integers(0, 16, cycles)
+    pd = np.zeros(cycles, bool)
+    pd[1500:1540] = True
+    parameters = dict(len_log2=LEN_LOG2, hold_log2=HOLD_LOG2, lag=2, sign=1, expect=2000)
+
+    calibration = cal.Calibration(**parameters)
+    calibration.factors[:] = factors
+    tst, sel = calibration.drive(pd)
+    y = calibration.take(codes)
+
+    signs = unit_signs(codes, tst, sel)
+    filtered, _ = plain_low_pass(signs @ factors)
+    assert list(y) == list(cal.ONE * signs.sum(axis=1) + np.array(filtered))
+
+    # the first three window correlations from e, the carrier of t left out
+    carried = tst * factors[sel]
+    filtered_e, _ = plain_low_pass(signs @ factors - carried)
+    code_part = cal.ONE * (signs.sum(axis=1) - tst) + np.array(filtered_e)
+    count = calibration.active_index
+    active = np.r_[np.diff(count) > 0, False]
+    reference = calibration.schedule.reference(count)
+    ccf = tuple(int(np.sum((code_part * reference)[active & (count >> LEN_LOG2 == window)]))
+                for window in range(3))
+    assert calibration.history[0][3] == ccf
+
+    # The pin reference from the same factors, two cycles late, frozen cycles
+    # included. Its first step filters the reset stage, so the factors are set
+    # after it, as they are still zero there in the logic.
+    reference = cal.PinReference(**parameters)
+    words = cal.thermometer(codes)
+    pin_y = [reference.step(int(pd[0]), int(words[0]))["y"]]
+    reference.factors = [int(value) for value in factors]
+    pin_y += [reference.step(int(pd[cycle]), int(words[cycle]))["y"] for cycle in range(1, cycles)]
+    assert pin_y[2:] == list(y[:-2])
 
 
 def toy_loop(calibration, pd, blocks, seed=1):
