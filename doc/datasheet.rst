@@ -1,77 +1,206 @@
-hemdsm-wake datasheet
-=====================
+hemdsm-wake
+===========
 
-hemdsm-wake converts one I or Q channel of an LTE receiver baseband. It is a second-order continuous-time delta-sigma modulator on IHP SG13G2 (sg13_lv devices) with a 16-level flash quantizer, clocked at 64 MHz for a 2 MHz band (OSR 16). The first feedback DAC has a sixteenth unit, the test unit, and a multiplexer that can swap the test bit into any unit while the loop runs, so that every unit can be measured against the test unit in the background. A power-down pin stops every analog current and restarts the loop in a fixed order.
+hemdsm-wake is a duty-cycled analog-to-digital converter for one I or Q channel of an LTE receiver baseband on IHP SG13G2. It is a second-order continuous-time delta-sigma modulator (``hemdsm``) with a 16-level flash quantizer, clocked at 64 MHz for a 2 MHz band (OSR 16), and a block of calibration logic (``hemdsm_cal``) that corrects the mismatch of the first feedback DAC in the background. That DAC has sixteen rppd units. Fifteen follow the thermometer code and one is a test unit. A multiplexer swaps a 1-bit test signal into any unit while the loop runs, and the logic correlates the output with that signal to measure every unit against the test unit and correct each code. A power-down pin stops every analog current between DRX bursts, and the modulator converts again within 1.5 us of its release.
 
-Operation
----------
+::
 
-The comparators sample y2 on the rising clock edge. The latches in the DAC driver pass the decisions on the falling edge, so every DAC updates half a period after the sample. The code q is stable at the rising edge, and its mean is 7.5 + 15 vd / 1.0 V for a differential input vd. One LSB is 66.7 mV at the input. The test unit moves the DAC by half an LSB.
+   vinp/vinn --Rin--+--[int1: opamp, C1]--R2--+--[int2: opamp, C2]--y2--[flash: 15 StrongARM, rsil ladder]--+
+                    |                         |        ^ ELD cap DAC                                          |
+                    +<--DAC1 16 rppd units    +<--DAC2 15 rppd units                                          |
+                    +<--Rg from y2                                                                            |
+                         ^                             ^                                                      |
+                         +--mux (sel, tst)<--latches<--+------------------ q[14:0] <--------------------------+
+                                     ^                                        |
+                                     +------ hemdsm_cal: test bit, unit rotation, correlator, factors, y
 
-tst is held by a latch that closes up to 1 ns after the rising clock edge at the slow corner, so tst must not change within 1.5 ns after a rising edge, nor within 0.5 ns before a falling edge. sel must be one-hot and static while the loop runs. With sel15 high the test unit carries tst and every code unit carries its own code bit. With sel_i high (i < 15) unit i carries tst and the test unit carries q_i, so the DAC sum is always the code plus the test bit.
+The modulator is built from sg13_lv transistors, rppd and rsil resistors and cap_cmim capacitors, and runs from 1.08 to 1.32 V over -40 to 85 C. The calibration logic is SystemVerilog, synthesised on sg13g2_stdcell.
 
-Power-down and wake-up
-----------------------
+Specification
+-------------
 
-While pd is high the bias mirrors are pulled to their rails, the ladder and the DAC reference rails are opened, both integrating capacitors are shorted, one clock gate at the clk input holds every internal clock low, and the test bit is held at zero ahead of its latch, so nothing toggles even with clk and tst running. The clock must keep running during wake-up. After pd falls the bias and the op-amps start, int2 is released on the 16th gated clock edge and int1 on the 17th, and the loop settles within about 20 cycles.
+Every figure below is from the CI run of commit f53448e on 2026-12-21 (``signoff run signoff/hemdsm.toml`` and ``signoff run signoff/core.toml`` in a clean clone on 8 cores). The source column says what was simulated. "Extracted core" means the whole modulator with the first integrator and DAC1 from their extracted layout. "Extracted network" means op-amp 1's network (Rin, C1, Rg, DAC1) from that extraction around op-amps from their schematics. "Schematic" means schematics with estimated wire loads. The rows of the model, the calibration logic and its flow are marked pending until their runs exist.
 
-The input resistors stay connected in power-down, so the source that drives vinp and vinn still supplies a current: 9.9 uA at +0.5 of full scale at the fast corner, and at most 15 uA (the two input resistors alone at their lowest value).
+====================================================  ============  ==================  ======================  =================  ===========
+Parameter                                             Limit         Result              Corners                 Source             Run
+====================================================  ============  ==================  ======================  =================  ===========
+SNDR, -3 dBFS tone at 750 kHz, 256 cycles             >= 60 dB      63.7 dB             typical                 extracted core     CI, f53448e
+SNDR after calibration, -3 dBFS tone                  >= 64 dB      pending             every corner            model              pending
+SNDR after calibration, stretch                       >= 67 dB      pending             every corner            model              pending
+Unit error estimate, 1 % sigma injected (rms)         <= 0.1 %      pending             every corner            model              pending
+Active power, vdd x (I(vdd) + I(vrefp)), 1.2 V, 27 C  <= 4 mW       2.73 mW             typical                 extracted core     CI, f53448e
+Wake-up, 16-cycle mean within 0.5 LSB                 <= 1.5 us     0.47 to 0.49 us     every corner            extracted core     CI, f53448e
+Wake-up, stretch                                      <= 0.75 us    0.47 to 0.49 us     every corner            extracted core     CI, f53448e
+Mean code error, -0.5 of full scale                   +/-0.5 LSB    -0.08 to -0.02 LSB  every corner            extracted core     CI, f53448e
+Mean code error, 0                                    +/-0.5 LSB    0.00 to 0.02 LSB    every corner            extracted core     CI, f53448e
+Mean code error, +0.5 of full scale                   +/-0.5 LSB    -0.02 to 0.09 LSB   every corner            extracted core     CI, f53448e
+Mean code error, +0.5 of full scale, mismatch         +/-0.5 LSB    0.02, 0.02 LSB      typical, two samples    extracted core     CI, f53448e
+Model against transistors, three DC codes             +/-0.25 LSB   pending             every corner            model              pending
+Op-amp 1 unity-gain frequency, in place               >= 150 MHz    170 to 290 MHz      every corner, -40/85 C  extracted network  CI, f53448e
+Op-amp 1 UGF, op-amp and network drawn                >= 150 MHz    164 to 267 MHz      every corner            extracted core     CI, f53448e
+Op-amp 1 phase margin                                 >= 45 deg     59.7 to 67.0 deg    every corner, -40/85 C  extracted network  CI, f53448e
+Op-amp 2 phase margin                                 >= 45 deg     75.7 to 86.9 deg    every corner, -40/85 C  extracted network  CI, f53448e
+Common-mode phase margin, both clock phases           >= 45 deg     52.6 to 64.3 deg    every corner, -40/85 C  extracted network  CI, f53448e
+Bias start-up ratio                                   0.95 to 1.05  1.000               every corner            schematic          CI, f53448e
+Input-referred noise, 1 kHz to 2 MHz (estimate)       <= 80 uV      68.4 uV             slow, 85 C              extracted network  CI, f53448e
+Power-down current, vdd, vrefp and vrefn              <= 5 uA       3.60 uA             fast, 1.32 V, 85 C      extracted core     CI, f53448e
+Calibration logic against the model, code for code    0 errors      pending             one run                 logic testbench    pending
+Unknown outputs after reset                           0 bits        pending             one run                 logic testbench    pending
+Worst setup slack, 5 % derate                         >= 0 ns       pending             slow, 1.08 V, 125 C     routed logic       pending
+Worst hold slack, 5 % derate                          >= 0 ns       pending             fast, 1.32 V, -40 C     routed logic       pending
+Detailed-route violations                             0             pending             one run                 routed logic       pending
+====================================================  ============  ==================  ======================  =================  ===========
 
-References
-----------
-
-vrefp and vrefn must come from a source of at most 10 ohm a pin, which every testbench uses. DAC1 takes its reference straight from the pins, behind its own rail switch inside the core (about 114 ohm across both sides at typical), and the ladder, DAC2 and the ELD DAC take theirs through a second path of rppd bars with its own decoupling, so their charge kicks reach DAC1 only through the source impedance.
+The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The SNDR on transistors comes from a Hann-windowed spectrum of one 256-cycle record, which spreads over about 8 dB from record to record even for an ideal loop. The calibrated SNDR needs records far longer than a transistor run, so it is judged on the model.
 
 Ports
 -----
 
-============  =========  ================================================================
-Port          Direction  Description
-============  =========  ================================================================
-vdd, vss      supply     1.08 to 1.32 V, one supply for the analog blocks and the in-loop logic
-vcm           input      common mode, 0.6 V
-vrefp, vrefn  input      references at vcm +/- 0.25 V from a source of at most 10 ohm a pin, decoupled on chip
-vinp, vinn    input      differential input, 1.0 V peak-to-peak full scale around vcm
-clk           input      64 MHz, 50 % duty cycle
-pd            input      power-down, active high
-tst           input      test bit, passed to the DAC on the falling clock edge, held at zero while pd is high
-sel[15:0]     input      one-hot unit under test, sel15 selects the test unit itself
-q[14:0]       output     thermometer code, changes after the falling edge
-============  =========  ================================================================
+hemdsm
+~~~~~~
 
-Performance
------------
+============  =========  =====  ====================================================================
+Port          Direction  Width  Description
+============  =========  =====  ====================================================================
+vdd, vss      supply     1      1.08 to 1.32 V, one supply for the analog blocks and the in-loop logic
+vcm           input      1      common mode, 0.6 V
+vrefp, vrefn  input      1      references at vcm +/- 0.25 V, decoupled on chip
+vinp, vinn    input      1      differential input, 1.0 V peak-to-peak full scale around vcm
+clk           input      1      64 MHz, 50 % duty cycle
+pd            input      1      power-down, active high
+tst           input      1      test bit, passed to the DAC on the falling clock edge
+sel           input      16     one-hot unit under test, sel[15] selects the test unit itself
+q             output     15     thermometer code, changes after the falling edge
+============  =========  =====  ====================================================================
 
-The figures below come from the CI run of commit f53448e on 2026-12-21 (``signoff run signoff/hemdsm.toml`` and ``signoff run signoff/core.toml`` in a clean clone). The first integrator and DAC1 (the core) are simulated from their extracted layout in every modulator run and in the AC and noise benches. Op-amp 2 (its own cell, with a larger nulling resistor than op-amp 1), the flash, the DAC driver, the bias and the wake sequencer are schematics with estimated wire loads. The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The SNDR comes from a Hann-windowed spectrum of one 256-cycle record, which for an ideal loop already spreads over about 8 dB from record to record. The references are driven through 10 ohm a pin in every testbench.
+hemdsm_cal
+~~~~~~~~~~
 
-==============================================  ==================  ==========================  ================================
-Parameter                                       Limit               Result                      Conditions
-==============================================  ==================  ==========================  ================================
-SNDR, -3 dBFS tone at 750 kHz, 256 cycles        >= 60 dB            63.7 dB                     typical
-Active power, vdd x (I(vdd) + I(vrefp))          <= 4 mW             2.73 mW                     typical
-Wake-up, 16-cycle mean within 0.5 LSB            <= 1.5 us           0.47 to 0.49 us             every corner
-Mean code error, -0.5 of full scale              +/-0.5 LSB          -0.08 to -0.02 LSB          every corner
-Mean code error, 0                               +/-0.5 LSB          0.00 to 0.02 LSB            every corner
-Mean code error, +0.5 of full scale              +/-0.5 LSB          -0.02 to 0.09 LSB           every corner, two mismatch draws
-Op-amp 1 unity-gain frequency, in place          >= 150 MHz          170 to 290 MHz              every corner, -40/85 C
-Op-amp 1 UGF, drawn op-amp and network           >= 150 MHz          164 to 267 MHz              every corner
-Op-amp 2 unity-gain frequency, in place          >= 150 MHz          180 to 309 MHz              every corner, -40/85 C
-DAC1 rail spread, mean of each pulse (rms)       <= 0.25 mV          0.08 to 0.16 mV             every corner, every run
-Differential phase margin, int1 and int2         >= 45 deg           59.7 to 86.9 deg            every corner, -40/85 C
-Common-mode phase margin, both clock phases      >= 45 deg           52.6 to 64.3 deg            every corner, -40/85 C
-Input-referred noise, 1 kHz to 2 MHz (estimate)  <= 80 uV            68.4 uV                     slow, 85 C
-Power-down current, vdd, vrefp and vrefn         <= 5 uA             3.60 uA                     fast, clk and tst running
-Input current in power-down, +0.5 of full scale  <= 15 uA            12.1 uA                     fast
-First-integrator HD3, -3 dBFS swing of y1        <= -74 dBc          -81.0 to -76.4 dBc          every corner, -40/85 C
-Flash threshold error, behind op-amp 2           <= 16.7 mV          5.4 to 13.4 mV              every corner
-==============================================  ==================  ==========================  ================================
+============  =========  ==========  ======================================================================
+Port          Direction  Width       Description
+============  =========  ==========  ======================================================================
+clk           input      1           the modulator's clock, 64 MHz
+rst_n         input      1           asynchronous reset, active low
+pd            input      1           the modulator's power-down, active high
+q             input      15          code from the modulator
+cal_en        input      1           calibration enable
+len_log2      input      5           correlation window, 2^len_log2 active cycles
+hold_log2     input      5           PRBS hold, 2^hold_log2 active cycles
+factor_index  input      4           unit whose factor is read on factor
+tst           output     1           test bit to the modulator
+sel           output     16          unit under test to the modulator
+y             output     20, signed  corrected output, in 2^-14 of a test unit
+factor        output     16, signed  factor of the unit chosen by factor_index
+rotation      output     4           rotations completed, holds at 15
+============  =========  ==========  ======================================================================
 
-Every transistor row of this table is met. The rows of the model, the calibration logic and its flow are not built yet and stand in ``signoff/pending``.
+Connect tst, sel and q straight to the modulator, and clock both blocks from the same clk pin.
+
+Calibration settings and readout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The inputs below are meant to be held static by a register block of the receiver. Set len_log2 and hold_log2 while rst_n is low, and keep them static, because the window and hold counters follow them at once.
+
+=============  ==========  ==========  ==================================================================
+Field          Width       Use         Description
+=============  ==========  ==========  ==================================================================
+cal_en         1           1           1 runs the estimator, 0 freezes it while the factors still correct y
+len_log2       5           20          window length L = 2^len_log2 active cycles, at most 24, at least hold_log2 + 1
+hold_log2      5           13          PRBS hold N = 2^hold_log2 active cycles, at least 4
+factor_index   4           0 to 15     selects the factor read on factor
+factor         16, signed  read        c_i in 2^-14 of the test unit, within +/-2048 (+/-1/8); 0 for unit 15
+rotation       4           read        rotations completed since reset, holds at 15
+=============  ==========  ==========  ==================================================================
+
+Using hemdsm-wake
+-----------------
+
+Power-up
+~~~~~~~~
+
+Apply vdd, vcm, vrefp and vrefn with pd high and rst_n low, and start clk. With every factor at zero after reset, y is the uncorrected code scaled to 2^14 (2k - 15) for a code k. Then set len_log2 and hold_log2, release rst_n, raise cal_en and drive pd low. The modulator wakes as described below, and the calibration logic waits 96 cycles after its own copy of pd falls before it starts to correlate.
+
+Clock
+~~~~~
+
+clk must be 64 MHz with a 50 % duty cycle and must keep running during wake-up. The comparators sample on the rising edge and the DAC latches pass the code on the falling edge, so every DAC updates half a period after the sample. The code q changes after the falling edge and is stable at the rising edge. The DAC latch that holds tst closes up to 1 ns after the rising edge at the slow corner, so tst and sel must not change within 1.5 ns after a rising edge, nor within 0.5 ns before a falling edge. hemdsm_cal launches both from the rising edge, and its flow constrains that window.
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+While pd is high the bias mirrors are pulled to their rails, the ladder and the DAC reference rails are opened, both integrating capacitors are shorted, and one clock gate at the clk input holds every internal clock low. The test bit is held at zero ahead of its latch, so nothing toggles even with clk and tst running. After pd falls the bias and the op-amps start, int2 is released on the 16th gated clock edge and int1 on the 17th, and the loop settles within about 20 cycles.
+
+The input resistors stay connected in power-down, so the source that drives vinp and vinn still supplies a current (see Electrical characteristics).
+
+hemdsm_cal freezes its estimator while pd is high and for 96 cycles after it falls, and holds every factor, so an estimate goes on across DRX bursts shorter than one window. y is still corrected every cycle.
+
+References
+~~~~~~~~~~
+
+vrefp and vrefn must come from a source of at most 10 ohm a pin, which every testbench uses. DAC1 takes its reference straight from the pins, behind its own rail switch inside the core (about 114 ohm across both sides at typical). The ladder, DAC2 and the ELD DAC take theirs through a second path of rppd bars with its own decoupling, so their charge kicks reach DAC1 only through the source impedance.
+
+Calibration
+~~~~~~~~~~~
+
+The test bit is a PRBS chopped by a square wave of 16 cycles (4 MHz, above the band), so it has almost no power in the band, and an input anywhere in the band does not leak into the correlation. The PRBS is held for N = 2^hold_log2 cycles, and every pair of holds carries one bit and its inverse, so the test bit is balanced within every window. Its bits change a quarter of a chop period after a chop edge, where the running sum of the test bit sits at its mean.
+
+The logic measures one unit a window of L = 2^len_log2 active cycles. It alternates test-unit windows (sel[15]) with unit windows in the order t, 0, t, 1, ..., t, 14, so one rotation is 30 windows. For each window it accumulates the code part of y (y less the test bit's own term) times a reference, which is the PRBS times a cosine at 4 MHz from a 16-entry table, delayed by the loop's lag. At the end of each test-unit window a divider forms the factor of the unit measured in the window before, as that unit's correlation against the mean of the two test-unit correlations on either side. Drift between windows therefore cancels. The factor c_i is the unit's error against the test unit, c_i = w_i / w_t - 1, with 14 fractional bits, and it enters y from the cycle after it is written. The first rotation correlates uncorrected codes, so the factors are valid from the second rotation on (rotation at 2 or more).
+
+A factor is clamped to +/-1/8 (+/-2048). A window whose test-unit correlation is below a quarter of its expected size, or of the wrong sign, leaves the old factor in place.
+
+The corrected output is
+
+.. math::
+
+   y = \sum_{i=0}^{15} b_i \, (2^{14} + c_i)
+
+where b_i is the bit (+1 or -1) that unit i carried. In the band the loop makes the whole DAC1 sum, test bit included, follow the input, so y needs no test term there. The test bit's share of y lies near 4 MHz and its odd harmonics, where the decimator that follows removes it. With the product settings (len_log2 = 20, hold_log2 = 13) one window takes 16.4 ms and one rotation 0.49 s, so the factors are valid about 1 s after calibration starts. The logic testbench runs len_log2 = 10 and hold_log2 = 5. Shorter windows give a noisier estimate.
+
+In the transistor testbenches the test bit toggles every cycle on the test unit instead, and sel is held at sel[15].
+
+Electrical characteristics
+--------------------------
+
+===========================================  ============================  =====================================
+Parameter                                    Value                         Conditions
+===========================================  ============================  =====================================
+Supply                                       1.08 to 1.32 V                -40 to 85 C
+Full scale                                   1.0 V peak-to-peak            differential
+LSB                                          66.7 mV                       full scale / 15
+Mean code                                    7.5 + 15 vd / 1.0 V           differential input vd
+Test unit                                    half an LSB                   tst
+Input resistance                             9.88 kohm a side              typical
+Input current in power-down, at most 15 uA    12.1 uA                       fast, +0.5 of full scale
+First-integrator HD3 at the -3 dBFS swing    -81.0 to -76.4 dBc            every corner, -40/85 C
+First-integrator saturation margin           53.6 to 144.8 mV              every corner, -40/85 C
+Op-amp 2 unity-gain frequency, in place      180 to 309 MHz                every corner, -40/85 C
+Op-amp output common mode                    -7.9 to 3.7 mV                every corner, -40/85 C
+Flash threshold error, behind op-amp 2       5.4 to 13.4 mV                every corner
+Falling clk to the latest DAC bit            0.52 to 1.26 ns               every corner
+DAC1 rail spread, mean of each pulse (rms)   0.08 to 0.16 mV               every corner, every run
+y1 swing from vcm                            0.013 to 0.19 V               every corner, every run
+y2 room to either rail                       0.28 to 0.52 V                every corner, every run
+===========================================  ============================  =====================================
+
+These are the project's own rows of the same CI run, from the extracted core or network except for the flash threshold and the DAC delay, which are schematics.
+
+Plots
+-----
 
 .. image:: plots/tone_spectrum.png
    :alt: spectrum of the -3 dBFS tone record at the typical corner
 
-The spectrum is drawn by ``benches/plot_tone.py`` from the tone record of the CI run of commit d80aeb8.
+The spectrum of the transistor tone record is drawn by ``benches/plot_tone.py`` from the CI run of commit d80aeb8.
+
+.. image:: plots/wake.png
+   :alt: running mean of the code after the release of power-down
+
+The running mean after the power-down release at +0.5 of full scale is drawn by ``doc/plots/make_wake.py`` from the wake runs of the CI run of commit f53448e, one a corner.
+
+.. image:: plots/dc_transfer.png
+   :alt: mean code against a DC input on transistors
+
+The DC means on transistors at -0.5, 0 and +0.5 of full scale are drawn by ``doc/plots/make_dc.py`` from the dc_m05, dc_0 and dc_p05 runs of the same CI run. The model's curve over the range is pending, and so are the model's spectrum before and after calibration and the factors converging over the windows (``doc/plots/make_calibration.py``).
 
 Crossed corners
 ---------------
@@ -97,20 +226,21 @@ Threshold error (mV)       5.5         5.4         13.3        4.5         9.8
 Input noise (uV)           68.3        50.4        62.7        47.9        65.7
 =========================  ==========  ==========  ==========  ==========  ==========
 
-Two cases fail there and are listed in ``signoff/pending``. At ff, 1.08 V, 85 C the first integrator misses its HD3 and saturation rows by 1.5 dB and 3 mV. At ff, 1.32 V, 85 C with slow passives op-amp 1's common-mode loop in its testbench peaks near 2.5 MHz with its phase rising through 180 deg, which the measurement refuses. The op-amp 2, common-mode, int1, threshold and start-up rows were run again on 2026-12-21 with op-amp 2's own cell (its 2.7 kohm nulling resistor), which gives op-amp 2 a margin at every crossed corner; the other rows are from the runs before that change.
+Two cases fail there and are listed in ``signoff/pending``. At ff, 1.08 V, 85 C the first integrator misses its HD3 and saturation rows by 1.5 dB and 3 mV. At ff, 1.32 V, 85 C with slow passives op-amp 1's common-mode loop in its testbench peaks near 2.5 MHz with its phase rising through 180 deg, which the measurement refuses. The op-amp 2, common-mode, int1, threshold and start-up rows were run again on 2026-12-21 with op-amp 2's own cell (its 2.7 kohm nulling resistor), which gives op-amp 2 a margin at every crossed corner. The other rows are from the runs before that change.
 
-One transistor tone was run at ss, 1.08 V, 85 C with the tone on bin 2 (500 kHz), so that its third harmonic falls in band: SNDR 58.3 dB, HD3 -74.6 dBc and HD2 -78.3 dBc against the tone, and the in-band floor is set by the shaped noise near the band edge (bins 7 to 8 at -69 and -62 dB), not by distortion.
+One transistor tone was run at ss, 1.08 V, 85 C with the tone on bin 2 (500 kHz), so that its third harmonic falls in band. It gave an SNDR of 58.3 dB, HD3 of -74.6 dBc and HD2 of -78.3 dBc against the tone, and the in-band floor is set by the shaped noise near the band edge (bins 7 to 8 at -69 and -62 dB), not by distortion.
 
 Layout
 ------
 
-The core is drawn by ``layout/core.tcl`` (``make layout``) as one block of 232 x 524 um: the sixteen DAC1 units and the Rin bars in one common-centroid array of rppd bars with dummies at both ends, the Rg bars outside it, C1 in a p n n p row, op-amp 1 with its input pair in common centroid, and the DAC1 drivers, rail switches and reset switches below. It has no DRC error and matches its schematic in LVS (``signoff run signoff/core.toml``). Magic's extraction is simulated with the fingers of each device merged into one instance with m set to the finger count, which gives the same figures.
+The core is drawn by ``layout/core.tcl`` (``make layout``) as one block of 232 x 524 um. The sixteen DAC1 units and the Rin bars form one common-centroid array of rppd bars with dummies at both ends. The Rg bars lie outside it, C1 is a p n n p row, op-amp 1 has its input pair in common centroid, and the DAC1 drivers, rail switches and reset switches are placed below. The core has no DRC error and matches its schematic in LVS (``signoff run signoff/core.toml``). Magic's extraction is simulated with the fingers of each device merged into one instance with m set to the finger count, which gives the same figures.
 
 .. image:: plots/core_layout.png
    :alt: layout of the core
+
+hemdsm_cal is placed and routed by ``bash flow/run.sh`` in the stock OpenROAD flow on sg13g2_stdcell. Its figures are pending.
 
 Loop coefficients
 -----------------
 
 The derivation of the loop coefficients and the measured loop delays are given in the Loop coefficients document.
-

@@ -1,0 +1,128 @@
+"""Calibration plots"""
+
+# Runs the loop model with its calibration (model.run.calibrate) on nominal parameters with 1 %
+# sigma DAC1 unit errors from a fixed seed and a -3 dBFS tone near 0.5 MHz. It draws the spectrum
+# of y before calibration (factors at reset) and after two rotations, and every factor from the
+# calibration history against its true value, window by window.
+
+import argparse
+import math
+import os
+import sys
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
+sys.path.insert(0, ROOT)
+
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from model.loop import Params  # noqa: E402
+from model.run import (FRACTION, RecordError, calibrate, coherent_tone, sndr,  # noqa: E402
+                       unit_truth, with_unit_errors)
+
+FS = 64e6
+UNIT_SIGMA = 0.01
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+
+def spectrum_dbfs(y):
+    # Hann-windowed spectrum scaled so that a full-scale sine reads 0 dBFS
+    values = np.asarray(y, float)
+    window = np.hanning(len(values) + 1)[:-1]
+    values = values - (window * values).sum() / window.sum()
+    full_scale = 15 * (1 << FRACTION)
+    level = np.abs(np.fft.rfft(values * window)) / (window.sum() / 2) / full_scale
+    return np.arange(len(level)) * FS / len(values), 20 * np.log10(np.maximum(level, 1e-12))
+
+
+def run(options, rotations):
+    # one calibration on nominal parameters with seeded unit errors
+    params = with_unit_errors(Params.nominal(), UNIT_SIGMA, options.seed)
+    source, signal_bin = coherent_tone(-3.0, 0.5e6, options.record)
+    print(f"calibrating: {rotations} rotations, len_log2 {options.len_log2}, "
+          f"hold_log2 {options.hold_log2}, seed {options.seed}", flush=True)
+    cal, y = calibrate(params, source, len_log2=options.len_log2, hold_log2=options.hold_log2,
+                       rotations=rotations, record=options.record, seed=options.seed,
+                       progress=lambda text: print(text, flush=True))
+    return params, cal, y, signal_bin
+
+
+def draw_spectrum(options, before, after, signal_bin):
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for y, label in ((before, "before calibration"), (after, "after two rotations")):
+        figure_db = sndr(y, signal_bin)
+        print(f"{label}: SNDR {figure_db:.2f} dB", flush=True)
+        frequency, level = spectrum_dbfs(y)
+        axes.plot(frequency[1:] / 1e6, level[1:], linewidth=0.5, label=f"{label}, SNDR {figure_db:.1f} dB")
+    axes.axvline(2.0, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xscale("log")
+    axes.set_xlim(0.05, 32)
+    axes.set_ylim(-160, 5)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("dBFS, Hann window")
+    axes.set_title(f"Model y, -3 dBFS tone, 1 % unit errors (seed {options.seed}), "
+                   f"{len(after)}-sample record", fontsize=8)
+    axes.legend(fontsize=7, loc="lower left")
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    output = os.path.join(options.folder, "calibration_spectrum.png")
+    figure.savefig(output)
+    print(f"wrote {output}", flush=True)
+
+
+def draw_factors(options, params, cal):
+    # error of each unit's factor after each of its windows, in % of a unit
+    truth = unit_truth(params.ru1)
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    refused = 0
+    for unit in range(15):
+        points = [(window, value / (1 << FRACTION) - truth[unit])
+                  for window, index, value, _ in cal.history if index == unit and value is not None]
+        refused += sum(1 for _, index, value, _ in cal.history if index == unit and value is None)
+        if points:
+            window, error = np.array(points).T
+            axes.plot(window, error * 100, marker=".", linewidth=0.6)
+    final = np.asarray(cal.factors[:15], float) / (1 << FRACTION) - truth
+    rms = math.sqrt(np.mean(final ** 2)) * 100
+    print(f"final factors: {rms:.4f} % rms against the truth, {refused} windows refused", flush=True)
+    axes.axhline(0, color="grey", linewidth=0.6)
+    axes.set_yscale("symlog", linthresh=0.05)
+    axes.set_xlabel("window")
+    axes.set_ylabel("factor error (% of a unit)")
+    axes.set_title(f"Factors of the fifteen units, {rms:.3f} % rms after two rotations", fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    output = os.path.join(options.folder, "calibration_factors.png")
+    figure.savefig(output)
+    print(f"wrote {output}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("plot", choices=["spectrum", "factors", "both"])
+    parser.add_argument("--len-log2", type=int, default=20)
+    parser.add_argument("--hold-log2", type=int, default=13)
+    parser.add_argument("--record", type=int, default=1 << 20)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--folder", default=HERE)
+    options = parser.parse_args(argv)
+
+    params, cal, after, signal_bin = run(options, 2)
+    if options.plot in ("factors", "both"):
+        draw_factors(options, params, cal)
+    if options.plot in ("spectrum", "both"):
+        # Zero rotations take the record right after the first test-unit window, while every
+        # factor still holds its reset value.
+        _, _, before, _ = run(options, 0)
+        draw_spectrum(options, before, after, signal_bin)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except RecordError as error:
+        sys.exit(f"make_calibration: {error}")
