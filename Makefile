@@ -77,3 +77,9 @@ layout: gds
 build/lvs/core.spice: spice/core.sp build/cells/opamp.spice build/cells/dac1unit.spice build/cells/railsw.spice build/cells/rstsw.spice
 	@mkdir -p build/lvs
 	grep -hv cparasitic $^ > $@
+
+.PHONY: flow
+
+# place and route the calibration logic, about 10 minutes on two threads
+flow:
+	bash flow/run.sh

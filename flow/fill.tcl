@@ -1,0 +1,3 @@
+# fill the rows before detailed routing
+filler_placement $::env(FILL_CELLS)
+check_placement

@@ -1,0 +1,25 @@
+# worst slack of the routed block at one corner
+foreach variable {SLACK_LIB SLACK_DELAY SLACK_SDC RESULTS} {
+  if {![info exists ::env($variable)]} {
+    puts stderr "slack.tcl: $variable is not set"
+    exit 1
+  }
+}
+
+# load the routed block with one corner's Liberty
+read_liberty $::env(SLACK_LIB)
+read_db $::env(RESULTS)/6_final.odb
+read_sdc $::env(SLACK_SDC)
+read_spef $::env(RESULTS)/6_final.spef
+set_propagated_clock [all_clocks]
+
+# Print the worst slack over every path group. An unconstrained design has no
+# worst path, so it is refused rather than read as a large slack.
+set paths [find_timing_paths -path_delay $::env(SLACK_DELAY) -group_path_count 1]
+if {[llength $paths] == 0} {
+  puts stderr "slack.tcl: no constrained path"
+  exit 1
+}
+check_setup -verbose
+report_checks -path_delay $::env(SLACK_DELAY) -format full_clock_expanded -digits 3
+puts "worst_slack [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd $::env(SLACK_DELAY)]]]"
