@@ -13,6 +13,26 @@ read_sdc $::env(SLACK_SDC)
 read_spef $::env(RESULTS)/6_final.spef
 set_propagated_clock [all_clocks]
 
+# Refuse a SPEF that leaves a loaded net without parasitics. The tree
+# builder's dummy loads drive nothing, so their nets carry no wire.
+with_output_to_variable annotation {report_parasitic_annotation -report_unannotated}
+foreach line [split $annotation "\n"] {
+  set name [string trim $line]
+  if {$name eq "" || [string match "Found *" $name]} {
+    continue
+  }
+  set pin [get_pins -quiet $name]
+  if {[llength $pin] != 1} {
+    puts stderr "slack.tcl: unreadable annotation line: $line"
+    exit 1
+  }
+  set loads [get_pins -quiet -of_objects [get_nets -of_objects $pin] -filter "direction == input"]
+  if {[llength $loads] > 0} {
+    puts stderr "slack.tcl: no parasitics on the loaded net of $name"
+    exit 1
+  }
+}
+
 # Print the worst slack over every path group. An unconstrained design has no
 # worst path, so it is refused rather than read as a large slack.
 set paths [find_timing_paths -path_delay $::env(SLACK_DELAY) -group_path_count 1]
