@@ -105,7 +105,7 @@ The inputs below are meant to be held static by a register block of the receiver
 Field          Width       Use         Description
 =============  ==========  ==========  ==================================================================
 cal_en         1           1           1 runs the estimator, 0 freezes it while the factors still correct y
-len_log2       5           20          window length L = 2^len_log2 active cycles, at most 24, at least hold_log2 + 1
+len_log2       5           20          window length L = 2^len_log2 active cycles, 10 to 24, and at least hold_log2 + 1
 hold_log2      5           13          PRBS hold N = 2^hold_log2 active cycles, at least 4
 factor_index   4           0 to 15     selects the factor read on factor
 factor         16, signed  read        c_i in 2^-14 of the test unit, within +/-2048 (+/-1/8); 0 for unit 15
@@ -144,7 +144,7 @@ Calibration
 
 The test bit is a PRBS chopped by a square wave of 16 cycles (4 MHz, above the band), so it has almost no power in the band, and an input anywhere in the band does not leak into the correlation. The PRBS is held for N = 2^hold_log2 cycles, and every pair of holds carries one bit and its inverse, so the test bit is balanced within every window. Its bits change a quarter of a chop period after a chop edge, where the running sum of the test bit sits at its mean.
 
-The logic measures one unit a window of L = 2^len_log2 active cycles. It alternates test-unit windows (sel[15]) with unit windows in the order t, 0, t, 1, ..., t, 14, so one rotation is 30 windows. For each window it accumulates the code part of y (y less the test bit's own term) times a reference, which is the PRBS times a cosine at 4 MHz from a 16-entry table, delayed by the loop's lag. At the end of each test-unit window a divider forms the factor of the unit measured in the window before, as that unit's correlation against the mean of the two test-unit correlations on either side. Drift between windows therefore cancels. The factor c_i is the unit's error against the test unit, c_i = w_i / w_t - 1, with 14 fractional bits, and it enters y from the cycle after it is written. The first rotation correlates uncorrected codes, so the factors are valid from the second rotation on (rotation at 2 or more).
+The logic measures one unit a window of L = 2^len_log2 active cycles. It alternates test-unit windows (sel[15]) with unit windows in the order t, 0, t, 1, ..., t, 14, so one rotation is 30 windows. For each window it accumulates the code part of y (y less the test bit's own term) times a reference, which is the PRBS times a cosine at 4 MHz from a 16-entry table, delayed by the loop's lag. At the end of each test-unit window a divider forms the factor of the unit measured in the window before, as that unit's correlation against the mean of the two test-unit correlations on either side. Drift between windows therefore cancels. The factor c_i is the unit's error against the test unit, c_i = w_i / w_t - 1, with 14 fractional bits, and it enters y from the cycle after it is written. The divider is serial, so a new factor is written D_DIV active cycles (960 by default) after the end of its test-unit window, which is why a window must be at least 2^10 cycles long. The first rotation correlates uncorrected codes, so the factors are valid from the second rotation on (rotation at 2 or more).
 
 A factor is clamped to +/-1/8 (+/-2048). A window whose test-unit correlation is below a quarter of its expected size, or of the wrong sign, leaves the old factor in place.
 
