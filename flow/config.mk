@@ -28,8 +28,8 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
-# Place fillers ahead of detailed routing and leave out the decap cells, which
-# the router did not clear.
+# Fill the rows ahead of detailed routing, so the router works around the
+# fillers, and leave out the platform's decap cells.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(PROJECT_ROOT)/flow/fill.tcl
 

@@ -26,7 +26,11 @@ foreach line [split $annotation "\n"] {
     puts stderr "slack.tcl: unreadable annotation line: $line"
     exit 1
   }
-  set loads [get_pins -quiet -of_objects [get_nets -of_objects $pin] -filter "direction == input"]
+  set net [$pin net]
+  if {$net eq "NULL"} {
+    continue
+  }
+  set loads [get_pins -quiet -of_objects $net -filter "direction == input"]
   if {[llength $loads] > 0} {
     puts stderr "slack.tcl: no parasitics on the loaded net of $name"
     exit 1
