@@ -24,7 +24,7 @@ export PLACE_DENSITY = 0.65
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# tracks on the cells' grid, and a lighter layer adjustment
+# tracks on the cells' grid, and a layer adjustment for each layer
 export MAKE_TRACKS = $(PROJECT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
