@@ -78,8 +78,32 @@ build/lvs/core.spice: spice/core.sp build/cells/opamp.spice build/cells/dac1unit
 	@mkdir -p build/lvs
 	grep -hv cparasitic $^ > $@
 
+.PHONY: cal cal-gates cal-cases
+
+# calibration logic bench: every case file and the reset test (Icarus)
+cal:
+	bash tb/run_cal.sh
+
+# the same bench on a Yosys netlist of the RTL (about two minutes)
+cal-gates:
+	bash tb/run_cal.sh --gates
+
+# case files of the calibration logic bench, from the loop model
+cal-cases:
+	$(PYTHON) tb/make_cases.py
+
+.PHONY: model-length rc-sweep
+
+# calibration estimate against the correlation length, three unit seeds each (about 15 CPU-minutes)
+model-length:
+	$(PYTHON) -m model.length
+
+# loop stability and SQNR over the RC scale, 0.8 to 1.35
+rc-sweep:
+	$(PYTHON) -m model.rc_sweep
+
 .PHONY: flow
 
-# place and route the calibration logic, about 10 minutes on two threads
+# place and route the calibration logic, about 12 minutes on two threads
 flow:
 	bash flow/run.sh
