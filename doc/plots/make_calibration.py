@@ -73,22 +73,23 @@ def uncorrected(options, block=1 << 16):
 
 
 def draw_spectrum(options, before, after, signal_bin):
-    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
-    for y, label in ((before, "calibration disabled"), (after, "after two rotations")):
+    figure, panels = plt.subplots(2, 1, figsize=(6, 4.6), dpi=100, sharex=True)
+    for axes, y, label, colour in ((panels[0], before, "calibration disabled", "C0"),
+                                   (panels[1], after, "after two rotations", "C1")):
         figure_db = sndr(y, signal_bin)
         print(f"{label}: SNDR {figure_db:.2f} dB", flush=True)
         frequency, level = spectrum_dbfs(y)
-        axes.plot(frequency[1:] / 1e6, level[1:], linewidth=0.5, label=f"{label}, SNDR {figure_db:.1f} dB")
-    axes.axvline(2.0, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xscale("log")
-    axes.set_xlim(0.05, 32)
-    axes.set_ylim(-160, 5)
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("dBFS, Hann window")
-    axes.set_title(f"Model y, -3 dBFS tone, 1 % unit errors (seed {options.seed}), "
-                   f"{len(after)}-sample record", fontsize=8)
-    axes.legend(fontsize=7, loc="lower left")
-    axes.grid(True, which="both", linewidth=0.3)
+        axes.plot(frequency[1:] / 1e6, level[1:], linewidth=0.5, color=colour)
+        axes.axvline(2.0, color="grey", linestyle="--", linewidth=0.8)
+        axes.set_xscale("log")
+        axes.set_xlim(0.05, 32)
+        axes.set_ylim(-160, 5)
+        axes.set_ylabel("dBFS, Hann")
+        axes.set_title(f"{label}, SNDR {figure_db:.1f} dB in 2 MHz", fontsize=8)
+        axes.grid(True, which="both", linewidth=0.3)
+    panels[1].set_xlabel("frequency (MHz)")
+    figure.suptitle(f"Model y at nominal parameters, -3 dBFS tone, 1 % unit errors (seed {options.seed}), "
+                    f"L 2^{options.len_log2}, {len(after)}-sample record", fontsize=8)
     figure.tight_layout()
     save_small(figure, os.path.join(options.folder, "calibration_spectrum.png"))
 
@@ -123,8 +124,8 @@ def draw_factors(options, params, cal):
     print(f"final factors: {rms:.4f} % rms against the truth, {refused} windows refused", flush=True)
     axes.set_xlabel("window")
     axes.set_ylabel("factor (% of the test unit)")
-    axes.set_title(f"Factors of the fifteen units (dotted: true errors), {rms:.3f} % rms after two rotations",
-                   fontsize=8)
+    axes.set_title(f"Factors of the fifteen units (dotted: true errors), {rms:.3f} % rms after two rotations, "
+                   f"L 2^{options.len_log2}", fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     save_small(figure, os.path.join(options.folder, "calibration_factors.png"))
