@@ -19,11 +19,11 @@ The modulator is built from sg13_lv transistors, rppd and rsil resistors and cap
 Specification
 -------------
 
-Every figure below is from the CI run of commit f53448e on 2026-12-21 (``signoff run signoff/hemdsm.toml`` and ``signoff run signoff/core.toml`` in a clean clone on 8 cores). The source column says what was simulated. "Extracted core" means the whole modulator with the first integrator and DAC1 from their extracted layout. "Extracted network" means op-amp 1's network (Rin, C1, Rg, DAC1) from that extraction around op-amps from their schematics. "Schematic" means schematics with estimated wire loads. The rows of the model, the calibration logic and its flow are marked pending until their runs exist.
+The transistor figures below are from the CI run of commit f53448e on 2026-12-21 (``signoff run signoff/hemdsm.toml`` and ``signoff run signoff/core.toml`` in a clean clone on 8 cores). The source column says what was simulated. "Extracted core" means the whole modulator with the first integrator and DAC1 from their extracted layout. "Extracted network" means op-amp 1's network (Rin, C1, Rg, DAC1) from that extraction around op-amps from their schematics. "Schematic" means schematics with estimated wire loads. The rows of the model and the calibration logic are marked pending until their CI runs exist. The flow rows come from one run of ``bash flow/run.sh`` on commit 2a606be outside CI, with the logic of that commit.
 
-====================================================  ============  ==================  ======================  =================  ===========
+====================================================  ============  ==================  ======================  =================  =============
 Parameter                                             Limit         Result              Corners                 Source             Run
-====================================================  ============  ==================  ======================  =================  ===========
+====================================================  ============  ==================  ======================  =================  =============
 SNDR, -3 dBFS tone at 750 kHz, 256 cycles             >= 60 dB      63.7 dB             typical                 extracted core     CI, f53448e
 SNDR after calibration, -3 dBFS tone                  >= 64 dB      pending             every corner            model              pending
 SNDR after calibration, stretch                       >= 67 dB      pending             every corner            model              pending
@@ -46,10 +46,10 @@ Input-referred noise, 1 kHz to 2 MHz (estimate)       <= 80 uV      68.4 uV     
 Power-down current, vdd, vrefp and vrefn              <= 5 uA       3.60 uA             fast, 1.32 V, 85 C      extracted core     CI, f53448e
 Calibration logic against the model, code for code    0 errors      pending             one run                 logic testbench    pending
 Unknown outputs after reset                           0 bits        pending             one run                 logic testbench    pending
-Worst setup slack, 5 % derate                         >= 0 ns       pending             slow, 1.08 V, 125 C     routed logic       pending
-Worst hold slack, 5 % derate                          >= 0 ns       pending             fast, 1.32 V, -40 C     routed logic       pending
-Detailed-route violations                             0             pending             one run                 routed logic       pending
-====================================================  ============  ==================  ======================  =================  ===========
+Worst setup slack, 5 % derate                         >= 0 ns       0.46 ns             slow, 1.08 V, 125 C     routed logic       flow, 2a606be
+Worst hold slack, 5 % derate                          >= 0 ns       0.036 ns            fast, 1.32 V, -40 C     routed logic       flow, 2a606be
+Detailed-route violations                             0             0                   one run                 routed logic       flow, 2a606be
+====================================================  ============  ==================  ======================  =================  =============
 
 The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The SNDR on transistors comes from a Hann-windowed spectrum of one 256-cycle record, which spreads over about 8 dB from record to record even for an ideal loop. The calibrated SNDR needs records far longer than a transistor run, so it is judged on the model.
 
@@ -123,7 +123,7 @@ Apply vdd, vcm, vrefp and vrefn with pd high and rst_n low, and start clk. With 
 Clock
 ~~~~~
 
-clk must be 64 MHz with a 50 % duty cycle and must keep running during wake-up. The comparators sample on the rising edge and the DAC latches pass the code on the falling edge, so every DAC updates half a period after the sample. The code q changes after the falling edge and is stable at the rising edge. The DAC latch that holds tst closes up to 1 ns after the rising edge at the slow corner, so tst and sel must not change within 1.5 ns after a rising edge, nor within 0.5 ns before a falling edge. hemdsm_cal launches both from the rising edge, and its flow constrains that window.
+clk must be 64 MHz with a 50 % duty cycle and must keep running during wake-up. The comparators sample on the rising edge and the DAC latches pass the code on the falling edge, so every DAC updates half a period after the sample. The code q changes after the falling edge and is stable at the rising edge. The DAC latch that holds tst closes up to 1 ns after the rising edge at the slow corner, so tst must not change within 1.5 ns after a rising edge, nor within 0.5 ns before a falling edge. sel must be one-hot. It drives the multiplexer without a latch, so a change of sel moves the unit under test within the DAC pulse that is running. hemdsm_cal launches tst and sel from the rising edge, changes sel only at the start of a window, and its flow holds both outputs to the window of tst.
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -200,7 +200,15 @@ The running mean after the power-down release at +0.5 of full scale is drawn by 
 .. image:: plots/dc_transfer.png
    :alt: mean code against a DC input on transistors
 
-The DC means on transistors at -0.5, 0 and +0.5 of full scale are drawn by ``doc/plots/make_dc.py`` from the dc_m05, dc_0 and dc_p05 runs of the same CI run. The model's curve over the range is pending, and so are the model's spectrum before and after calibration and the factors converging over the windows (``doc/plots/make_calibration.py``).
+The DC means on transistors at -0.5, 0 and +0.5 of full scale are drawn by ``doc/plots/make_dc.py`` from the dc_m05, dc_0 and dc_p05 runs of the same CI run. The model's curve is its mean over the same window (``model.run.dc_codes``) at the nominal parameters, not at the parameters that each corner's block testbenches give.
+
+.. image:: plots/calibration_spectrum.png
+   :alt: model spectrum of y with the calibration disabled and after two rotations
+
+.. image:: plots/calibration_factors.png
+   :alt: factors of the fifteen units over the calibration windows
+
+The model's spectra and factors are drawn by ``python3 doc/plots/make_calibration.py both --len-log2 19 --seed 0``, which runs the loop model at its nominal parameters with 1 % sigma unit errors (seed 0) and a -3 dBFS tone near 0.5 MHz, with hold_log2 = 13. With the calibration disabled (cal_en low) y gave an SNDR of 54.2 dB, and after two rotations 63.1 dB with the factors within 0.069 % rms of the true unit errors. These runs illustrate the calibration and are not the specification's rows, which take the block parameters of each corner.
 
 Crossed corners
 ---------------
@@ -238,7 +246,7 @@ The core is drawn by ``layout/core.tcl`` (``make layout``) as one block of 232 x
 .. image:: plots/core_layout.png
    :alt: layout of the core
 
-hemdsm_cal is placed and routed by ``bash flow/run.sh`` in the stock OpenROAD flow on sg13g2_stdcell. Its figures are pending.
+hemdsm_cal is placed and routed by ``bash flow/run.sh`` (``make flow``) in the stock OpenROAD flow on sg13g2_stdcell, repaired at the slow and the fast corner and then timed one corner at a time from the extracted parasitics. On commit 2a606be it has 6,496 cells with 96,577 um2 of cell area in a core of 420 x 420 um on a die of 460 x 460 um, and the run took 11.3 minutes of wall time and 20 CPU-minutes on two threads.
 
 Loop coefficients
 -----------------

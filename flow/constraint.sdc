@@ -7,9 +7,10 @@ create_clock -name clk -period $clk_period $clk_port
 set_clock_uncertainty -setup 0.25 [get_clocks clk]
 set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
-# The modulator moves q after the falling edge. Its DAC latches close up to
-# 1 ns after the rising edge and open on the falling edge, so tst and sel must
-# change between 1.5 ns after the rising edge and 0.5 ns before the falling one.
+# The modulator moves q after the falling edge. Its tst latch closes up to
+# 1 ns after the rising edge and opens on the falling edge, so tst must change
+# between 1.5 ns after the rising edge and 0.5 ns before the falling one. sel
+# drives the multiplexer directly and is held to the same window.
 set io_fraction 0.2
 set code_inputs [get_ports {q[*]}]
 set dac_outputs [get_ports {tst sel[*]}]
