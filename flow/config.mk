@@ -8,11 +8,12 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(RTL_DIR)/hemdsm_cal.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
-# both corners repaired, slow for setup and fast for hold
+# Repair both corners, slow for setup and fast for hold. A hold margin of
+# 0.1 ns left sel 26 ps short once the wires were extracted.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.2
 export SETUP_SLACK_MARGIN = 0.1
 
 # floorplan
