@@ -208,7 +208,7 @@ The DC means on transistors at -0.5, 0 and +0.5 of full scale are drawn by ``doc
 .. image:: plots/calibration_factors.png
    :alt: factors of the fifteen units over the calibration windows
 
-The model's spectra and factors are drawn by ``python3 doc/plots/make_calibration.py both --len-log2 19 --seed 0``, which runs the loop model at its nominal parameters with 1 % sigma unit errors (seed 0) and a -3 dBFS tone near 0.5 MHz, with hold_log2 = 13. With the calibration disabled (cal_en low) y gave an SNDR of 54.2 dB, and after two rotations 63.1 dB with the factors within 0.069 % rms of the true unit errors. These runs illustrate the calibration and are not the specification's rows, which take the block parameters of each corner.
+The model's spectra and factors are drawn by ``python3 doc/plots/make_calibration.py both --len-log2 19 --seed 0``, which runs the loop model at its nominal parameters with 1 % sigma unit errors (seed 0) and a -3 dBFS tone near 0.5 MHz, with hold_log2 = 13. On commit 94e7422, with the calibration disabled (cal_en low), y gave an SNDR of 54.2 dB, and after two rotations 66.6 dB with the factors within 0.032 % rms of the true unit errors. These runs illustrate the calibration and are not the specification's rows, which take the block parameters of each corner.
 
 Crossed corners
 ---------------
