@@ -19,7 +19,7 @@ The modulator is built from sg13_lv transistors, rppd and rsil resistors and cap
 Specification
 -------------
 
-The transistor figures below are from the CI run of commit f53448e on 2026-12-21 (``signoff run signoff/hemdsm.toml`` and ``signoff run signoff/core.toml`` in a clean clone on 8 cores). The source column says what was simulated. "Extracted core" means the whole modulator with the first integrator and DAC1 from their extracted layout. "Extracted network" means op-amp 1's network (Rin, C1, Rg, DAC1) from that extraction around op-amps from their schematics. "Schematic" means schematics with estimated wire loads. The rows of the model and the calibration logic are marked pending until their CI runs exist. The flow rows come from one run of ``bash flow/run.sh`` on commit 2a606be outside CI, with the logic of that commit.
+The transistor figures below are from the CI run of commit f53448e on 2026-12-21 (``signoff run signoff/hemdsm.toml`` and ``signoff run signoff/core.toml`` in a clean clone on 8 cores). The source column says what was simulated. "Extracted core" means the whole modulator with the first integrator and DAC1 from their extracted layout. "Extracted network" means op-amp 1's network (Rin, C1, Rg, DAC1) from that extraction around op-amps from their schematics. "Schematic" means schematics with estimated wire loads. The rows of the model and the calibration logic are marked pending until their CI runs exist. The flow rows come from one run of ``bash flow/run.sh`` on commit 035e836 outside CI, with the logic of that commit.
 
 ====================================================  ============  ==================  ======================  =================  =============
 Parameter                                             Limit         Result              Corners                 Source             Run
@@ -46,9 +46,9 @@ Input-referred noise, 1 kHz to 2 MHz (estimate)       <= 80 uV      68.4 uV     
 Power-down current, vdd, vrefp and vrefn              <= 5 uA       3.60 uA             fast, 1.32 V, 85 C      extracted core     CI, f53448e
 Calibration logic against the model, code for code    0 errors      pending             one run                 logic testbench    pending
 Unknown outputs after reset                           0 bits        pending             one run                 logic testbench    pending
-Worst setup slack, 5 % derate                         >= 0 ns       0.46 ns             slow, 1.08 V, 125 C     routed logic       flow, 2a606be
-Worst hold slack, 5 % derate                          >= 0 ns       0.036 ns            fast, 1.32 V, -40 C     routed logic       flow, 2a606be
-Detailed-route violations                             0             0                   one run                 routed logic       flow, 2a606be
+Worst setup slack, 5 % derate                         >= 0 ns       0.31 ns             slow, 1.08 V, 125 C     routed logic       flow, 035e836
+Worst hold slack, 5 % derate                          >= 0 ns       0.18 ns             fast, 1.32 V, -40 C     routed logic       flow, 035e836
+Detailed-route violations                             0             0                   one run                 routed logic       flow, 035e836
 ====================================================  ============  ==================  ======================  =================  =============
 
 The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The SNDR on transistors comes from a Hann-windowed spectrum of one 256-cycle record, which spreads over about 8 dB from record to record even for an ideal loop. The calibrated SNDR needs records far longer than a transistor run, so it is judged on the model.
@@ -246,7 +246,7 @@ The core is drawn by ``layout/core.tcl`` (``make layout``) as one block of 232 x
 .. image:: plots/core_layout.png
    :alt: layout of the core
 
-hemdsm_cal is placed and routed by ``bash flow/run.sh`` (``make flow``) in the stock OpenROAD flow on sg13g2_stdcell, repaired at the slow and the fast corner and then timed one corner at a time from the extracted parasitics. On commit 2a606be it has 6,496 cells with 96,577 um2 of cell area in a core of 420 x 420 um on a die of 460 x 460 um, and the run took 11.3 minutes of wall time and 20 CPU-minutes on two threads.
+hemdsm_cal is placed and routed by ``bash flow/run.sh`` (``make flow``) in the stock OpenROAD flow on sg13g2_stdcell, repaired at the slow and the fast corner and then timed one corner at a time from the extracted parasitics. On commit 035e836 it has 7,488 cells with 111,861 um2 of cell area in a core of 420 x 420 um on a die of 460 x 460 um, and the run took 12.3 minutes of wall time and 22 CPU-minutes on two threads.
 
 Loop coefficients
 -----------------
