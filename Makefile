@@ -101,3 +101,9 @@ model-length:
 # loop stability and SQNR over the RC scale, 0.8 to 1.35
 rc-sweep:
 	$(PYTHON) -m model.rc_sweep
+
+.PHONY: flow
+
+# place and route the calibration logic, about 12 minutes on two threads
+flow:
+	bash flow/run.sh
