@@ -152,9 +152,10 @@ The corrected output is
 
 .. math::
 
-   y = \sum_{i=0}^{15} b_i \, (2^{14} + c_i)
+   y[n] = 2^{14} \sum_{i=0}^{15} b_i[n] + h[n], \qquad
+   h[n] = \left\lfloor \frac{h[n-1] + \sum_{i=0}^{15} b_i[n-1]\, c_i}{2} \right\rfloor
 
-where b_i is the bit (+1 or -1) that unit i carried. In the band the loop makes the whole DAC1 sum, test bit included, follow the input, so y needs no test term there. The test bit's share of y lies near 4 MHz and its odd harmonics, where the decimator that follows removes it. With the product settings (len_log2 = 20, hold_log2 = 13) one window takes 16.4 ms and one rotation 0.49 s, so the factors are valid about 1 s after calibration starts. The logic testbench runs len_log2 = 10 and hold_log2 = 5. Shorter windows give a noisier estimate.
+where b_i is the bit (+1 or -1) that unit i carried. h is reset to 0 and steps on every clock, power-down included. The factor part of y is low-passed because DAC2 and the ELD DAC follow the ideal code, so in the band the loop makes DAC1 divided by (1 + k2 sT) follow the input, and a unit error that entered y unfiltered would stay in the band high-passed, only about 12.5 dB below itself. The correlator's code part is filtered the same way. In the band the loop makes the whole DAC1 sum, test bit included, follow the input, so y needs no test term there. The test bit's share of y lies near 4 MHz and its odd harmonics, where the decimator that follows removes it. With the product settings (len_log2 = 20, hold_log2 = 13) one window takes 16.4 ms and one rotation 0.49 s, so the factors are valid about 1 s after calibration starts. The logic testbench runs len_log2 = 10 and hold_log2 = 5. Shorter windows give a noisier estimate.
 
 In the transistor testbenches the test bit toggles every cycle on the test unit instead, and sel is held at sel[15].
 

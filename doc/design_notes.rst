@@ -223,3 +223,21 @@ Setup slack of -2.3 ns at the slow corner
 
 29 of 30 factor writes in the loop case
    The case ended 64 cycles after the last window, before the longer divider had written. Cases now run D_DIV + 64 cycles past it.
+
+Calibration logic flow
+----------------------
+
+OpenSTA refused the synthesised netlist
+   STA-0171 at ``output signed [19:0] y``, because OpenSTA's Verilog reader has no ``signed``. A synthesis hook (``flow/unsigned_ports.tcl``) clears the signed flag on the wires after elaboration.
+
+Setup slack of -5.4 ns before placement
+   The first RTL summed the sixteen terms of y as a serial chain and put the code part, the product and the 53-bit accumulator in one cycle (20.6 ns). The balanced sum and the second pipeline stage of the logic fixed it.
+
+Hold on tst could not be repaired
+   The SDC required tst by 0.4 T, which left no room for hold buffers on the path from hold_log2 to tst. The output window is now the modulator's tst latch window: tst and sel arrive by T/2 - 0.5 ns and no earlier than 1.5 ns after the edge.
+
+Detailed routing took 14 minutes
+   One layer adjustment of 0.3 left 92 mm of wire on Metal2, where the pin access also lands, and 2,075 violations after the first iteration. Adjustments of 0.6, 0.4, 0.2 and 0.2 on Metal2 to Metal5 give 1,240 violations after it, 8 minutes of routing and none at the end. Fillers placed before routing made no difference.
+
+Hold 26 ps short on sel[15] after extraction
+   A hold repair margin of 0.1 ns. The flow aims at 0.2 ns, for +0.18 ns of hold slack and +0.31 ns of setup slack.
