@@ -27,9 +27,35 @@ class ParameterError(Exception):
 
 def environment():
     try:
-        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     except KeyError as missing:
         raise ParameterError(f"{missing} is not set; run under a signoff command bench") from None
+    if not os.path.isfile(header):
+        header = deck_header(folder, netlist)
+    return header, netlist, folder
+
+
+def deck_header(folder, netlist):
+    # In a deck's post, $SIGNOFF_HEADER names a file that is not written, so the corner lines are taken
+    # from the deck that signoff ran, up to its include of the netlist.
+    deck = os.path.join(folder, "run.sp")
+    if not os.path.isfile(deck):
+        raise ParameterError(f"no corner header: neither $SIGNOFF_HEADER nor {deck} exists")
+    lines = []
+    with open(deck) as handle:
+        for line in handle:
+            match = re.match(r"\s*\.include\s+(\S+)", line)
+            if match and os.path.basename(match.group(1)) == os.path.basename(netlist):
+                break
+            lines.append(line)
+        else:
+            raise ParameterError(f"{deck}: no include of {os.path.basename(netlist)}")
+    if not any(line.lstrip().lower().startswith(".lib") for line in lines):
+        raise ParameterError(f"{deck}: no model library before the netlist")
+    path = os.path.join(folder, "params_header.spice")
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    return path
 
 
 def assemble(body_path, name, folder, header, netlist, params=None):
