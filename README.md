@@ -2,6 +2,8 @@
 
 hemdsm-wake is a second-order continuous-time delta-sigma ADC for one I or Q channel of an LTE receiver baseband on IHP SG13G2. It clocks at 64 MHz with a 16-level flash quantizer and converts a 2 MHz band at an oversampling ratio of 16. The first feedback DAC has sixteen rppd units, fifteen on the thermometer code and one test unit, and a multiplexer rotates a 1-bit test signal into any unit while the loop runs, so that the calibration logic can estimate every unit against the test unit and correct each code in the background. A power-down pin stops every analog current between DRX bursts, and the modulator converts again within 1.5 us of its release.
 
+The IP has two parts: the analog modulator `hemdsm` (transistors, SPICE levels over xschem cells) and the calibration logic `hemdsm_cal` (SystemVerilog, taken through the stock OpenROAD flow on sg13g2_stdcell). A Python loop model ties them together. It takes its parameters from block testbenches at each corner and mismatch sample, predicts the transistor codes, judges the calibration over records far longer than a transistor run, and is the reference that the logic matches code for code.
+
 ```
 vinp/vinn --Rin--+--[int1: opamp, C1]--R2--+--[int2: opamp, C2]--y2--[flash: 15 StrongARM, rsil ladder]--+
                  |                         |        ^ ELD cap DAC                                          |
