@@ -19,37 +19,37 @@ The modulator is built from sg13_lv transistors, rppd and rsil resistors and cap
 Specification
 -------------
 
-The transistor figures below are from the CI run of commit f53448e on 2026-12-21 (``signoff run signoff/hemdsm.toml`` and ``signoff run signoff/core.toml`` in a clean clone on 8 cores). The source column says what was simulated. "Extracted core" means the whole modulator with the first integrator and DAC1 from their extracted layout. "Extracted network" means op-amp 1's network (Rin, C1, Rg, DAC1) from that extraction around op-amps from their schematics. "Schematic" means schematics with estimated wire loads. The rows of the model and the calibration logic are marked pending until their CI runs exist. The flow rows come from one run of ``bash flow/run.sh`` on commit 035e836 outside CI, with the logic of that commit.
+Every figure below is from the CI run of commit 5affec5 on 2026-12-21 (``signoff run signoff/hemdsm.toml`` and ``signoff run signoff/core.toml`` in a clean clone on 8 cores). The source column says what was simulated. "Extracted core" means the whole modulator with the first integrator and DAC1 from their extracted layout. "Extracted network" means op-amp 1's network (Rin, C1, Rg, DAC1) from that extraction around op-amps from their schematics. "Schematic" means schematics with estimated wire loads. "Model" means the Python loop model with the parameters that block testbenches give at the same corner and mismatch sample (see Loop model).
 
-====================================================  ============  ==================  ======================  =================  =============
-Parameter                                             Limit         Result              Corners                 Source             Run
-====================================================  ============  ==================  ======================  =================  =============
-SNDR, -3 dBFS tone at 750 kHz, 256 cycles             >= 60 dB      63.7 dB             typical                 extracted core     CI, f53448e
-SNDR after calibration, -3 dBFS tone                  >= 64 dB      pending             every corner            model              pending
-SNDR after calibration, stretch                       >= 67 dB      pending             every corner            model              pending
-Unit error estimate, 1 % sigma injected (rms)         <= 0.1 %      pending             every corner            model              pending
-Active power, vdd x (I(vdd) + I(vrefp)), 1.2 V, 27 C  <= 4 mW       2.73 mW             typical                 extracted core     CI, f53448e
-Wake-up, 16-cycle mean within 0.5 LSB                 <= 1.5 us     0.47 to 0.49 us     every corner            extracted core     CI, f53448e
-Wake-up, stretch                                      <= 0.75 us    0.47 to 0.49 us     every corner            extracted core     CI, f53448e
-Mean code error, -0.5 of full scale                   +/-0.5 LSB    -0.08 to -0.02 LSB  every corner            extracted core     CI, f53448e
-Mean code error, 0                                    +/-0.5 LSB    0.00 to 0.02 LSB    every corner            extracted core     CI, f53448e
-Mean code error, +0.5 of full scale                   +/-0.5 LSB    -0.02 to 0.09 LSB   every corner            extracted core     CI, f53448e
-Mean code error, +0.5 of full scale, mismatch         +/-0.5 LSB    0.02, 0.02 LSB      typical, two samples    extracted core     CI, f53448e
-Model against transistors, three DC codes             +/-0.25 LSB   pending             every corner            model              pending
-Op-amp 1 unity-gain frequency, in place               >= 150 MHz    170 to 290 MHz      every corner, -40/85 C  extracted network  CI, f53448e
-Op-amp 1 UGF, op-amp and network drawn                >= 150 MHz    164 to 267 MHz      every corner            extracted core     CI, f53448e
-Op-amp 1 phase margin                                 >= 45 deg     59.7 to 67.0 deg    every corner, -40/85 C  extracted network  CI, f53448e
-Op-amp 2 phase margin                                 >= 45 deg     75.7 to 86.9 deg    every corner, -40/85 C  extracted network  CI, f53448e
-Common-mode phase margin, both clock phases           >= 45 deg     52.6 to 64.3 deg    every corner, -40/85 C  extracted network  CI, f53448e
-Bias start-up ratio                                   0.95 to 1.05  1.000               every corner            schematic          CI, f53448e
-Input-referred noise, 1 kHz to 2 MHz (estimate)       <= 80 uV      68.4 uV             slow, 85 C              extracted network  CI, f53448e
-Power-down current, vdd, vrefp and vrefn              <= 5 uA       3.60 uA             fast, 1.32 V, 85 C      extracted core     CI, f53448e
-Calibration logic against the model, code for code    0 errors      pending             one run                 logic testbench    pending
-Unknown outputs after reset                           0 bits        pending             one run                 logic testbench    pending
-Worst setup slack, 5 % derate                         >= 0 ns       0.31 ns             slow, 1.08 V, 125 C     routed logic       flow, 035e836
-Worst hold slack, 5 % derate                          >= 0 ns       0.18 ns             fast, 1.32 V, -40 C     routed logic       flow, 035e836
-Detailed-route violations                             0             0                   one run                 routed logic       flow, 035e836
-====================================================  ============  ==================  ======================  =================  =============
+====================================================  ============  ===================  =======================  =================  ===========
+Parameter                                             Limit         Result               Corners                  Source             Run
+====================================================  ============  ===================  =======================  =================  ===========
+SNDR, -3 dBFS tone at 750 kHz, 256 cycles             >= 60 dB      63.7 dB              typical                  extracted core     CI, 5affec5
+SNDR after calibration, -3 dBFS tone                  >= 64 dB      64.8 to 68.8 dB      every corner, 3 samples  model              CI, 5affec5
+SNDR after calibration, stretch (missed)              >= 67 dB      64.8 to 68.8 dB      every corner, 3 samples  model              CI, 5affec5
+Unit error estimate, 1 % sigma injected (rms)         <= 0.1 %      0.018 to 0.049 %     every corner, 3 samples  model              CI, 5affec5
+Active power, vdd x (I(vdd) + I(vrefp)), 1.2 V, 27 C  <= 4 mW       2.73 mW              typical                  extracted core     CI, 5affec5
+Wake-up, 16-cycle mean within 0.5 LSB                 <= 1.5 us     0.47 to 0.49 us      every corner             extracted core     CI, 5affec5
+Wake-up, stretch                                      <= 0.75 us    0.47 to 0.49 us      every corner             extracted core     CI, 5affec5
+Mean code error, -0.5 of full scale                   +/-0.5 LSB    -0.08 to -0.02 LSB   every corner             extracted core     CI, 5affec5
+Mean code error, 0                                    +/-0.5 LSB    0.00 to 0.02 LSB     every corner             extracted core     CI, 5affec5
+Mean code error, +0.5 of full scale                   +/-0.5 LSB    -0.02 to 0.09 LSB    every corner             extracted core     CI, 5affec5
+Mean code error, +0.5 of full scale, mismatch         +/-0.5 LSB    0.02, 0.02 LSB       typical, two samples     extracted core     CI, 5affec5
+Model against transistors, three DC codes             +/-0.25 LSB   -0.063 to 0.047 LSB  every corner             model              CI, 5affec5
+Op-amp 1 unity-gain frequency, in place               >= 150 MHz    170 to 290 MHz       every corner, -40/85 C   extracted network  CI, 5affec5
+Op-amp 1 UGF, op-amp and network drawn                >= 150 MHz    164 to 267 MHz       every corner             extracted core     CI, 5affec5
+Op-amp 1 phase margin                                 >= 45 deg     59.7 to 67.0 deg     every corner, -40/85 C   extracted network  CI, 5affec5
+Op-amp 2 phase margin                                 >= 45 deg     75.7 to 86.9 deg     every corner, -40/85 C   extracted network  CI, 5affec5
+Common-mode phase margin, both clock phases           >= 45 deg     52.6 to 64.3 deg     every corner, -40/85 C   extracted network  CI, 5affec5
+Bias start-up ratio                                   0.95 to 1.05  1.000                every corner             schematic          CI, 5affec5
+Input-referred noise, 1 kHz to 2 MHz (estimate)       <= 80 uV      68.4 uV              slow, 85 C               extracted network  CI, 5affec5
+Power-down current, vdd, vrefp and vrefn              <= 5 uA       3.60 uA              fast, 1.32 V, 85 C       extracted core     CI, 5affec5
+Calibration logic against the model, code for code    0 errors      0 of 581,290         one run                  logic testbench    CI, 5affec5
+Unknown outputs after reset                           0 bits        0                    one run                  logic testbench    CI, 5affec5
+Worst setup slack, 5 % derate                         >= 0 ns       0.31 ns              slow, 1.08 V, 125 C      routed logic       CI, 5affec5
+Worst hold slack, 5 % derate                          >= 0 ns       0.18 ns              fast, 1.32 V, -40 C      routed logic       CI, 5affec5
+Detailed-route violations                             0             0                    one run                  routed logic       CI, 5affec5
+====================================================  ============  ===================  =======================  =================  ===========
 
 The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The SNDR on transistors comes from a Hann-windowed spectrum of one 256-cycle record, which spreads over about 8 dB from record to record even for an ideal loop. The calibrated SNDR needs records far longer than a transistor run, so it is judged on the model.
 

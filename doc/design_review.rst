@@ -17,11 +17,11 @@ First review
    * - The corrected output subtracted the test term although the loop already makes the whole DAC sum follow the input, which left the PRBS in the output (about 18 dB SNDR).
      - Blocks SNDR
      - The output is the weighted sum of all sixteen unit bits with no test term; the correlator alone removes the test term.
-     - Model and calibration logic, not built yet (``sndr_model``, ``estimate_model``, ``cal_bench``).
+     - ``sndr_model``, ``estimate_model`` and ``cal_bench``. A model test checks y against known unit errors. The output was later given a low-passed factor part (see the Calibration section of the datasheet), because the unit mismatch otherwise stays in the band high-passed by k2 sT / (1 + k2 sT).
    * - An ELD coefficient of 0.875 assumes the DAC switches exactly at 0.5 T; the extra delay of the latches and op-amp 2 makes the fast corner unstable.
      - Blocks SNDR and the fast DC codes
      - Integrators at scale 1.0; k0 and k2 derived for 0.5 T plus the measured delay (see Loop coefficients).
-     - ``dc_m05``, ``dc_zero``, ``dc_p05`` at the fast corner; the scale sweep waits for the model.
+     - ``dc_m05``, ``dc_zero``, ``dc_p05`` at the fast corner; ``loop_rc_sweep`` at every corner, and ``make rc-sweep``.
    * - The noise budget left out the noise gain of op-amp 1 (2.07).
      - Blocks input noise
      - Op-amp 1 is sized for 14 nV/rtHz over the band, flicker included.
@@ -29,7 +29,7 @@ First review
    * - A tone leaks into every correlation window; a short or unbalanced window gives estimate errors above 0.1 %.
      - Blocks the estimate
      - Held PRBS of 8192 cycles, balanced windows, triangular weighting, L = 2^20, factors from the second rotation.
-     - Model, not built yet (``estimate_model`` and a tone sweep target).
+     - ``estimate_model`` and the cases ``est_tone10k`` and ``est_edge`` (10 kHz and 1.99 MHz). No sweep of the tone from 0.1 to 2 MHz was made. The triangular weighting was replaced by the chopped test bit.
    * - With the clock running in power-down, the latches and the counter toggle and draw 24 to 33 uA.
      - Blocks power-down current
      - One clock gate at the clock input stops every internal clock while pd is high.
@@ -37,7 +37,7 @@ First review
    * - A window restarted at each power-down never completes within a DRX on-time, so the factors never form.
      - Blocks duty-cycled calibration
      - The logic freezes its accumulators, counter, PRBS and sel through power-down and skips 96 cycles after release.
-     - Calibration logic bench, not built yet.
+     - ``cal_bench``, whose cases hold pd pulses inside a window, in a chop period, across a window end and during a division; ``est_pd_window`` and ``est_pd_chop`` on the model.
    * - The CPU estimate of the transistor runs was low, so the tone run timed out behind the DC runs.
      - Blocks CI time
      - A budget of 4 CPU-s a cycle, measured first; the tone and wake-up rows come first, with 60 minutes each.
@@ -45,15 +45,15 @@ First review
    * - The SNDR budget at the slow corner left 0.5 dB.
      - Takes all margin of ``sndr_model``
      - Resonator zeros, 59 uV noise budget, 0.05 % estimate error; a C1/C2 trim is held in reserve.
-     - ``sndr_model`` at slow, when the model exists.
+     - ``sndr_model`` at slow (64.8 to 65.2 dB). That is below the 65 dB at which the trim is added, and the trim is listed in ``signoff/pending``.
    * - The divider had no defined range, so one bad window could write a wild factor.
      - Costs ``cal_bench``
      - Factors clamped to 1/8; a window with a small or wrong-signed test correlation keeps the old factors.
-     - ``cal_bench``, not built yet.
+     - ``cal_bench``, with a case that forces bad windows and both clamps.
    * - A reset applied with pd high never reached synchronously reset flops through the gated clock.
      - Blocks ``cal_reset``
      - Asynchronous reset on every flop, pd through two flops to the estimator's clock gate.
-     - ``cal_reset``, not built yet.
+     - ``cal_reset``, with pd high and low.
 
 Second review
 -------------
@@ -69,11 +69,11 @@ Second review
    * - While calibration runs with the held test bit, the bit leaks into the output through the two-cycle loop delay and through the resonator (about 54 dB SNDR). Runs that toggle the bit every cycle push the leak out of band and hide it.
      - Blocks SNDR with calibration on
      - The test term used for the output and for the correlator must follow the loop's response to the bit, delayed by the loop and scaled by 1/(1 + g). The SNDR row must run with the held PRBS over at least 100 holds.
-     - Model and logic, not built yet; the rule is in their pending rows.
+     - ``sndr_model``, run with the chopped held bit over 128 holds. The test term follows the fix of the third review (chop above the band, flips a quarter period after an edge) rather than a delayed and scaled copy of the bit.
    * - Noise-like traffic near DC, inside the band, leaks into a window of the held test bit (about 1 % error a window); the 0.5 MHz tone of the rows does not show it.
      - Blocks the estimate in use
      - The held bit and its correlation are to be chopped just above the band, and the estimate checked with a band-filling random input and a low tone.
-     - Model and logic, not built yet; listed in pending.
+     - ``est_noise`` (random input at -12 dBFS filling the band) and ``est_tone10k``.
    * - The power-down figure summed the signed pin currents, so a ladder left on (vrefp in, vrefn out) cancelled.
      - Hides a 40-fold miss of the power-down current
      - The figure is the sum of the magnitudes of the vdd, vrefp and vrefn currents.
@@ -99,7 +99,7 @@ The first whole circuit was reviewed a third time, by reviewers who read its net
    * - y1 carries the input as well as the shaped error (0.37 V a side at -3 dBFS), so op-amp 1's output pmos left saturation at ss, 1.08 V, 85 C (HD3 about -58 dBc), and the tone and DC rows could not show it.
      - Blocks the model's SNDR and the low-supply tone
      - C1 doubled and R2 halved, so Rin C1 = 2 T, R2 C2 = T / 2 and y1 swings half as far; op-amp 1's output stage carries twice the current.
-     - ``int1_hd3`` and ``int1_sat_margin`` at every corner and both temperature ends; ``swing_y1_*`` in every modulator run; the bin-2 tone at ss, 1.08 V, 85 C in the crossed-corner table. The model's gain against swing waits for the model.
+     - ``int1_hd3`` and ``int1_sat_margin`` at every corner and both temperature ends; ``swing_y1_*`` in every modulator run; the bin-2 tone at ss, 1.08 V, 85 C in the crossed-corner table. The model takes op-amp 1's gain against swing from the extracted core.
    * - Halving Ru2 with R2 doubles k2 and leaves y1 where it was (48 dB in an ideal loop).
      - Would have broken every loop row
      - Ru2 and C2 kept; the coefficients recomputed in Loop coefficients.
@@ -143,12 +143,12 @@ The first whole circuit was reviewed a third time, by reviewers who read its net
    * - A held test bit flipped on a chop edge leaves an impulse in y.
      - Blocks the model's SNDR at slow
      - Flip a quarter of a chop period after the edge.
-     - Model and logic, not built yet.
+     - ``sndr_model`` at slow, run with the chopped held bit.
    * - Correlating with t itself picks up the chop harmonics where the NTF is large.
      - Blocks the estimate
      - Fundamental reference, interleaved test-unit windows.
-     - Model and logic, not built yet.
+     - ``estimate_model`` and ``est_drift`` (RC drifting 1 % over the run).
    * - The logic bench's shortened length turned t into a plain held PRBS.
      - Costs the logic bench's coverage
      - N = 32 in the logic bench.
-     - Logic bench, not built yet.
+     - ``cal_bench`` at len_log2 = 10 and hold_log2 = 5.

@@ -16,7 +16,7 @@ vinp/vinn --Rin--+--[int1: opamp, C1]--R2--+--[int2: opamp, C2]--y2--[flash: 15 
 
 ## Results
 
-The figures below come from the CI run: `.ci/run` in a clean clone of commit f53448e on 2026-12-21 with an empty HOME, which ran `signoff run` on `signoff/hemdsm.toml` and `signoff/core.toml` on 8 cores. It took 40 minutes of wall time and ended SIGNOFF OPEN for hemdsm and SIGNOFF PASS for the core, exit 0. The first integrator and DAC1 (the core) are simulated from their extracted layout wherever they appear; every other block, op-amp 2's own cell among them, is a schematic with estimated wire loads. The model rows wait for the model. Every row that is missed or has no figure stands in `signoff/pending`, with its reason.
+The figures below come from the CI run: `.ci/run` in a clean clone of commit 5affec5 on 2026-12-21 with an empty HOME, which ran `signoff run` on `signoff/hemdsm.toml` and `signoff/core.toml` on 8 cores. It took 40 minutes of wall time and ended SIGNOFF OPEN for hemdsm and SIGNOFF PASS for the core, exit 0. The first integrator and DAC1 (the core) are simulated from their extracted layout wherever they appear; every other block, op-amp 2's own cell among them, is a schematic with estimated wire loads. The model rows run the Python loop model with parameters that block testbenches measure at the same corner and mismatch sample, the core among them from its extraction; the logic rows run the RTL in Icarus and the stock OpenROAD flow. Every row that is missed or has no figure stands in `signoff/pending`, with its reason.
 
 | Row | Limit | Result | Corners | Source | Status |
 |---|---|---|---|---|---|
@@ -36,8 +36,17 @@ The figures below come from the CI run: `.ci/run` in a clean clone of commit f53
 | startup_bias | 0.95 to 1.05 | 1.000 | all three | schematic | met |
 | noise_input, .noise estimate | <= 80 uV | 68.4 uV | slow at 85 C | extracted network | met |
 | pd_current, pin magnitudes, clk and tst running | <= 5 uA | 3.60 uA | fast | extracted core | met |
-| sndr_model, estimate_model, agree_* | | not built | | | open: model |
-| cal_bench, cal_reset, flow_* | | not built | | | open: calibration logic |
+| agree_m05, model minus transistor mean code | +/-0.25 LSB | 0.031 to 0.047 LSB | all three | model, extracted core | met |
+| agree_zero | +/-0.25 LSB | -0.016 to 0 LSB | all three | model, extracted core | met |
+| agree_p05 | +/-0.25 LSB | -0.063 to 0 LSB | all three | model, extracted core | met |
+| sndr_model, -3 dBFS tone after calibration | >= 64 dB | 64.8 to 68.8 dB | all three, three samples | model | met |
+| sndr_model_stretch (gates nothing) | >= 67 dB | same | all three, three samples | model | missed at slow (64.8 to 65.2 dB) |
+| estimate_model, 1 % sigma units | <= 0.1 % | 0.018 to 0.049 % | all three, three samples | model | met |
+| cal_bench, logic against the model | 0 | 0 of 581,290 outputs | one run | RTL in Icarus | met |
+| cal_reset, unknown outputs after reset | 0 | 0 | one run | RTL in Icarus | met |
+| flow_setup, slow, 1.08 V, 125 C, 5 % derate | >= 0 ns | 0.313 ns | one run | routed logic | met |
+| flow_hold, fast, 1.32 V, -40 C, 5 % derate | >= 0 ns | 0.178 ns | one run | routed logic | met |
+| flow_routed, violations after detailed routing | 0 | 0 | one run | routed logic | met |
 
 The project's own rows in the same run. "Extracted network" means op-amp 1's network (Rin, C1, Rg, DAC1) from the core's extraction, with the op-amps from their schematics.
 
@@ -58,20 +67,34 @@ The project's own rows in the same run. "Extracted network" means op-amp 1's net
 | mux_rotation, wrong unit bits | 0 | 0 of 2,048 checks | all three | schematic | met |
 | dac_delay, falling clk to the latest DAC bit | <= 1.5 ns | 0.52 to 1.26 ns | all three | schematic | met |
 | wake_release_int2 / int1 | 16 / 17 edges | 16 / 17 | all three | schematic | met |
+| model_cpu, one model run | <= 300 s | 126 to 138 s | all three, three samples | model | met |
+| est_noise, random input at -12 dBFS | <= 0.1 % | 0.025 % | typical | model | met |
+| est_tone10k, 10 kHz tone | <= 0.1 % | 0.017 % | typical | model | met |
+| est_edge, 1.99 MHz tone | <= 0.1 % | 0.063 % | typical | model | met |
+| est_idle, no input | <= 0.1 % | 0.093 % | typical | model | met |
+| est_pd_window, power-down in a window | <= 0.1 % | 0.025 % | typical | model | met |
+| est_pd_chop, power-down in a chop period | <= 0.1 % | 0.023 % | typical | model | met |
+| est_drift, RC drifting 1 % over the run | <= 0.1 % | 0.027 % | typical | model | met |
+| model_cases_cpu, the seven cases | <= 900 s | 514 s | typical | model | met |
+| loop_sqnr, no calibration, test bit toggling | >= 64 dB | 67.4 to 70.3 dB | all three | model | met |
+| loop_rc_sweep, least SQNR over RC scales 0.8 to 1.35 | >= 60 dB | 66.7 to 67.0 dB | all three | model | met |
+| cal_checked, outputs compared | 581,290 | 581,290 | one run | RTL in Icarus | met |
 
-The planted faults bias_startup_never_fires (startup_bias), ladder_switch_left_on (pd_current), cmfb_sense_caps_missing (pm_cmfb) and, in the core's configuration, dac1_xn_via_missing (LVS) are caught. cmfb_sense_reversed is a listed miss: the swapped feeds take the common-mode loop's gain away altogether, so its testbench refuses the run rather than reading a failing margin.
+The planted faults bias_startup_never_fires (startup_bias), ladder_switch_left_on (pd_current), cmfb_sense_caps_missing (pm_cmfb), dac2_units_halved (loop_sqnr, on the model with the block parameters that the halved DAC2 units give), cal_threshold_shifted (cal_bench) and, in the core's configuration, dac1_xn_via_missing (LVS) are caught. cmfb_sense_reversed is a listed miss: the swapped feeds take the common-mode loop's gain away altogether, so its testbench refuses the run rather than reading a failing margin.
 
 The core is 232 x 524 um with no DRC error and an LVS match. Its crossed-corner runs and the bin-2 tone at ss, 1.08 V, 85 C (58.3 dB, HD3 -74.6 dBc) are in the datasheet, section Crossed corners, made by the same testbenches through `signoff sim benches/crossed.toml` (`make crossed` runs them all); the op-amp 2, common-mode, int1, threshold and start-up rows there were run again on 2026-12-21 with op-amp 2's own cell, the others on 2026-12-20 and 2026-12-21 before it.
 
 ### CPU time
 
-The whole CI run above took 238 CPU-minutes (14,231 s user and 53 s system, `/usr/bin/time` around `.ci/run`) and 40 minutes of wall time on 8 cores. That meets the 45 minutes on 8 cores and misses the budget of 200 CPU-minutes, so on a 2-core machine CI would need about 119 minutes even if both cores were kept busy the whole time, with no margin to the 120-minute limit. The miss is listed in `signoff/pending`.
+The whole CI run above took 245 CPU-minutes (`/usr/bin/time` around `.ci/run`) and 40 minutes of wall time on 8 cores. That meets the 45 minutes on 8 cores and misses the budget of 200 CPU-minutes, so on a 2-core machine CI would need about 123 minutes even if both cores were kept busy the whole time, over the 120-minute limit. The miss is listed in `signoff/pending`.
 
-The sixteen modulator runs take 188 of those CPU-minutes. Every modulator deck records ngspice's own CPU time after its analysis (ngspice's analysis times are wall-clock times), and in this run they took 5.3 to 6.5 CPU-s a cycle (5.6 to 6.3 in the DC runs, 5.3 to 5.6 in the wake-up runs, 6.5 in the tone run: 1,986 CPU-s for 307 cycles), with 112 to 123 accepted timepoints a cycle in the DC and wake-up runs and 133 in the tone run. About 89 % of the analysis goes into loading the devices, most of it into the PSP model of the modulator's 965 transistors (ngspice's own counters and a perf profile of a copy of the dc_0 deck). The decks run at a reltol of 3e-4 with KLU and gear integration; the DC, wake-up and power-down decks take trtol 10, and the tone decks keep the default of 7, because trtol 10 cost their SNDR about 4 dB. A reltol of 1e-3 would take about 0.74 of the iterations but stopped with "timestep too small" at every corner. The DC means take their 32 cycles of settling from the power-down release, so the DC decks run 98 cycles instead of 115. The CI run of commit d80aeb8, before these changes, took 326 CPU-minutes and 48 minutes.
+The fifteen modulator runs with a cost line take 141 of those CPU-minutes. Every modulator deck records ngspice's own CPU time after its analysis (ngspice's analysis times are wall-clock times); in this run they took 4.3 to 5.0 CPU-s a cycle, the tone 1,541 CPU-s for 307 cycles. About 89 % of the analysis goes into loading the devices, most of it into the PSP model of the modulator's 965 transistors (ngspice's own counters and a perf profile of a copy of the dc_0 deck). The decks run at a reltol of 3e-4 with KLU and gear integration; the DC, wake-up and power-down decks take trtol 10, and the tone decks keep the default of 7, because trtol 10 cost their SNDR about 4 dB. A reltol of 1e-3 would take about 0.74 of the iterations but stopped with "timestep too small" at every corner. The DC means take their 32 cycles of settling from the power-down release, so the DC decks run 98 cycles instead of 115. The same modulator runs cost 188 CPU-minutes in the CI run of commit f53448e, when the whole run took 238, and 326 in that of d80aeb8.
+
+The model runs take about 2.2 CPU-us a clock cycle for the loop and the calibration together, and about 60 CPU-s of block testbenches each; a `model` run took 126 to 138 CPU-s. The agreement of each DC run adds about 60 CPU-s to its post. The OpenROAD flow of the calibration logic took 1,094 CPU-s (18 CPU-minutes) and 640 s of wall time on two threads.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout, Python 3 and `signoff`, the project's sign-off tool. `signoff run` judges every row of the specification at its corners and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of what is not met yet.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy and scipy, and `signoff`, the project's sign-off tool. `signoff run` judges every row of the specification at its corners and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of what is not met yet.
 
 Two commands do all the set-up on a fresh machine and run the work:
 
@@ -80,7 +103,7 @@ bash .ci/run        # installs the Python packages, then runs `make test`
 make tone           # transistor tone run at typical, spectrum in doc/plots/tone_spectrum.png
 ```
 
-`make test` is the test command. It netlists every cell from its xschem source, draws and extracts the core (`make layout`), runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `make crossed` runs the block testbenches at the crossed corners of the datasheet, and `make flash` the long flash sweep.
+`make test` is the test command. It netlists every cell from its xschem source, draws and extracts the core (`make layout`), runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `make crossed` runs the block testbenches at the crossed corners of the datasheet, and `make flash` the long flash sweep. `make cal` runs the logic testbench and the reset test in Icarus, `make cal-cases` makes its case files again from the loop model, `make flow` takes hemdsm_cal through the OpenROAD flow (about 12 minutes), `make rc-sweep` runs the loop model over RC scales of 0.8 to 1.35, and `make model-length` the estimate against the correlation length (about 16 CPU-minutes).
 
 ## Layout of the repository
 
@@ -91,5 +114,8 @@ make tone           # transistor tone run at typical, spectrum in doc/plots/tone
 | layout/ | Magic script of the core, GDS finishing, finger merging and the layout picture |
 | benches/ | ngspice testbenches and the code measurements |
 | signoff/ | configuration, the copy of the locked limits, pending |
-| doc/ | datasheet, loop coefficients, design review, design notes, plots |
+| model/ | Python loop model, the calibration in fixed point, the block decks of its parameters, the model testbenches |
+| rtl/, tb/ | calibration logic hemdsm_cal and its Icarus testbenches |
+| flow/ | OpenROAD flow configuration, constraints and the script that runs it |
+| doc/ | datasheet, loop coefficients, design review, design notes, plots and their scripts |
 | tests/ | unit tests, test cases and planted faults |
