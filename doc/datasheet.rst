@@ -164,7 +164,7 @@ Loop model
 
 The Python model in ``model/`` predicts the codes of the transistor modulator and is the reference that the calibration logic matches bit for bit. It integrates the loop's equations exactly over each clock period (a state-space system in physical units, with the DAC update at T/2 plus the measured delay), with both op-amps' DC gain, unity-gain frequency and second pole, op-amp 1's gain against its swing, the sixteen DAC1 units, the ELD DAC, the resonator, the fifteen comparator thresholds and the input noise as a seeded random input. It runs the calibration in the logic's fixed point.
 
-Every model run measures its own parameters with block testbenches through the corner and mismatch sample of that run (``model/params.py``, decks in ``model/decks/``). The extracted core gives the DAC1 units, its rails and op-amp 1's gain in place, op-amp 2 in its network gives its gain, its output common mode and a DAC2 unit, fifteen comparators on the ladder give the thresholds by successive approximation, the DAC driver gives the delay, and ``.noise`` of the extracted core gives the input noise. This takes about 60 CPU-s. Three known departures remain. The end thresholds sit about 25 mV inside the ladder's, where the thresholds testbench on the whole flash finds 5 to 13 mV. The ELD capacitors come from their geometry, not from the cell. The DAC2 units are taken as equal.
+Every model run measures its own parameters with block testbenches through the corner and mismatch sample of that run (``model/params.py``, decks in ``model/decks/``). The extracted core gives the DAC1 units, its rails and op-amp 1's gain in place, op-amp 2 in its network gives its gain, its output common mode and a DAC2 unit, fifteen comparators on the ladder give the thresholds by successive approximation, the DAC driver gives the delay, and ``.noise`` of the extracted core gives the input noise. This takes about 60 CPU-s. Three known departures remain. The end thresholds sit about 25 mV inside the ladder's, where the thresholds testbench on the whole flash finds 5 to 13 mV. The ELD capacitors come from their geometry, not from the cell. The DAC2 units are taken as equal, and DAC2 and the ELD DAC move with DAC1's delay, although the driver moves them about 0.15 ns earlier.
 
 The ``model`` testbench calibrates two rotations at L = 2^19 and N = 2^13 with 1 % sigma unit errors (their seed follows the mismatch sample), then records 2^20 cycles of y (128 holds of the test bit) for the SNDR of a -3 dBFS tone near 0.5 MHz. The product runs L = 2^20. The estimate against L was taken by ``make model-length`` on 2026-12-21 at nominal parameters, three unit seeds each, before the factor part of y was low-passed:
 

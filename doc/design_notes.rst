@@ -197,6 +197,15 @@ Op-amp 1's gain came back above one at 1.3 GHz
 End thresholds at their 48 mV search limit
    One comparator behind a stiff source, or behind the whole 200 ohm and 1.5 pF of the flash isolation, moved the end thresholds by about 100 mV, because the flash matches the kick of its fifteen signal gates on one node to the kick of each isolated tap. Behind a fifteenth of the isolation (3 kohm and 100 fF) each probe gets the same charge a farad, and the end thresholds sit about 25 mV inside the ladder's. The thresholds bench on the whole flash reads 5 to 13 mV there, so the model's end thresholds are still off by up to about 20 mV.
 
+Every DC agreement failed in CI
+   In the post of a deck testbench, $SIGNOFF_HEADER names a header.spice in the run folder that signoff does not write, so the first parameter deck stopped on a missing include. The corner lines are taken from the deck that signoff ran, up to its include of the netlist, and the tool's behaviour is listed in ``signoff/pending``.
+
+Model run stopped at the fast corner, third mismatch sample
+   The op-amp 2 parameter deck refused y2 sitting 0.21 V apart, against its own limit of 0.2 V. Op-amp 2's offset times the bench DC path's gain of about 21 gives that much at a mismatch sample. The limit is 0.4 V, which keeps each output 0.2 V from its common mode.
+
+Planted DAC2 fault crashed the parameter deck instead of moving a figure
+   The y1 offset that balances the odd DAC2 unit was set for the nominal unit, so halved units drove y2 0.59 V apart and the deck stopped. The offset is now refined from the deck's own unit sweep, and the fault reads 53.5 dB on loop_sqnr.
+
 Corrected tone near 63 dB with exact factors
    DAC2 and the ELD DAC follow the ideal code, so in the band the loop makes DAC1 divided by (1 + k2 sT) follow the input, and the unit mismatch stays in y high-passed by k2 sT / (1 + k2 sT), only about 12.5 dB below it over the band. The same leak sets the estimate's floor near 0.05 %. The factor part of y and of the correlator's code part is low-passed by a shift-add filter.
 

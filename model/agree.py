@@ -19,11 +19,6 @@ def load_codes_module():
     return module
 
 
-def sample_seed():
-    text = os.environ.get("SIGNOFF_SEED", "").strip()
-    return int(text) if text else 0
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--vd", type=float, required=True, help="differential DC input, V")
@@ -36,6 +31,7 @@ def main(argv=None):
     codes = load_codes_module()
     from model import params as block_params
     from model import run
+    from model.bench import sample_seed
 
     try:
         # transistor codes over the DC window

@@ -159,7 +159,7 @@ def swing_gain(y1, x1):
 
 def passives(folder, header, netlist):
     deck = assemble(os.path.join(DECKS, "passives.sp"), "passives", folder, header, netlist)
-    keys = ["rin", "ru1", "r2", "rg", "ru2", "c1", "c2", "celd"]
+    keys = ["rin", "r2", "rg", "c1", "c2", "celd"]
     return read_params(simulate(deck, folder), "passives", keys)
 
 
@@ -229,11 +229,11 @@ def thresholds(folder, header, netlist, y2cm):
 
 def delays(folder, header, netlist):
     deck = assemble(os.path.join(DECKS, "delay.sp"), "delay", folder, header, netlist)
-    found = read_params(simulate(deck, folder), "delay", ["sample", "dac1", "test", "dac2"])
+    found = read_params(simulate(deck, folder), "delay", ["sample", "dac1", "test"])
     for key, value in found.items():
         if not 0 < value < 5e-9:
             raise ParameterError(f"delay: {key} = {value:.3g} s")
-    return max(found["dac1"], found["test"]) - found["sample"], found["dac2"] - found["sample"]
+    return max(found["dac1"], found["test"]) - found["sample"]
 
 
 def noise(folder, header, netlist):
@@ -273,7 +273,7 @@ def measure_values(folder=None):
     values["thresholds"] = thresholds(folder, header, netlist, values["y2cm"])
 
     print("params: DAC driver delay", flush=True)
-    values["delay1"], values["delay2"] = delays(folder, header, netlist)
+    values["delay1"] = delays(folder, header, netlist)
 
     print("params: input noise", flush=True)
     values["noise"] = noise(folder, header, netlist)

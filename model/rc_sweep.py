@@ -12,19 +12,25 @@ from model.loop import TEST_UNIT, Loop, Params
 SETTLE = 4096
 
 
-def sweep(scales, record, seed=0):
-    # nominal op-amps and delay, no thermal noise, test bit toggling every cycle
-    nominal = dataclasses.replace(Params.nominal(), noise=0.0)
-    source, signal_bin = run.coherent_tone(run.TONE_DBFS, 0.5e6, record, nominal.fs)
+def tone_run(params, source, record, seed=0):
+    # test bit toggling every cycle on the test unit, as in the transistor runs; codes and |y1|, |y2|
+    # after the settling cycles
     cycles = SETTLE + record
     tst = np.where(np.arange(cycles) % 2 == 0, 1, -1)
+    loop = Loop(params, seed=seed)
+    trace = []
+    codes = loop.run(source(0, cycles), tst, np.full(cycles, TEST_UNIT), trace=trace)
+    return codes[SETTLE:], np.abs(np.array(trace[SETTLE:]))
+
+
+def sweep(scales, record, seed=0):
+    # nominal op-amps and delay, no thermal noise
+    nominal = dataclasses.replace(Params.nominal(), noise=0.0)
+    source, signal_bin = run.coherent_tone(run.TONE_DBFS, 0.5e6, record, nominal.fs)
     rows = []
     for scale in scales:
-        loop = Loop(nominal.scaled(scale), seed=seed)
-        trace = []
-        codes = loop.run(source(0, cycles), tst, np.full(cycles, TEST_UNIT), trace=trace)
-        states = np.abs(np.array(trace[SETTLE:]))
-        sqnr = run.sndr(codes[SETTLE:], signal_bin, nominal.fs, min_length=record)
+        codes, states = tone_run(nominal.scaled(scale), source, record, seed)
+        sqnr = run.sndr(codes, signal_bin, nominal.fs, min_length=record)
         rows.append((scale, sqnr, states[:, 1].max(), states[:, 0].max()))
     return rows
 

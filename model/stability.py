@@ -8,7 +8,6 @@ import numpy as np
 # absolute RC scale against the ideal-NTF value, which the passive corners move from 0.83 to 1.24
 SCALES = np.round(np.arange(0.80, 1.351, 0.05), 2)
 RECORD = 1 << 16
-SETTLE = 4096
 
 
 def report(name, value):
@@ -16,18 +15,13 @@ def report(name, value):
 
 
 def tone_sqnr(params, source, signal_bin, seed):
-    # test bit toggling every cycle on the test unit, as in the transistor runs
     from model import run
-    from model.loop import TEST_UNIT, Loop
+    from model.rc_sweep import tone_run
 
-    cycles = SETTLE + RECORD
-    tst = np.where(np.arange(cycles) % 2 == 0, 1, -1)
-    loop = Loop(params, seed=seed)
-    trace = []
-    codes = loop.run(source(0, cycles), tst, np.full(cycles, TEST_UNIT), trace=trace)
-    peak = float(np.abs(np.array(trace[SETTLE:])[:, 1]).max())
+    codes, states = tone_run(params, source, RECORD, seed)
+    peak = float(states[:, 1].max())
     try:
-        return run.sndr(codes[SETTLE:], signal_bin, params.fs, min_length=RECORD), peak
+        return run.sndr(codes, signal_bin, params.fs, min_length=RECORD), peak
     except run.RecordError as error:
         # a loop that has lost the tone converts nothing, which is a result and not a bad record
         if "is not the tone" not in str(error):

@@ -78,10 +78,8 @@ let half = vs / 2
 meas tran sample trig v(clk) val=$&half rise=2 targ v(clkg) val=$&half rise=1
 meas tran dac1 trig v(clk) val=$&half fall=2 targ v(d14) val=$&half rise=1
 meas tran test trig v(clk) val=$&half fall=2 targ v(d15) val=$&half rise=1
-meas tran dac2 trig v(clk) val=$&half fall=2 targ v(e14) val=$&half rise=1
 echo "param sample $&sample"
 echo "param dac1 $&dac1"
 echo "param test $&test"
-echo "param dac2 $&dac2"
 .endc
 .end

@@ -4,7 +4,7 @@ loop parameters: resistors and capacitors of the integrator networks
 
 vone one 0 dc 1 ac 1
 
-* Rin, one bar of fifteen, the same bar as a DAC1 unit
+* Rin, one bar of fifteen
 xrin one nrin 0 rppd w=0.5e-6 l=291.6e-6 m=1 b=0
 vrin nrin 0 0
 
@@ -20,10 +20,6 @@ xrg4 rg3 rg4 0 rppd w=0.5e-6 l=299.2e-6 m=1 b=0
 xrg5 rg4 nrg 0 rppd w=0.5e-6 l=299.2e-6 m=1 b=0
 vrg nrg 0 0
 
-* DAC2 unit resistor
-xru2 one nru2 0 rppd w=0.5e-6 l=139.5e-6 m=1 b=0
-vru2 nru2 0 0
-
 * C1 two units, C2 one unit, one ELD unit
 xc1 one nc1 cap_cmim w=32.43e-6 l=32.43e-6 m=2
 vc1 nc1 0 0
@@ -38,13 +34,9 @@ op
 let rin = 1 / (15 * i(vrin))
 let r2 = 1 / i(vr2)
 let rg = 1 / i(vrg)
-let ru2 = 1 / i(vru2)
-let ru1 = 1 / i(vrin)
 echo "param rin $&rin"
-echo "param ru1 $&ru1"
 echo "param r2 $&r2"
 echo "param rg $&rg"
-echo "param ru2 $&ru2"
 ac lin 1 1meg 1meg
 let w = 2 * 3.14159265358979 * 1e6
 let c1 = mag(i(vc1)) / w
