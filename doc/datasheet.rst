@@ -144,7 +144,7 @@ Calibration
 
 The test bit is a PRBS chopped by a square wave of 16 cycles (4 MHz, above the band), so it has almost no power in the band, and an input anywhere in the band does not leak into the correlation. The PRBS is held for N = 2^hold_log2 cycles, and every pair of holds carries one bit and its inverse, so the test bit is balanced within every window. Its bits change a quarter of a chop period after a chop edge, where the running sum of the test bit sits at its mean.
 
-The logic measures one unit a window of L = 2^len_log2 active cycles. It alternates test-unit windows (sel[15]) with unit windows in the order t, 0, t, 1, ..., t, 14, so one rotation is 30 windows. For each window it accumulates the code part of y (y less the test bit's own term) times a reference, which is the PRBS times a cosine at 4 MHz from a 16-entry table, delayed by the loop's lag. At the end of each test-unit window a divider forms the factor of the unit measured in the window before, as that unit's correlation against the mean of the two test-unit correlations on either side. Drift between windows therefore cancels. The factor c_i is the unit's error against the test unit, c_i = w_i / w_t - 1, with 14 fractional bits, and it enters y from the cycle after it is written. The divider is serial, so a new factor is written D_DIV active cycles (960 by default) after the end of its test-unit window, which is why a window must be at least 2^10 cycles long. The first rotation correlates uncorrected codes, so the factors are valid from the second rotation on (rotation at 2 or more).
+The logic measures one unit a window of L = 2^len_log2 active cycles. It alternates test-unit windows (sel[15]) with unit windows in the order t, 0, t, 1, ..., t, 14, so one rotation is 30 windows. For each window it accumulates the code part of y (the code and the filtered factors of its code bits, without the test bit) times a reference, which is the PRBS times a cosine at 4 MHz from a 16-entry table, delayed by the loop's lag. At the end of each test-unit window a divider forms the factor of the unit measured in the window before, as that unit's correlation against the mean of the two test-unit correlations on either side. Drift between windows therefore cancels. The factor c_i is the unit's error against the test unit, c_i = w_i / w_t - 1, with 14 fractional bits, and it enters y from the cycle after it is written. The divider is serial, so a new factor is written D_DIV active cycles (960 by default) after the end of its test-unit window, which is why a window must be at least 2^10 cycles long. The first rotation correlates uncorrected codes, so the factors are valid from the second rotation on (rotation at 2 or more).
 
 A factor is clamped to +/-1/8 (+/-2048). A window whose test-unit correlation is below a quarter of its expected size, or of the wrong sign, leaves the old factor in place.
 
@@ -152,10 +152,10 @@ The corrected output is
 
 .. math::
 
-   y[n] = 2^{14} \sum_{i=0}^{15} b_i[n] + h[n], \qquad
-   h[n] = \left\lfloor \frac{h[n-1] + \sum_{i=0}^{15} b_i[n-1]\, c_i}{2} \right\rfloor
+   y[n] = 2^{14} (2k[n] - 15) + h[n], \qquad
+   h[n] = \left\lfloor \frac{h[n-1] + 2^{14}\, t[n-1] + \sum_{i=0}^{15} b_i[n-1]\, c_i}{2} \right\rfloor
 
-where b_i is the bit (+1 or -1) that unit i carried. h is reset to 0 and steps on every clock, power-down included. The factor part of y is low-passed because DAC2 and the ELD DAC follow the ideal code, so in the band the loop makes DAC1 divided by (1 + k2 sT) follow the input, and a unit error that entered y unfiltered would stay in the band high-passed, only about 12.5 dB below itself. The correlator's code part is filtered the same way. In the band the loop makes the whole DAC1 sum, test bit included, follow the input, so y needs no test term there. The test bit's share of y lies near 4 MHz and its odd harmonics, where the decimator that follows removes it. With the product settings (len_log2 = 20, hold_log2 = 13) one window takes 16.4 ms and one rotation 0.49 s, so the factors are valid about 1 s after calibration starts. The logic testbench runs len_log2 = 10 and hold_log2 = 5. Shorter windows give a noisier estimate.
+where k is the code, t the test bit and b_i the bit (+1 or -1) that unit i carried. h steps on every clock, power-down included. It is reset to 0, and the first clock after reset adds the pipeline stage's reset test bit of -1. The test bit and the factor part of y are low-passed because DAC2 and the ELD DAC follow the code alone, so in the band the loop makes DAC1 divided by (1 + k2 sT) follow the input. A term that entered y unfiltered would stay in the band high-passed, a unit error only about 12.5 dB below itself. The correlator's code part, which leaves the test bit out, takes the same filter on its factor part. The test bit's remaining share of y lies near 4 MHz and its odd harmonics, where the decimator that follows removes it. With the product settings (len_log2 = 20, hold_log2 = 13) one window takes 16.4 ms and one rotation 0.49 s, so the factors are valid about 1 s after calibration starts. The logic testbench runs len_log2 = 10 and hold_log2 = 5. Shorter windows give a noisier estimate.
 
 In the transistor testbenches the test bit toggles every cycle on the test unit instead, and sel is held at sel[15].
 

@@ -209,6 +209,12 @@ Planted DAC2 fault crashed the parameter deck instead of moving a figure
 Corrected tone near 63 dB with exact factors
    DAC2 and the ELD DAC follow the ideal code, so in the band the loop makes DAC1 divided by (1 + k2 sT) follow the input, and the unit mismatch stays in y high-passed by k2 sT / (1 + k2 sT), only about 12.5 dB below it over the band. The same leak sets the estimate's floor near 0.05 %. The factor part of y and of the correlator's code part is low-passed by a shift-add filter.
 
+Corrected SNDR 63.55 dB at ss, 1.08 V, 85 C
+   The model testbench at the slow corner's hot end (``signoff sim signoff/hemdsm.toml model --corner slow --at temp=85 --samples 3``, 2026-12-22) read 63.55, 64.18 and 64.48 dB against 64. The corrected output carried the test bit unfiltered. DAC2 and the ELD DAC follow the code alone, so the test bit's in-band content (the sidelobes of the held PRBS around 4 MHz) stays in y high-passed like a unit error. On the second sample's blocks with equal units and no noise, a 2^20-cycle tone read 67.5 dB with the test bit toggling, 64.9 dB with the chopped test bit in y unfiltered and 66.2 dB with it low-passed. The test bit now passes the same filter as the factor part, which the logic and its case files follow. The same run then read 64.26, 65.04 and 65.40 dB.
+
+Comparator threshold past the end of its search
+   The successive approximation spanned +/-47.6 mV, and its range check compared the last guess with a bound that no guess can reach, so a threshold beyond the range came back as 47.6 mV. Comparator 12 of the first sample at ss, 1.08 V, 85 C lies at -50.7 mV. The search spans +/-95 mV in eight steps and refuses a threshold whose every decision went the same way. With it the run above read 64.07, 65.04 and 65.50 dB.
+
 Op-amp 1's gain table cost 1 us a cycle
    Interpolation and clamping inside the cycle loop. The table is a 4001-point grid read at its nearest point.
 

@@ -93,8 +93,12 @@ class Schedule:
         return self.prbs(delayed) * self.table[delayed % CHOP]
 
 
-def factor_sums(codes, tst, sel, factors):
-    """Factor part m of y and m_e of the code part, one entry a cycle, for fixed factors"""
+def low_sums(codes, tst, sel, factors):
+    """Low-passed parts m of y and m_e of the code part, one entry a cycle, for fixed factors
+
+    m is the test bit at full unit weight plus the factors of all sixteen
+    unit bits, and m_e the factors of the fifteen code bits alone.
+    """
     codes = np.asarray(codes, np.int64)
     tst = np.asarray(tst, np.int64)
     sel = np.asarray(sel, np.int64)
@@ -107,21 +111,21 @@ def factor_sums(codes, tst, sel, factors):
     # unit sel carries t, and the test unit carries code bit sel with c_15 = 0
     bit_sel = np.where(sel < codes, 1, -1)
     code_part -= bit_sel * factors[sel]
-    return code_part + tst * factors[sel], code_part
+    return code_part + tst * (ONE + factors[sel]), code_part
 
 
-def unit_sums(codes, tst):
-    """Unit part of y and of its code part, 2^F times the sum of the unit bits"""
-    code_part = ONE * (2 * np.asarray(codes, np.int64) - 15)
-    return code_part + ONE * np.asarray(tst, np.int64), code_part
+def code_sums(codes):
+    """Direct part of y and of its code part, 2^F times the sum of the code bits"""
+    return ONE * (2 * np.asarray(codes, np.int64) - 15)
 
 
 def low_pass(values, state=0):
     """h[n] = (h[n-1] + m[n-1]) >> 1 over a block, and the state after it
 
-    The loop makes DAC1 low-passed by about 1/(1 + k2 sT) follow the input,
-    so the factor part of y must take the same low pass to cancel the unit
-    errors in the band. h[0] is the state given. Nested floors of halving
+    DAC2 and the ELD DAC follow the code alone, so the loop makes DAC1
+    low-passed by about 1/(1 + k2 sT) follow the input. The test bit and the
+    factor part of y must take the same low pass, or they stay in the band
+    high-passed. h[0] is the state given. Nested floors of halving
     compose, so within a chunk of K cycles h[k] = (h[0] + sum of 2^j m[j]
     for j < k) >> k exactly, and only the state from one chunk to the next
     is carried in a loop.
@@ -162,8 +166,11 @@ class Calibration:
     active_index holds the active-cycle count of every clock of the block
     last driven. A new factor reaches y d_div active cycles after the end of
     its test-unit window, so a run needs at least d_div cycles after the last
-    window before all its factors are in y. The factor parts of y and of its
-    code part pass low_pass on every clock, frozen or not, from 0 at reset.
+    window before all its factors are in y. The parts of y and of its code
+    part that low_sums gives pass low_pass on every clock, frozen or not.
+    Both filters are 0 at reset, but the logic's pipeline stage leaves reset
+    with a test bit of -1, which the first clock puts into y's filter, so
+    its state at the first cycle here is -2^F / 2.
     """
 
     def __init__(self, len_log2=18, hold_log2=13, lag=2, sign=-1, expect=1314920,
@@ -187,7 +194,7 @@ class Calibration:
         self._sync = [True, True]
         self._skip = 0
         self._accumulator = 0
-        self._filter_y = 0
+        self._filter_y = -(ONE >> 1)
         self._filter_e = 0
         self._ccf = {}
         self._pending = None
@@ -248,12 +255,12 @@ class Calibration:
             event = window_end if self._pending is None else min(window_end, self._pending[0])
             stop = max(start, int(np.searchsorted(count, event, side="left")))
             part = slice(start, stop)
-            unit_y, unit_e = unit_sums(codes[part], tst[part])
-            factor_y, factor_e = factor_sums(codes[part], tst[part], sel[part], self.factors)
-            filtered_y, self._filter_y = low_pass(factor_y, self._filter_y)
-            filtered_e, self._filter_e = low_pass(factor_e, self._filter_e)
-            y[part] = unit_y + filtered_y
-            code_part = unit_e + filtered_e
+            direct = code_sums(codes[part])
+            low_y, low_e = low_sums(codes[part], tst[part], sel[part], self.factors)
+            filtered_y, self._filter_y = low_pass(low_y, self._filter_y)
+            filtered_e, self._filter_e = low_pass(low_e, self._filter_e)
+            y[part] = direct + filtered_y
+            code_part = direct + filtered_e
             used = active[part]
             self._accumulator += int(np.dot(code_part[used],
                                             self.schedule.reference(count[start:stop][used])))
@@ -409,16 +416,17 @@ class PinReference:
         else:
             bits.append((stage["q"] >> stage["sel"]) & 1)
 
-        # unit and factor parts of y and of its code part
+        # direct and low-passed parts of y and of its code part
         signs = [2 * bit - 1 for bit in bits]
         test = 2 * stage["tst"] - 1
         factor_y = sum(sign * factor for sign, factor in zip(signs, self.factors))
         factor_e = factor_y - test * self.factors[stage["sel"]]
-        self.y = ONE * sum(signs) + self.filter_y
-        code_part = ONE * (sum(signs) - test) + self.filter_e
+        direct = ONE * (sum(signs) - test)
+        self.y = direct + self.filter_y
+        code_part = direct + self.filter_e
 
         # both filters run on every clock, frozen or not
-        self.filter_y = (self.filter_y + factor_y) >> 1
+        self.filter_y = (self.filter_y + ONE * test + factor_y) >> 1
         self.filter_e = (self.filter_e + factor_e) >> 1
         if not stage["active"]:
             return

@@ -17,8 +17,8 @@ FS = 64e6
 LSB = 1 / 15
 Y1_STEP = -0.07
 NOISE_BAND = (1e3, 2e6)
-SEARCH_START = 0.024
-SEARCH_STEPS = 7
+SEARCH_START = 0.048
+SEARCH_STEPS = 8
 
 
 class ParameterError(Exception):
@@ -206,25 +206,46 @@ def amp2(folder, header, netlist):
     return values
 
 
-def thresholds(folder, header, netlist, y2cm):
-    # successive approximation on all fifteen comparators at once
-    nominal = np.array([(j - 7) / 15.0 for j in range(15)])
+def search(decide, nominal, start=SEARCH_START, steps=SEARCH_STEPS):
+    """Successive approximation of every threshold at once
+
+    decide(guess) gives, for each comparator, whether it called its input
+    guess high. A threshold whose every decision went the same way lies at or
+    beyond the end of the range and is refused.
+    """
+    nominal = np.asarray(nominal, float)
     guess = nominal.copy()
-    step = SEARCH_START
+    high = np.zeros(len(guess), int)
+    step = start
+    for index in range(steps):
+        above = np.asarray(decide(index, guess.copy()), bool)
+        if above.shape != guess.shape:
+            raise ParameterError(f"search step {index}: {above.size} decisions for {guess.size} comparators")
+        high += above
+        guess += np.where(above, -step, step)
+        step /= 2
+    pinned = np.nonzero((high == 0) | (high == steps))[0]
+    if pinned.size:
+        raise ParameterError(f"threshold {', '.join(map(str, pinned))} at the end of the "
+                             f"+/-{2 * start * 1e3:.0f} mV search range")
+    return guess
+
+
+def thresholds(folder, header, netlist, y2cm):
+    # all fifteen comparators on the ladder, one deck a step
     keys = [f"q{j}" for j in range(15)] + ["vdd"]
-    for index in range(SEARCH_STEPS):
+
+    def decide(index, guess):
         params = {"y2cm": y2cm, **{f"x{j}": guess[j] for j in range(15)}}
         deck = assemble(os.path.join(DECKS, "flash.sp"), f"flash{index}", folder, header, netlist, params)
         found = read_params(simulate(deck, folder), f"flash{index}", keys)
-        for j in range(15):
-            level = found[f"q{j}"] / found["vdd"]
-            if 0.2 < level < 0.8:
-                raise ParameterError(f"flash{index}: comparator {j} output at {level:.2f} of the supply")
-            guess[j] += -step if level > 0.5 else step
-        step /= 2
-    if np.any(np.abs(guess - nominal) > 2 * SEARCH_START - step):
-        raise ParameterError("a threshold ran to the end of its search range")
-    return guess
+        levels = np.array([found[f"q{j}"] / found["vdd"] for j in range(15)])
+        middle = np.nonzero((levels > 0.2) & (levels < 0.8))[0]
+        if middle.size:
+            raise ParameterError(f"flash{index}: comparator {middle[0]} output at {levels[middle[0]]:.2f} of the supply")
+        return levels > 0.5
+
+    return search(decide, [(j - 7) / 15.0 for j in range(15)])
 
 
 def delays(folder, header, netlist):

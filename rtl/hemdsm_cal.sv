@@ -199,12 +199,14 @@ module hemdsm_cal #(
   wire signed [16:0] y_low = tst_stage == tested_bit ? all_low :
                              tst_stage ? all_low + 17'(selected) * 2 : all_low - 17'(selected) * 2;
 
-  // Each factor part passes h[n] = (h[n-1] + m[n-1]) >>> 1 before it enters y,
-  // because the loop makes DAC1 low-passed by about 1/(1 + k2 sT) follow the
-  // input. Both registers step on every clock, frozen or not, and 16 bits hold
-  // h because |m| <= 15 * 2^11.
-  logic signed [15:0] filtered_y, filtered_code;
-  wire signed [16:0]  sum_y = 17'(filtered_y) + y_low;
+  // The test bit and the factor parts pass h[n] = (h[n-1] + m[n-1]) >>> 1
+  // before they enter y, because DAC2 follows the code alone and the loop
+  // makes DAC1 low-passed by about 1/(1 + k2 sT) follow the input. Both
+  // registers step on every clock, frozen or not. h of y takes 17 bits, since
+  // its m adds the test bit's 2^14 to at most 15 * 2^11 of factors.
+  logic signed [16:0] filtered_y;
+  logic signed [15:0] filtered_code;
+  wire signed [17:0]  sum_y = 18'(filtered_y) + 18'(y_low) + (tst_stage ? 18'sd16384 : -18'sd16384);
   wire signed [16:0]  sum_code = 17'(filtered_code) + code_low;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -212,13 +214,12 @@ module hemdsm_cal #(
       filtered_y <= '0;
       filtered_code <= '0;
     end else begin
-      filtered_y <= sum_y[16:1];
+      filtered_y <= sum_y[17:1];
       filtered_code <= sum_code[16:1];
     end
 
   wire signed [5:0]  code_high = $signed({1'b0, code, 1'b0}) - 6'sd15;
-  wire signed [5:0]  y_high = tst_stage ? code_high + 6'sd1 : code_high - 6'sd1;
-  wire signed [19:0] y_next = (20'(y_high) <<< 14) + 20'(filtered_y);
+  wire signed [19:0] y_next = (20'(code_high) <<< 14) + 20'(filtered_y);
   wire signed [19:0] code_part = (20'(code_high) <<< 14) + 20'(filtered_code);
 
   // corrected output

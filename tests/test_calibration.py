@@ -148,7 +148,8 @@ def unit_signs(codes, tst, sel):
 
 
 def test_filtered_output_and_forms_agree():
-    # y and e are 2^F times their unit bits plus their low-passed factor parts
+    # y is 2^F times its code bits plus the low-passed test bit and factor part,
+    # whose filter starts from the reset stage's test bit of -1
     cycles = 3600
     rng = np.random.default_rng(5)
     factors = np.append(rng.integers(-cal.CLAMP, cal.CLAMP + 1, 15), 0)
@@ -163,8 +164,8 @@ def test_filtered_output_and_forms_agree():
     y = calibration.take(codes)
 
     signs = unit_signs(codes, tst, sel)
-    filtered, _ = plain_low_pass(signs @ factors)
-    assert list(y) == list(cal.ONE * signs.sum(axis=1) + np.array(filtered))
+    filtered, _ = plain_low_pass(cal.ONE * tst.astype(np.int64) + signs @ factors, -cal.ONE // 2)
+    assert list(y) == list(cal.ONE * (signs.sum(axis=1) - tst.astype(np.int64)) + np.array(filtered))
 
     # the first three window correlations from e, the carrier of t left out
     carried = tst * factors[sel]

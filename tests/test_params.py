@@ -85,3 +85,31 @@ def test_deck_header_refuses_a_deck_without_models_or_netlist(tmp_path):
     (tmp_path / "run.sp").write_text("* run\n.lib models.lib mos_tt\n")
     with pytest.raises(params.ParameterError):
         params.deck_header(str(tmp_path), str(tmp_path / "cells.spice"))
+
+
+# threshold search
+def comparators(thresholds):
+    def decide(index, guess):
+        return guess > np.asarray(thresholds)
+    return decide
+
+
+def test_search_finds_each_threshold():
+    nominal = (np.arange(15) - 7) / 15.0
+    true = nominal + np.linspace(-0.09, 0.09, 15)
+    found = params.search(comparators(true), nominal)
+    assert np.all(np.abs(found - true) <= params.SEARCH_START / 2 ** (params.SEARCH_STEPS - 1))
+
+
+def test_search_refuses_a_threshold_past_either_end():
+    nominal = (np.arange(15) - 7) / 15.0
+    for shift in (0.1, -0.1, 0.0955):
+        true = nominal.copy()
+        true[4] += shift
+        with pytest.raises(params.ParameterError, match="threshold 4 "):
+            params.search(comparators(true), nominal)
+
+
+def test_search_refuses_a_short_answer():
+    with pytest.raises(params.ParameterError):
+        params.search(lambda index, guess: np.ones(14, bool), np.zeros(15))
