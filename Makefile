@@ -92,11 +92,16 @@ cal-gates:
 cal-cases:
 	$(PYTHON) tb/make_cases.py
 
-.PHONY: model-length rc-sweep
+.PHONY: model-length rc-sweep offsets
 
 # calibration estimate against the correlation length, three unit seeds each (about 15 CPU-minutes)
 model-length:
 	$(PYTHON) -m model.length
+
+# comparator offsets over thirty mismatch samples at typical and at ss, 1.08 V, 85 C (about 40 CPU-minutes)
+offsets: netlists
+	signoff sim benches/blocks.toml offsets --samples 30 --out build/signoff/offsets_typical
+	signoff sim benches/blocks.toml offsets --corner slow --at temp=85 --samples 30 --out build/signoff/offsets_slow_hot
 
 # loop stability and SQNR over the RC scale, 0.8 to 1.35
 rc-sweep:

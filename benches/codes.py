@@ -173,6 +173,8 @@ def main(argv=None):
     parser.add_argument("--settle", type=int, default=32, help="cycles of settling after the loop is released")
     parser.add_argument("--count", type=int, default=64, help="cycles averaged or recorded")
     parser.add_argument("--loop-start", type=int, default=17, help="cycles from release to the release of int1")
+    parser.add_argument("--pd-rise", type=float, help="time at which pd rises in the idle record, s")
+    parser.add_argument("--wait", type=float, default=1e-6, help="time from pd rising to the idle window, s")
     parser.add_argument("--signal-bin", type=int, default=3)
     parser.add_argument("--band-bins", type=int, default=8)
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
@@ -186,6 +188,12 @@ def main(argv=None):
             time, currents = load_table(os.path.join(folder, "currents.txt"), 4)
             stop = time[-1]
             begin = stop - options.count * PERIOD
+            # the leakage is still rising for about 0.75 us after pd rises
+            if options.pd_rise is None:
+                raise MeasureError("idle needs the time at which pd rises")
+            if begin < options.pd_rise + options.wait:
+                raise MeasureError(f"idle window starts {(begin - options.pd_rise) * 1e6:.2f} us after pd rises, "
+                                   f"{options.wait * 1e6:.2f} us needed")
             total = sum(abs(mean_over(time, currents[:, pin], begin, stop)) for pin in range(3))
             report("idd_ua", total * 1e6)
             report("iin_ua", abs(mean_over(time, currents[:, 3], begin, stop)) * 1e6)

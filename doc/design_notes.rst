@@ -96,6 +96,9 @@ Offset above its budget at the end thresholds
 End thresholds 60 to 110 mV off behind op-amp 2
    The flash had been matched to a 200 ohm and 1.5 pF model of op-amp 2, but op-amp 2 kicked 136 mV at the rising edge against 97 mV at the taps. Each side of y2 now enters the flash through 200 ohm of rsil with 1.5 pF to vss, so y2 and the taps kick alike. A 300 ohm and 1 pF network, or half the capacitance with the taps rescaled, left the ends more than 30 mV off, and smaller tap capacitors alone changed nothing, so the match is narrow. The 1.5 pF costs op-amp 2 about 28 MHz of UGF at slow (138 against 166 MHz).
 
+Comparator offsets cost about 2 dB of corrected SNDR at ss, 1.08 V, 85 C
+   With the test bit filtered, the first mismatch sample at the slow corner's hot end still read 64.07 dB. Its fifteen thresholds spread 14.7 mV rms about a straight line through them, and the same loop with ideal thresholds read 2.3 dB more, while the line alone (a quantizer gain) cost nothing. Mismatch switched off device group by device group in the model's threshold deck, over five to twelve samples at that corner, put about 11 mV of the spread in the cross-coupled latch pairs (2 um by 0.13 um) and about 5 mV in the input pairs, and under 2 mV in the reset, tail and SR latch devices. The latch pairs are now 4 um by 0.26 um. ``make offsets`` (thirty samples, 2026-12-22) reads 6.7 mV rms at typical against 9.5 mV before, and 7.2 mV at ss, 1.08 V, 85 C. The flash testbench at slow decides in 1.08 ns against 1.34 ns before, with the worst threshold error at 5.7 mV against 8.7 mV and 224 uW against 203 uW. The model testbench at the hot end then read 65.56, 64.98 and 65.80 dB (attempt 2).
+
 End thresholds follow y2's common mode
    At an end threshold only the high-gate devices conduct, so one side of y2 is compared with one tap directly, and the threshold moves about 2 mV for each mV of y2's common mode. The threshold bench now measures it behind op-amp 2's own common mode, and the worst end threshold reads 16.4 mV at slow against the 16.7 mV row. Part of that margin comes from the drop of the separate reference path, which compresses the ladder by 1.6 to 1.8 %.
 

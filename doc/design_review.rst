@@ -152,3 +152,7 @@ The first whole circuit was reviewed a third time, by reviewers who read its net
      - Costs the logic bench's coverage
      - N = 32 in the logic bench.
      - ``cal_bench`` at len_log2 = 10 and hold_log2 = 5.
+   * - At ss, 1.08 V, 85 C, where no model row ran, the corrected SNDR missed 64 dB, because y carried the test bit unfiltered.
+     - Blocks the model's SNDR
+     - Test bit low-passed with the factor part; latch pairs enlarged.
+     - ``sndr_model_hot`` and ``estimate_model_hot``.

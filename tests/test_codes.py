@@ -160,7 +160,7 @@ def test_idle_mode_adds_magnitudes(tmp_path, capsys):
     with open(tmp_path / "currents.txt", "w") as table:
         for step in range(1101):
             table.write(f"{step * 1e-9:.6e} -1e-6 -200e-6 200e-6 -8e-6\n")
-    assert codes.main(["idle", "--folder", str(tmp_path)]) == 0
+    assert codes.main(["idle", "--folder", str(tmp_path), "--pd-rise", "0", "--wait", "0"]) == 0
     printed = capsys.readouterr().out
     assert "idd_ua = 401" in printed
     assert "iin_ua = 8" in printed
@@ -173,14 +173,25 @@ def test_idle_mode_reads_only_the_late_window(tmp_path, capsys):
             active = step < 800
             supply = -1e-3 if active else -2e-6
             table.write(f"{step * 1e-9:.6e} {supply:.3e} 0 0 0\n")
-    assert codes.main(["idle", "--folder", str(tmp_path)]) == 0
+    assert codes.main(["idle", "--folder", str(tmp_path), "--pd-rise", "0", "--wait", "0.9e-6"]) == 0
     assert "idd_ua = 2\n" in capsys.readouterr().out
     short = tmp_path / "short"
     short.mkdir()
     with open(short / "currents.txt", "w") as table:
         for step in range(501):
             table.write(f"{step * 1e-9:.6e} -2e-6 0 0 0\n")
-    assert codes.main(["idle", "--folder", str(short)]) == 1
+    assert codes.main(["idle", "--folder", str(short), "--pd-rise", "0", "--wait", "0"]) == 1
+
+
+def test_idle_mode_refuses_a_window_too_soon_after_pd(tmp_path, capsys):
+    # a window that starts less than the wait after pd rises reads a current still rising
+    with open(tmp_path / "currents.txt", "w") as table:
+        for step in range(2001):
+            table.write(f"{step * 1e-9:.6e} -2e-6 0 0 0\n")
+    assert codes.main(["idle", "--folder", str(tmp_path), "--pd-rise", "0.1e-6"]) == 1
+    assert "1.00 us needed" in capsys.readouterr().err
+    assert codes.main(["idle", "--folder", str(tmp_path)]) == 1
+    assert codes.main(["idle", "--folder", str(tmp_path), "--pd-rise", "0.1e-6", "--wait", "0.5e-6"]) == 0
 
 
 def write_nodes(path, cycles, swing1=0.2, swing2=0.25, stuck_after=None, ripple=0.002, vdd=1.2, points=40):
