@@ -109,6 +109,6 @@ rc-sweep:
 
 .PHONY: flow
 
-# place and route the calibration logic, about 12 minutes on two threads
+# place and route the calibration logic, about 18 minutes on two threads
 flow:
 	bash flow/run.sh

@@ -19,37 +19,39 @@ The modulator is built from sg13_lv transistors, rppd and rsil resistors and cap
 Specification
 -------------
 
-Every figure below is from the CI run of commit 5affec5 on 2026-12-21 (``signoff run signoff/hemdsm.toml`` and ``signoff run signoff/core.toml`` in a clean clone on 8 cores). The source column says what was simulated. "Extracted core" means the whole modulator with the first integrator and DAC1 from their extracted layout. "Extracted network" means op-amp 1's network (Rin, C1, Rg, DAC1) from that extraction around op-amps from their schematics. "Schematic" means schematics with estimated wire loads. "Model" means the Python loop model with the parameters that block testbenches give at the same corner and mismatch sample (see Loop model).
+Every figure below is from the CI run of commit 52e72f9 on 2026-12-22 (``signoff run signoff/hemdsm.toml`` and ``signoff run signoff/core.toml`` in a clean clone on 8 cores). The source column says what was simulated. "Extracted core" means the whole modulator with the first integrator and DAC1 from their extracted layout. "Extracted network" means op-amp 1's network (Rin, C1, Rg, DAC1) from that extraction around op-amps from their schematics. "Schematic" means schematics with estimated wire loads. "Model" means the Python loop model with the parameters that block testbenches give at the same corner and mismatch sample (see Loop model).
 
 ====================================================  ============  ===================  =======================  =================  ===========
 Parameter                                             Limit         Result               Corners                  Source             Run
 ====================================================  ============  ===================  =======================  =================  ===========
-SNDR, -3 dBFS tone at 750 kHz, 256 cycles             >= 60 dB      63.7 dB              typical                  extracted core     CI, 5affec5
-SNDR after calibration, -3 dBFS tone                  >= 64 dB      64.8 to 68.8 dB      every corner, 3 samples  model              CI, 5affec5
-SNDR after calibration, stretch (missed)              >= 67 dB      64.8 to 68.8 dB      every corner, 3 samples  model              CI, 5affec5
-Unit error estimate, 1 % sigma injected (rms)         <= 0.1 %      0.018 to 0.049 %     every corner, 3 samples  model              CI, 5affec5
-Active power, vdd x (I(vdd) + I(vrefp)), 1.2 V, 27 C  <= 4 mW       2.73 mW              typical                  extracted core     CI, 5affec5
-Wake-up, 16-cycle mean within 0.5 LSB                 <= 1.5 us     0.47 to 0.49 us      every corner             extracted core     CI, 5affec5
-Wake-up, stretch                                      <= 0.75 us    0.47 to 0.49 us      every corner             extracted core     CI, 5affec5
-Mean code error, -0.5 of full scale                   +/-0.5 LSB    -0.08 to -0.02 LSB   every corner             extracted core     CI, 5affec5
-Mean code error, 0                                    +/-0.5 LSB    0.00 to 0.02 LSB     every corner             extracted core     CI, 5affec5
-Mean code error, +0.5 of full scale                   +/-0.5 LSB    -0.02 to 0.09 LSB    every corner             extracted core     CI, 5affec5
-Mean code error, +0.5 of full scale, mismatch         +/-0.5 LSB    0.02, 0.02 LSB       typical, two samples     extracted core     CI, 5affec5
-Model against transistors, three DC codes             +/-0.25 LSB   -0.063 to 0.047 LSB  every corner             model              CI, 5affec5
-Op-amp 1 unity-gain frequency, in place               >= 150 MHz    170 to 290 MHz       every corner, -40/85 C   extracted network  CI, 5affec5
-Op-amp 1 UGF, op-amp and network drawn                >= 150 MHz    164 to 267 MHz       every corner             extracted core     CI, 5affec5
-Op-amp 1 phase margin                                 >= 45 deg     59.7 to 67.0 deg     every corner, -40/85 C   extracted network  CI, 5affec5
-Op-amp 2 phase margin                                 >= 45 deg     75.7 to 86.9 deg     every corner, -40/85 C   extracted network  CI, 5affec5
-Common-mode phase margin, both clock phases           >= 45 deg     52.6 to 64.3 deg     every corner, -40/85 C   extracted network  CI, 5affec5
-Bias start-up ratio                                   0.95 to 1.05  1.000                every corner             schematic          CI, 5affec5
-Input-referred noise, 1 kHz to 2 MHz (estimate)       <= 80 uV      68.4 uV              slow, 85 C               extracted network  CI, 5affec5
-Power-down current, vdd, vrefp and vrefn              <= 5 uA       3.60 uA              fast, 1.32 V, 85 C       extracted core     CI, 5affec5
-Calibration logic against the model, code for code    0 errors      0 of 581,290         one run                  logic testbench    CI, 5affec5
-Unknown outputs after reset                           0 bits        0                    one run                  logic testbench    CI, 5affec5
-Worst setup slack, 5 % derate                         >= 0 ns       0.31 ns              slow, 1.08 V, 125 C      routed logic       CI, 5affec5
-Worst hold slack, 5 % derate                          >= 0 ns       0.18 ns              fast, 1.32 V, -40 C      routed logic       CI, 5affec5
-Detailed-route violations                             0             0                    one run                  routed logic       CI, 5affec5
+SNDR, -3 dBFS tone at 750 kHz, 256 cycles             >= 60 dB      66.4 dB              typical                  extracted core     CI, 52e72f9
+SNDR after calibration, -3 dBFS tone                  >= 64 dB      65.0 to 70.2 dB      all, slow at -40/85 C    model              CI, 52e72f9
+SNDR after calibration, stretch (missed)              >= 67 dB      65.0 to 70.2 dB      all, slow at -40/85 C    model              CI, 52e72f9
+Unit error estimate, 1 % sigma injected (rms)         <= 0.1 %      0.015 to 0.057 %     all, slow at -40/85 C    model              CI, 52e72f9
+Active power, vdd x (I(vdd) + I(vrefp)), 1.2 V, 27 C  <= 4 mW       2.76 mW              typical                  extracted core     CI, 52e72f9
+Wake-up, 16-cycle mean within 0.5 LSB                 <= 1.5 us     0.47 to 0.49 us      every corner             extracted core     CI, 52e72f9
+Wake-up, stretch                                      <= 0.75 us    0.47 to 0.49 us      every corner             extracted core     CI, 52e72f9
+Mean code error, -0.5 of full scale                   +/-0.5 LSB    -0.08 to -0.02 LSB   every corner             extracted core     CI, 52e72f9
+Mean code error, 0                                    +/-0.5 LSB    0.00 LSB             every corner             extracted core     CI, 52e72f9
+Mean code error, +0.5 of full scale                   +/-0.5 LSB    -0.02 to 0.09 LSB    every corner             extracted core     CI, 52e72f9
+Mean code error, +0.5 of full scale, mismatch         +/-0.5 LSB    0.02, 0.02 LSB       typical, two samples     extracted core     CI, 52e72f9
+Model against transistors, three DC codes             +/-0.25 LSB   -0.063 to 0.047 LSB  every corner             model              CI, 52e72f9
+Op-amp 1 unity-gain frequency, in place               >= 150 MHz    170 to 290 MHz       every corner, -40/85 C   extracted network  CI, 52e72f9
+Op-amp 1 UGF, op-amp and network drawn                >= 150 MHz    164 to 267 MHz       every corner             extracted core     CI, 52e72f9
+Op-amp 1 phase margin                                 >= 45 deg     59.7 to 67.0 deg     every corner, -40/85 C   extracted network  CI, 52e72f9
+Op-amp 2 phase margin                                 >= 45 deg     75.7 to 86.9 deg     every corner, -40/85 C   extracted network  CI, 52e72f9
+Common-mode phase margin, both clock phases           >= 45 deg     52.6 to 64.3 deg     every corner, -40/85 C   extracted network  CI, 52e72f9
+Bias start-up ratio                                   0.95 to 1.05  1.000                every corner             schematic          CI, 52e72f9
+Input-referred noise, 1 kHz to 2 MHz (estimate)       <= 80 uV      68.4 uV              slow, 85 C               extracted network  CI, 52e72f9
+Power-down current, vdd, vrefp and vrefn              <= 5 uA       4.01 uA              fast, 1.32 V, 85 C       extracted core     CI, 52e72f9
+Calibration logic against the model, code for code    0 errors      0 of 581,290         one run                  logic testbench    CI, 52e72f9
+Unknown outputs after reset                           0 bits        0                    one run                  logic testbench    CI, 52e72f9
+Worst setup slack, 5 % derate                         >= 0 ns       0.37 ns              slow, 1.08 V, 125 C      routed logic       CI, 52e72f9
+Worst hold slack, 5 % derate                          >= 0 ns       0.09 ns              fast, 1.32 V, -40 C      routed logic       CI, 52e72f9
+Detailed-route violations                             0             0                    one run                  routed logic       CI, 52e72f9
 ====================================================  ============  ===================  =======================  =================  ===========
+
+The model rows run at every corner and again at ss, 1.08 V, 85 C with slow passives, the loop's worst corner, with three mismatch samples each. The corrected SNDR reads 68.9 to 69.5 dB at typical, 65.6 to 66.7 dB at slow, 65.0 to 65.8 dB at the slow corner's hot end and 69.7 to 70.2 dB at fast, and the estimate error is largest at the hot end (0.043 to 0.057 %). The power-down currents are averaged 1.0 to 2.0 us after pd rises, because the leakage still rises for about 0.75 us.
 
 The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient. The SNDR on transistors comes from a Hann-windowed spectrum of one 256-cycle record, which spreads over about 8 dB from record to record even for an ideal loop. The calibrated SNDR needs records far longer than a transistor run, so it is judged on the model.
 
@@ -164,7 +166,7 @@ Loop model
 
 The Python model in ``model/`` predicts the codes of the transistor modulator and is the reference that the calibration logic matches bit for bit. It integrates the loop's equations exactly over each clock period (a state-space system in physical units, with the DAC update at T/2 plus the measured delay), with both op-amps' DC gain, unity-gain frequency and second pole, op-amp 1's gain against its swing, the sixteen DAC1 units, the ELD DAC, the resonator, the fifteen comparator thresholds and the input noise as a seeded random input. It runs the calibration in the logic's fixed point.
 
-Every model run measures its own parameters with block testbenches through the corner and mismatch sample of that run (``model/params.py``, decks in ``model/decks/``). The extracted core gives the DAC1 units, its rails and op-amp 1's gain in place, op-amp 2 in its network gives its gain, its output common mode and a DAC2 unit, fifteen comparators on the ladder give the thresholds by successive approximation, the DAC driver gives the delay, and ``.noise`` of the extracted core gives the input noise. This takes about 60 CPU-s. Three known departures remain. The end thresholds sit about 25 mV inside the ladder's, where the thresholds testbench on the whole flash finds 5 to 13 mV. The ELD capacitors come from their geometry, not from the cell. The DAC2 units are taken as equal, and DAC2 and the ELD DAC move with DAC1's delay, although the driver moves them about 0.15 ns earlier.
+Every model run measures its own parameters with block testbenches through the corner and mismatch sample of that run (``model/params.py``, decks in ``model/decks/``). The extracted core gives the DAC1 units, its rails and op-amp 1's gain in place, op-amp 2 in its network gives its gain, its output common mode and a DAC2 unit, fifteen comparators on the ladder give the thresholds by successive approximation, the DAC driver gives the delay, and ``.noise`` of the extracted core gives the input noise. In the CI run of commit 52e72f9 this took 67 to 89 CPU-s a run. The threshold search spans +/-95 mV in eight steps and refuses a threshold at either end of it. Three known departures remain. The end thresholds sit about 25 mV inside the ladder's, where the thresholds testbench on the whole flash finds 5 to 13 mV. The ELD capacitors come from their geometry, not from the cell. The DAC2 units are taken as equal, and DAC2 and the ELD DAC move with DAC1's delay, although the driver moves them about 0.15 ns earlier.
 
 The ``model`` testbench calibrates two rotations at L = 2^19 and N = 2^13 with 1 % sigma unit errors (their seed follows the mismatch sample), then records 2^20 cycles of y (128 holds of the test bit) for the SNDR of a -3 dBFS tone near 0.5 MHz. The product runs L = 2^20. The estimate against L was taken by ``make model-length`` on 2026-12-21 at nominal parameters, three unit seeds each, before the factor part of y was low-passed:
 
@@ -194,19 +196,19 @@ LSB                                          66.7 mV                       full 
 Mean code                                    7.5 + 15 vd / 1.0 V           differential input vd
 Test unit                                    half an LSB                   tst
 Input resistance                             9.88 kohm a side              typical
-Input current in power-down, at most 15 uA    12.1 uA                       fast, +0.5 of full scale
+Input current in power-down, at most 15 uA    11.1 uA                       fast, +0.5 of full scale
 First-integrator HD3 at the -3 dBFS swing    -81.0 to -76.4 dBc            every corner, -40/85 C
 First-integrator saturation margin           53.6 to 144.8 mV              every corner, -40/85 C
 Op-amp 2 unity-gain frequency, in place      180 to 309 MHz                every corner, -40/85 C
 Op-amp output common mode                    -7.9 to 3.7 mV                every corner, -40/85 C
 Flash threshold error, behind op-amp 2       5.4 to 13.4 mV                every corner
 Falling clk to the latest DAC bit            0.52 to 1.26 ns               every corner
-DAC1 rail spread, mean of each pulse (rms)   0.08 to 0.16 mV               every corner, every run
-y1 swing from vcm                            0.013 to 0.19 V               every corner, every run
-y2 room to either rail                       0.28 to 0.52 V                every corner, every run
+DAC1 rail spread, mean of each pulse (rms)   0.02 to 0.17 mV               every corner, every run
+y1 swing from vcm                            0.004 to 0.19 V               every corner, every run
+y2 room to either rail                       0.26 to 0.53 V                every corner, every run
 ===========================================  ============================  =====================================
 
-These are the project's own rows of the same CI run, from the extracted core or network except for the flash threshold and the DAC delay, which are schematics.
+These are the project's own rows of the same CI run, from the extracted core or network except for the flash threshold and the DAC delay, which are schematics. Outside CI, ``make offsets`` on 2026-12-22 read a comparator offset of 6.7 mV rms at typical and 7.2 mV at ss, 1.08 V, 85 C, as the spread of the fifteen thresholds about a straight line over thirty mismatch samples. The end comparators spread most, up to 8.7 mV sigma at typical.
 
 Plots
 -----
@@ -214,12 +216,12 @@ Plots
 .. image:: plots/tone_spectrum.png
    :alt: spectrum of the -3 dBFS tone record at the typical corner
 
-The spectrum of the transistor tone record is drawn by ``benches/plot_tone.py`` from the CI run of commit d80aeb8.
+The spectrum of the transistor tone record is drawn by ``benches/plot_tone.py`` from the CI run of commit 52e72f9.
 
 .. image:: plots/wake.png
    :alt: running mean of the code after the release of power-down
 
-The running mean after the power-down release at +0.5 of full scale is drawn by ``doc/plots/make_wake.py`` from the wake runs of the CI run of commit f53448e, one a corner.
+The running mean after the power-down release at +0.5 of full scale is drawn by ``doc/plots/make_wake.py`` from the wake runs of the CI run of commit 52e72f9, one a corner.
 
 .. image:: plots/dc_transfer.png
    :alt: mean code against a DC input on transistors
@@ -232,7 +234,7 @@ The DC means on transistors at -0.5, 0 and +0.5 of full scale are drawn by ``doc
 .. image:: plots/calibration_factors.png
    :alt: factors of the fifteen units over the calibration windows
 
-The model's spectra and factors are drawn by ``python3 doc/plots/make_calibration.py both --len-log2 19 --seed 0``, which runs the loop model at its nominal parameters with 1 % sigma unit errors (seed 0) and a -3 dBFS tone near 0.5 MHz, with hold_log2 = 13. On commit 94e7422, with the calibration disabled (cal_en low), y gave an SNDR of 54.2 dB, and after two rotations 66.6 dB with the factors within 0.032 % rms of the true unit errors. These runs illustrate the calibration and are not the specification's rows, which take the block parameters of each corner.
+The model's spectra and factors are drawn by ``python3 doc/plots/make_calibration.py both --len-log2 19 --seed 0``, which runs the loop model at its nominal parameters with 1 % sigma unit errors (seed 0) and a -3 dBFS tone near 0.5 MHz, with hold_log2 = 13. On commit 52e72f9, with the calibration disabled (cal_en low), y gave an SNDR of 54.2 dB, and after two rotations 67.8 dB with the factors within 0.032 % rms of the true unit errors. These runs illustrate the calibration and are not the specification's rows, which take the block parameters of each corner.
 
 Crossed corners
 ---------------
@@ -270,7 +272,7 @@ The core is drawn by ``layout/core.tcl`` (``make layout``) as one block of 232 x
 .. image:: plots/core_layout.png
    :alt: layout of the core
 
-hemdsm_cal is placed and routed by ``bash flow/run.sh`` (``make flow``) in the stock OpenROAD flow on sg13g2_stdcell, repaired at the slow and the fast corner and then timed one corner at a time from the extracted parasitics. On commit 035e836 it has 7,488 cells with 111,861 um2 of cell area in a core of 420 x 420 um on a die of 460 x 460 um, and the run took 12.3 minutes of wall time and 22 CPU-minutes on two threads.
+hemdsm_cal is placed and routed by ``bash flow/run.sh`` (``make flow``) in the stock OpenROAD flow on sg13g2_stdcell, repaired at the slow and the fast corner and then timed one corner at a time from the extracted parasitics. In the CI run of commit 52e72f9 it has 7,200 cells with 109,397 um2 of cell area in a core of 420 x 420 um on a die of 460 x 460 um, and the flow took 18.2 minutes of wall time and 31 CPU-minutes on two threads.
 
 Loop coefficients
 -----------------

@@ -16,16 +16,16 @@ vinp/vinn --Rin--+--[int1: opamp, C1]--R2--+--[int2: opamp, C2]--y2--[flash: 15 
 
 ## Results
 
-The figures below come from the CI run: `.ci/run` in a clean clone of commit 5affec5 on 2026-12-21 with an empty HOME, which ran `signoff run` on `signoff/hemdsm.toml` and `signoff/core.toml` on 8 cores. It took 40 minutes of wall time and ended SIGNOFF OPEN for hemdsm and SIGNOFF PASS for the core, exit 0. The first integrator and DAC1 (the core) are simulated from their extracted layout wherever they appear; every other block, op-amp 2's own cell among them, is a schematic with estimated wire loads. The model rows run the Python loop model with parameters that block testbenches measure at the same corner and mismatch sample, the core among them from its extraction; the logic rows run the RTL in Icarus and the stock OpenROAD flow. Every row that is missed or has no figure stands in `signoff/pending`, with its reason.
+The figures below come from the CI run: `.ci/run` in a clean clone of commit 52e72f9 on 2026-12-22 with an empty HOME, which ran `signoff run` on `signoff/hemdsm.toml` and `signoff/core.toml` on 8 cores. It took 64 minutes of wall time and ended SIGNOFF OPEN for hemdsm and SIGNOFF PASS for the core, exit 0. The first integrator and DAC1 (the core) are simulated from their extracted layout wherever they appear; every other block, op-amp 2's own cell among them, is a schematic with estimated wire loads. The model rows run the Python loop model with parameters that block testbenches measure at the same corner and mismatch sample, the core among them from its extraction; the logic rows run the RTL in Icarus and the stock OpenROAD flow. Every row that is missed or has no figure stands in `signoff/pending`, with its reason.
 
 | Row | Limit | Result | Corners | Source | Status |
 |---|---|---|---|---|---|
-| tone_typical, SNDR of a -3 dBFS tone, 256 cycles | >= 60 dB | 63.7 dB | typical | extracted core | met |
-| active_power | <= 4 mW | 2.73 mW | typical | extracted core | met |
+| tone_typical, SNDR of a -3 dBFS tone, 256 cycles | >= 60 dB | 66.4 dB | typical | extracted core | met |
+| active_power | <= 4 mW | 2.76 mW | typical | extracted core | met |
 | wake_time | <= 1.5 us | 0.47 to 0.49 us | all three | extracted core | met |
 | wake_time_stretch (gates nothing) | <= 0.75 us | 0.47 to 0.49 us | all three | extracted core | met |
 | dc_m05, -0.5 of full scale | +/-0.5 LSB | -0.08 to -0.02 LSB | all three | extracted core | met |
-| dc_zero | +/-0.5 LSB | 0.00 to 0.02 LSB | all three | extracted core | met |
+| dc_zero | +/-0.5 LSB | 0.00 LSB | all three | extracted core | met |
 | dc_p05, +0.5 of full scale | +/-0.5 LSB | -0.02 to 0.09 LSB | all three | extracted core | met |
 | dc_p05_mismatch, two samples | +/-0.5 LSB | 0.02, 0.02 LSB | typical | extracted core | met |
 | ugf_opamp1, schematic op-amp, extracted network | >= 150 MHz | 170 to 290 MHz | all, at -40 and 85 C | extracted network | met |
@@ -35,17 +35,20 @@ The figures below come from the CI run: `.ci/run` in a clean clone of commit 5af
 | pm_cmfb, both op-amps, both clock phases | >= 45 deg | 52.6 to 64.3 deg | all, at -40 and 85 C | extracted network | met |
 | startup_bias | 0.95 to 1.05 | 1.000 | all three | schematic | met |
 | noise_input, .noise estimate | <= 80 uV | 68.4 uV | slow at 85 C | extracted network | met |
-| pd_current, pin magnitudes, clk and tst running | <= 5 uA | 3.60 uA | fast | extracted core | met |
-| agree_m05, model minus transistor mean code | +/-0.25 LSB | 0.031 to 0.047 LSB | all three | model, extracted core | met |
-| agree_zero | +/-0.25 LSB | -0.016 to 0 LSB | all three | model, extracted core | met |
-| agree_p05 | +/-0.25 LSB | -0.063 to 0 LSB | all three | model, extracted core | met |
-| sndr_model, -3 dBFS tone after calibration | >= 64 dB | 64.8 to 68.8 dB | all three, three samples | model | met |
-| sndr_model_stretch (gates nothing) | >= 67 dB | same | all three, three samples | model | missed at slow (64.8 to 65.2 dB) |
-| estimate_model, 1 % sigma units | <= 0.1 % | 0.018 to 0.049 % | all three, three samples | model | met |
+| pd_current, pin magnitudes, clk and tst running, 1.0 to 2.0 us after pd rises | <= 5 uA | 4.01 uA | fast | extracted core | met |
+| agree_m05, model minus transistor mean code | +/-0.25 LSB | 0.016 to 0.047 LSB | all three | model, extracted core | met |
+| agree_zero | +/-0.25 LSB | 0 LSB | all three | model, extracted core | met |
+| agree_p05 | +/-0.25 LSB | -0.063 to -0.016 LSB | all three | model, extracted core | met |
+| sndr_model, -3 dBFS tone after calibration | >= 64 dB | 65.6 to 70.2 dB | all three, three samples | model | met |
+| sndr_model_stretch (gates nothing) | >= 67 dB | same | all three, three samples | model | missed at slow (65.6 to 66.7 dB) |
+| sndr_model_hot, at ss, 1.08 V, 85 C, slow passives | >= 64 dB | 65.0 to 65.8 dB | slow at 85 C, three samples | model | met |
+| sndr_model_stretch_hot (gates nothing) | >= 67 dB | same | slow at 85 C, three samples | model | missed |
+| estimate_model, 1 % sigma units | <= 0.1 % | 0.015 to 0.037 % | all three, three samples | model | met |
+| estimate_model_hot | <= 0.1 % | 0.043 to 0.057 % | slow at 85 C, three samples | model | met |
 | cal_bench, logic against the model | 0 | 0 of 581,290 outputs | one run | RTL in Icarus | met |
 | cal_reset, unknown outputs after reset | 0 | 0 | one run | RTL in Icarus | met |
-| flow_setup, slow, 1.08 V, 125 C, 5 % derate | >= 0 ns | 0.313 ns | one run | routed logic | met |
-| flow_hold, fast, 1.32 V, -40 C, 5 % derate | >= 0 ns | 0.178 ns | one run | routed logic | met |
+| flow_setup, slow, 1.08 V, 125 C, 5 % derate | >= 0 ns | 0.372 ns | one run | routed logic | met |
+| flow_hold, fast, 1.32 V, -40 C, 5 % derate | >= 0 ns | 0.090 ns | one run | routed logic | met |
 | flow_routed, violations after detailed routing | 0 | 0 | one run | routed logic | met |
 
 The project's own rows in the same run. "Extracted network" means op-amp 1's network (Rin, C1, Rg, DAC1) from the core's extraction, with the op-amps from their schematics.
@@ -57,26 +60,26 @@ The project's own rows in the same run. "Extracted network" means op-amp 1's net
 | ugf_opamp2, comparators in both phases | >= 150 MHz | 180 to 309 MHz | all, at -40 and 85 C | extracted network | met |
 | cm_output, both op-amps | +/-15 mV | -7.9 to 3.7 mV | all, at -40 and 85 C | extracted network | met |
 | flash_threshold_error, behind op-amp 2 | <= 16.7 mV | 5.4 to 13.4 mV | all three | schematic | met |
-| swing_y1_*, y1 from vcm in every modulator run | <= 0.28 V | 0.013 to 0.19 V | all three | extracted core | met |
-| headroom_y2_*, y2 to either rail | >= 0.15 V | 0.28 to 0.52 V | all three | extracted core | met |
+| swing_y1_*, y1 from vcm in every modulator run | <= 0.28 V | 0.004 to 0.19 V | all three | extracted core | met |
+| headroom_y2_*, y2 to either rail | >= 0.15 V | 0.26 to 0.53 V | all three | extracted core | met |
 | tst_toggles_*, missed test-unit toggles | 0 | 0 | all three | extracted core | met |
-| code_rms_*, over the DC window | <= 1 LSB | 0.47 to 0.82 LSB | all three | extracted core | met |
-| ripple_*, DAC1 rail spread from pulse to pulse | <= 0.25 mV | 0.08 to 0.16 mV | all three | extracted core | met |
-| timepoints_*, accepted timepoints a cycle | <= 150 | 112 to 133 | all three | extracted core | met |
-| pd_input_current, vinp in power-down at +0.5 of full scale | <= 15 uA | 12.1 uA | fast | extracted core | met |
+| code_rms_*, over the DC window | <= 1 LSB | 0.47 to 0.74 LSB | all three | extracted core | met |
+| ripple_*, DAC1 rail spread from pulse to pulse | <= 0.25 mV | 0.02 to 0.17 mV | all three | extracted core | met |
+| timepoints_*, accepted timepoints a cycle | <= 150 | 115 to 136 | all three | extracted core | met |
+| pd_input_current, vinp in power-down at +0.5 of full scale, same window | <= 15 uA | 11.1 uA | fast | extracted core | met |
 | mux_rotation, wrong unit bits | 0 | 0 of 2,048 checks | all three | schematic | met |
 | dac_delay, falling clk to the latest DAC bit | <= 1.5 ns | 0.52 to 1.26 ns | all three | schematic | met |
 | wake_release_int2 / int1 | 16 / 17 edges | 16 / 17 | all three | schematic | met |
-| model_cpu, one model run | <= 300 s | 126 to 138 s | all three, three samples | model | met |
-| est_noise, random input at -12 dBFS | <= 0.1 % | 0.025 % | typical | model | met |
-| est_tone10k, 10 kHz tone | <= 0.1 % | 0.017 % | typical | model | met |
-| est_edge, 1.99 MHz tone | <= 0.1 % | 0.063 % | typical | model | met |
-| est_idle, no input | <= 0.1 % | 0.093 % | typical | model | met |
-| est_pd_window, power-down in a window | <= 0.1 % | 0.025 % | typical | model | met |
-| est_pd_chop, power-down in a chop period | <= 0.1 % | 0.023 % | typical | model | met |
-| est_drift, RC drifting 1 % over the run | <= 0.1 % | 0.027 % | typical | model | met |
-| model_cases_cpu, the seven cases | <= 900 s | 514 s | typical | model | met |
-| loop_sqnr, no calibration, test bit toggling | >= 64 dB | 67.4 to 70.3 dB | all three | model | met |
+| model_cpu, one model run | <= 300 s | 202 to 221 s | all three, three samples | model | met |
+| est_noise, random input at -12 dBFS | <= 0.1 % | 0.031 % | typical | model | met |
+| est_tone10k, 10 kHz tone | <= 0.1 % | 0.018 % | typical | model | met |
+| est_edge, 1.99 MHz tone | <= 0.1 % | 0.061 % | typical | model | met |
+| est_idle, no input | <= 0.1 % | 0.079 % | typical | model | met |
+| est_pd_window, power-down in a window | <= 0.1 % | 0.020 % | typical | model | met |
+| est_pd_chop, power-down in a chop period | <= 0.1 % | 0.019 % | typical | model | met |
+| est_drift, RC drifting 1 % over the run | <= 0.1 % | 0.024 % | typical | model | met |
+| model_cases_cpu, the seven cases | <= 900 s | 842 s | typical | model | met |
+| loop_sqnr, no calibration, test bit toggling | >= 64 dB | 67.2 to 70.5 dB | all three | model | met |
 | loop_rc_sweep, least SQNR over RC scales 0.8 to 1.35 | >= 60 dB | 66.7 to 67.0 dB | all three | model | met |
 | cal_checked, outputs compared | 581,290 | 581,290 | one run | RTL in Icarus | met |
 
@@ -86,11 +89,13 @@ The core is 232 x 524 um with no DRC error and an LVS match. Its crossed-corner 
 
 ### CPU time
 
-The whole CI run above took 245 CPU-minutes (`/usr/bin/time` around `.ci/run`) and 40 minutes of wall time on 8 cores. That meets the 45 minutes on 8 cores and misses the budget of 200 CPU-minutes, so on a 2-core machine CI would need about 123 minutes even if both cores were kept busy the whole time, over the 120-minute limit. The miss is listed in `signoff/pending`.
+The whole CI run above took 388 CPU-minutes (`/usr/bin/time` around `.ci/run`) and 64 minutes of wall time on 8 cores. That misses both the budget of 200 CPU-minutes and the 45 minutes on 8 cores, so on a 2-core machine CI would need more than three hours. The miss is listed in `signoff/pending`.
 
-The fifteen modulator runs with a cost line take 141 of those CPU-minutes. Every modulator deck records ngspice's own CPU time after its analysis (ngspice's analysis times are wall-clock times); in this run they took 4.3 to 5.0 CPU-s a cycle, the tone 1,541 CPU-s for 307 cycles. About 89 % of the analysis goes into loading the devices, most of it into the PSP model of the modulator's 965 transistors (ngspice's own counters and a perf profile of a copy of the dc_0 deck). The decks run at a reltol of 3e-4 with KLU and gear integration; the DC, wake-up and power-down decks take trtol 10, and the tone decks keep the default of 7, because trtol 10 cost their SNDR about 4 dB. A reltol of 1e-3 would take about 0.74 of the iterations but stopped with "timestep too small" at every corner. The DC means take their 32 cycles of settling from the power-down release, so the DC decks run 98 cycles instead of 115. The same modulator runs cost 188 CPU-minutes in the CI run of commit f53448e, when the whole run took 238, and 326 in that of d80aeb8.
+Most of the rise over the CI run of commit 5affec5 (245 CPU-minutes, 40 minutes) is the machine. The same Python loop took 3.6 to 4.3 CPU-us a cycle in this run against 2.2 there, and the dc_p05 deck of commit e988de7, run on this machine beside the current one, took 6.42 CPU-s a cycle against 4.3 to 5.0 there. The current deck took 6.59 CPU-s a cycle with 2.6 % more timepoints, which the larger comparator latch pairs add. The three model runs at the slow corner's hot end are new in this run.
 
-The model runs take about 2.2 CPU-us a clock cycle for the loop and the calibration together, and about 60 CPU-s of block testbenches each; a `model` run took 126 to 138 CPU-s. The agreement of each DC run adds about 60 CPU-s to its post. The OpenROAD flow of the calibration logic took 1,094 CPU-s (18 CPU-minutes) and 640 s of wall time on two threads.
+The fifteen modulator runs with a cost line take 210 of those CPU-minutes, at 6.5 to 7.6 CPU-s a cycle, the tone 2,328 CPU-s for 307 cycles. Every modulator deck records ngspice's own CPU time after its analysis (ngspice's analysis times are wall-clock times). About 89 % of the analysis goes into loading the devices, most of it into the PSP model of the modulator's 965 transistors (ngspice's own counters and a perf profile of a copy of the dc_0 deck). The decks run at a reltol of 3e-4 with KLU and gear integration; the DC, wake-up and power-down decks take trtol 10, and the tone decks keep the default of 7, because trtol 10 cost their SNDR about 4 dB. A reltol of 1e-3 would take about 0.74 of the iterations but stopped with "timestep too small" at every corner. The DC means take their 32 cycles of settling from the power-down release, so the DC decks run 98 cycles instead of 115.
+
+A `model` run took 202 to 221 CPU-s, of which the loop and the calibration took 119 to 143 CPU-s and the block testbenches 67 to 89 CPU-s. In the CI run of commit 5affec5 the agreement of each DC run added about 60 CPU-s to its post. The OpenROAD flow of the calibration logic took 1,847 CPU-s (31 CPU-minutes) and 1,095 s of wall time on two threads.
 
 ## Using it
 
@@ -103,7 +108,7 @@ bash .ci/run        # installs the Python packages, then runs `make test`
 make tone           # transistor tone run at typical, spectrum in doc/plots/tone_spectrum.png
 ```
 
-`make test` is the test command. It netlists every cell from its xschem source, draws and extracts the core (`make layout`), runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `make crossed` runs the block testbenches at the crossed corners of the datasheet, and `make flash` the long flash sweep. `make cal` runs the logic testbench and the reset test in Icarus, `make cal-cases` makes its case files again from the loop model, `make flow` takes hemdsm_cal through the OpenROAD flow (about 12 minutes), `make rc-sweep` runs the loop model over RC scales of 0.8 to 1.35, and `make model-length` the estimate against the correlation length (about 16 CPU-minutes).
+`make test` is the test command. It netlists every cell from its xschem source, draws and extracts the core (`make layout`), runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `make crossed` runs the block testbenches at the crossed corners of the datasheet, and `make flash` the long flash sweep. `make cal` runs the logic testbench and the reset test in Icarus, `make cal-cases` makes its case files again from the loop model, `make flow` takes hemdsm_cal through the OpenROAD flow (about 18 minutes), `make rc-sweep` runs the loop model over RC scales of 0.8 to 1.35, `make model-length` the estimate against the correlation length (about 16 CPU-minutes), and `make offsets` the comparator offsets over thirty mismatch samples (about 40 CPU-minutes).
 
 ## Layout of the repository
 
