@@ -11,6 +11,9 @@ UNITS1 = 16
 UNITS2 = 15
 TEST_UNIT = 15
 
+# design thresholds of the flash, in fractions of the reference, one LSB = 1/15 apart
+NOMINAL_THRESHOLDS = (np.arange(15) - 7) / 15.0
+
 # reset flags, one a cycle
 RESET_INT1 = 1
 RESET_INT2 = 2
@@ -55,7 +58,7 @@ class Params:
             celd=np.full(UNITS2, 113e-15),
             amp1_dc_gain=10 ** (50 / 20), amp1_ugf=200e6, amp1_pole2=600e6,
             amp2_dc_gain=10 ** (50 / 20), amp2_ugf=200e6, amp2_pole2=600e6,
-            thresholds=(np.arange(15) - 7) / 15.0,
+            thresholds=NOMINAL_THRESHOLDS.copy(),
             noise=48e-9,
         )
 

@@ -5,12 +5,10 @@ import sys
 import numpy as np
 
 from model import params
+from model.bench import report
+from model.loop import NOMINAL_THRESHOLDS
 
 Y2_COMMON_MODE = 0.6
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def spread(thresholds):
@@ -19,7 +17,7 @@ def spread(thresholds):
     thresholds = np.asarray(thresholds, float)
     if thresholds.shape != (15,) or not np.all(np.isfinite(thresholds)):
         raise ValueError("fifteen finite thresholds needed")
-    nominal = (np.arange(15) - 7) / 15.0
+    nominal = NOMINAL_THRESHOLDS
     error = thresholds - nominal
     return error - np.polyval(np.polyfit(nominal, error, 1), nominal)
 

@@ -7,6 +7,8 @@ import subprocess
 
 import numpy as np
 
+from model.loop import NOMINAL_THRESHOLDS
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
 
@@ -245,7 +247,7 @@ def thresholds(folder, header, netlist, y2cm):
             raise ParameterError(f"flash{index}: comparator {middle[0]} output at {levels[middle[0]]:.2f} of the supply")
         return levels > 0.5
 
-    return search(decide, [(j - 7) / 15.0 for j in range(15)])
+    return search(decide, NOMINAL_THRESHOLDS)
 
 
 def delays(folder, header, netlist):
