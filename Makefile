@@ -6,9 +6,16 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS))
 
-.PHONY: all netlists test tone flash crossed clean
+.PHONY: all netlists kernel test tone flash crossed clean
 
-all: netlists
+all: netlists kernel
+
+# the loop model's cycle loop in C; no fused multiply-add, so it gives the Python loop's doubles
+kernel: build/model/loop_kernel.so
+
+build/model/loop_kernel.so: model/loop_kernel.c
+	@mkdir -p build/model
+	gcc -O2 -fPIC -shared -ffp-contract=off -o $@ $<
 
 # netlist each leaf cell as a subcircuit
 netlists: $(NETLISTS)
@@ -27,7 +34,7 @@ clean:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # unit tests, every sign-off configuration, then the open items
-test: netlists layout
+test: netlists kernel layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

@@ -155,6 +155,9 @@ A reltol of 1e-3 stops at every corner again
 Tone SNDR 4 dB lower at trtol 10
    The same round read 62.4 dB in the tone run against 65.7 dB in CI, and a second pair of runs on the same commit with op-amp 2's new cell read 62.5 dB at trtol 10 and 66.7 dB at the default of 7. The DC means of that round matched the earlier CI run within 0.02 LSB, so the larger truncation allowance acts as in-band error that a mean averages out and a spectrum does not. The tone decks keep the default trtol; the DC, wake-up and power-down decks take trtol 10.
 
+Power-down current read before it settled
+   The pd bench read 3.60 uA at fast from a window 0.2 to 1.2 us after pd rose, while the supply current was still rising for about 0.75 us as the leakage of the stopped nodes settled. The deck now runs 2.4 us, its 64-cycle window starts 1.015 us after pd, and benches/codes.py refuses a window that starts less than 1 us after pd; it reads 4.01 uA.
+
 Layout
 ------
 
@@ -226,6 +229,12 @@ Last factor of the second rotation never written
 
 Power-down cases placed late
    The two pd synchroniser flops reset high, so the estimator starts 98 cycles after reset. The cases count that offset in.
+
+Block model and pin reference disagreed on y after the test bit entered the filter
+   Once the test bit went through the factor part's low pass, the block model and the pin reference differed in y from the first active cycle. The reset stage drives tst low, so the pin reference's filter takes a test bit of -1 (-2^14 at the filter's scale) on the clock before the first active cycle and sits at -2^13, while the block model's filter started from zero. The block model's filter now starts at -2^13, and the logic bench compares every output again.
+
+Model estimate cases at 1,047 CPU-s in CI
+   The seven estimate cases took 842 to 877 CPU-s on the development machine and 1,047 CPU-s in a CI run, against their 900. The cycle loop ran in Python at 3.6 to 4.3 CPU-us a cycle. It now runs in C (model/loop_kernel.c, built by make without fused multiply-add), which gives the Python loop's doubles: tests/test_loop_kernel.py holds the two to the same codes, trace and state, with resets and op-amp 1's gain against swing. The cases took 292 CPU-s with their block decks at typical.
 
 Calibration logic
 -----------------

@@ -1,7 +1,10 @@
 """Continuous-time loop"""
 
+import ctypes
 import dataclasses
+import functools
 import math
+import pathlib
 from bisect import bisect_right
 
 import numpy as np
@@ -17,6 +20,31 @@ NOMINAL_THRESHOLDS = (np.arange(15) - 7) / 15.0
 # reset flags, one a cycle
 RESET_INT1 = 1
 RESET_INT2 = 2
+
+# the cycle loop, compiled from model/loop_kernel.c by make
+KERNEL = pathlib.Path(__file__).resolve().parent.parent / "build" / "model" / "loop_kernel.so"
+
+
+@functools.lru_cache(maxsize=None)
+def kernel():
+    if not KERNEL.is_file():
+        raise FileNotFoundError(f"{KERNEL} is missing: run make kernel")
+    library = ctypes.CDLL(str(KERNEL))
+    double = ctypes.POINTER(ctypes.c_double)
+    library.loop_cycles.restype = ctypes.c_int
+    library.loop_cycles.argtypes = [
+        ctypes.c_long, double, double, double, double, double, double,
+        ctypes.POINTER(ctypes.c_int), ctypes.POINTER(ctypes.c_int), ctypes.c_int,
+        ctypes.c_double, ctypes.c_double, double, ctypes.c_long, double,
+        ctypes.POINTER(ctypes.c_long), ctypes.POINTER(ctypes.c_byte), double]
+    return library
+
+
+def _pointer(array):
+    # a C double pointer into a contiguous float64 array
+    if array.dtype != np.float64 or not array.flags["C_CONTIGUOUS"]:
+        raise TypeError("the kernel takes contiguous float64 arrays")
+    return array.ctypes.data_as(ctypes.POINTER(ctypes.c_double))
 
 
 @dataclasses.dataclass
@@ -130,6 +158,7 @@ class Loop:
         if ru1.shape != (UNITS1,) or ru2.shape != (UNITS2,) or celd.shape != (UNITS2,):
             raise ValueError("DAC arrays must hold 16, 15 and 15 units")
         self.thresholds = [float(value) for value in thresholds]
+        self._threshold_array = np.array(self.thresholds, dtype=float)
 
         # continuous-time matrices
         g1 = 1 / params.rin + np.sum(1 / ru1) + 1 / params.rg
@@ -204,6 +233,7 @@ class Loop:
                     new.append(tuple(float(v) for v in self.columns["dac1_new"] * dac1
                                      + self.columns["dac2_new"] * dac2[code] + self.columns["eld"] * eld[code]))
         self.table_old, self.table_new = old, new
+        self._tables = (np.array(old, dtype=float), np.array(new, dtype=float))
 
         # op-amp 1 gain against swing
         self.offset_grid = None
@@ -229,10 +259,11 @@ class Loop:
     def table_index(sel, test, code):
         return (sel * 2 + (test > 0)) * 16 + code
 
-    def run(self, vin, tst, sel, reset=None, trace=None):
+    def run(self, vin, tst, sel, reset=None, trace=None, reference=False):
         # vin[n] is the differential input at the end of cycle n, reached by a ramp from the sample
         # before; tst (+1/-1) and sel go with the code decided at the start of cycle n. A list given
-        # as trace receives (y1, y2) at every sample.
+        # as trace receives (y1, y2) at every sample. The cycles run in the compiled kernel, or in
+        # the Python loop that states them (reference=True), which gives the same doubles.
         vin = np.asarray(vin, float)
         count = len(vin)
         tst = np.asarray(tst)
@@ -255,10 +286,49 @@ class Loop:
         start = np.concatenate([[self.previous_input], vin[:-1]])
         held = start + self.noise_rms * self.rng.standard_normal(count)
         terms = np.outer(held, self.input_start) + np.outer(vin - start, self.input_slope)
-        columns = [terms[:, column].tolist() for column in range(6)]
-        bases = ((sel.astype(int) * 2 + (tst > 0)) * 16).tolist()
+        bases = (sel.astype(int) * 2 + (tst > 0)) * 16
         self.previous_input = float(vin[-1]) if count else self.previous_input
+        if reference:
+            return self._cycles_reference(terms, bases, flags, trace)
 
+        terms = np.ascontiguousarray(terms)
+        bases = np.asarray(bases, dtype=np.intc)
+        flags = np.asarray(flags, dtype=np.intc)
+        codes = np.zeros(count, dtype=np.int8)
+        state = np.array(self.state, dtype=float)
+        previous = ctypes.c_long(self.table_index(TEST_UNIT, 1, 8) if self.previous_index is None
+                                 else self.previous_index)
+        samples = np.zeros((count, 2)) if trace is not None else None
+        if self.offset_grid is not None:
+            grid_start, grid_rate, offsets = self.offset_grid
+            correct = 1
+        else:
+            grid_start, grid_rate, offsets, correct = 0.0, 0.0, [0.0], 0
+        offsets = np.asarray(offsets, dtype=float)
+        failed = kernel().loop_cycles(
+            count, _pointer(self.matrix), _pointer(self.offset_gain),
+            _pointer(self._threshold_array),
+            _pointer(self._tables[0]), _pointer(self._tables[1]), _pointer(terms),
+            bases.ctypes.data_as(ctypes.POINTER(ctypes.c_int)),
+            flags.ctypes.data_as(ctypes.POINTER(ctypes.c_int)),
+            correct, ctypes.c_double(grid_start), ctypes.c_double(grid_rate),
+            _pointer(offsets), len(offsets) - 1, _pointer(state), ctypes.byref(previous),
+            codes.ctypes.data_as(ctypes.POINTER(ctypes.c_byte)),
+            _pointer(samples) if samples is not None else None)
+        if failed:
+            raise FloatingPointError("op-amp 1's swing is not a number: the loop diverged")
+        if trace is not None:
+            trace.extend(map(tuple, samples.tolist()))
+        self.state = state.tolist()
+        self.previous_index = previous.value
+        return codes
+
+    def _cycles_reference(self, terms, bases, flags, trace=None):
+        # The cycle loop as the equations read, one cycle at a time; model/loop_kernel.c does the
+        # same, and tests/test_loop_kernel.py holds the two to the same codes and state.
+        columns = [terms[:, column].tolist() for column in range(6)]
+        bases = bases.tolist()
+        flags = list(flags)
         # unrolled cycle
         (p00, p01, p02, p03, p04, p05), (p10, p11, p12, p13, p14, p15), \
             (p20, p21, p22, p23, p24, p25), (p30, p31, p32, p33, p34, p35), \

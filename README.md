@@ -99,7 +99,7 @@ A `model` run took 202 to 221 CPU-s, of which the loop and the calibration took 
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy and scipy, and `signoff`, the project's sign-off tool. `signoff run` judges every row of the specification at its corners and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of what is not met yet.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy and scipy, a C compiler (gcc, for the loop model's cycle loop), and `signoff`, the project's sign-off tool. `signoff run` judges every row of the specification at its corners and ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of what is not met yet.
 
 Two commands do all the set-up on a fresh machine and run the work:
 
