@@ -16,7 +16,7 @@ vinp/vinn --Rin--+--[int1: opamp, C1]--R2--+--[int2: opamp, C2]--y2--[flash: 15 
 
 ## Results
 
-The figures below come from the CI run: `.ci/run` in a clean clone of commit 52e72f9 on 2026-12-22 with an empty HOME, which ran `signoff run` on `signoff/hemdsm.toml` and `signoff/core.toml` on 8 cores. It took 64 minutes of wall time and ended SIGNOFF OPEN for hemdsm and SIGNOFF PASS for the core, exit 0. The first integrator and DAC1 (the core) are simulated from their extracted layout wherever they appear; every other block, op-amp 2's own cell among them, is a schematic with estimated wire loads. The model rows run the Python loop model with parameters that block testbenches measure at the same corner and mismatch sample, the core among them from its extraction; the logic rows run the RTL in Icarus and the stock OpenROAD flow. Every row that is missed or has no figure stands in `signoff/pending`, with its reason.
+The figures below come from the CI run: `.ci/run` in a clean clone of commit 52e72f9 on 2026-12-22 with an empty HOME, which ran `signoff run` on `signoff/hemdsm.toml` and `signoff/core.toml` on 8 cores. It took 64 minutes of wall time and ended SIGNOFF OPEN for hemdsm and SIGNOFF PASS for the core, exit 0. The first integrator and DAC1 (the core) are simulated from their extracted layout wherever they appear; every other block, op-amp 2's own cell among them, is a schematic with estimated wire loads. The model rows run the Python loop model with parameters that block testbenches measure at the same corner and mismatch sample, the core among them from its extraction; the logic rows run the RTL in Icarus and the stock OpenROAD flow. Every row that is missed or has no figure stands in `signoff/pending`, with its reason. The model_cpu and model_cases_cpu figures come from the clean-clone `.ci/run` of commit ff5d822 on 2026-12-22 (exit 0, the same verdicts), in which every other figure came out the same.
 
 | Row | Limit | Result | Corners | Source | Status |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The project's own rows in the same run. "Extracted network" means op-amp 1's net
 | mux_rotation, wrong unit bits | 0 | 0 of 2,048 checks | all three | schematic | met |
 | dac_delay, falling clk to the latest DAC bit | <= 1.5 ns | 0.52 to 1.26 ns | all three | schematic | met |
 | wake_release_int2 / int1 | 16 / 17 edges | 16 / 17 | all three | schematic | met |
-| model_cpu, one model run | <= 300 s | 202 to 221 s | all three, three samples | model | met |
+| model_cpu, one model run | <= 300 s | 85 to 134 s | all three, three samples | model | met |
 | est_noise, random input at -12 dBFS | <= 0.1 % | 0.031 % | typical | model | met |
 | est_tone10k, 10 kHz tone | <= 0.1 % | 0.018 % | typical | model | met |
 | est_edge, 1.99 MHz tone | <= 0.1 % | 0.061 % | typical | model | met |
@@ -78,7 +78,7 @@ The project's own rows in the same run. "Extracted network" means op-amp 1's net
 | est_pd_window, power-down in a window | <= 0.1 % | 0.020 % | typical | model | met |
 | est_pd_chop, power-down in a chop period | <= 0.1 % | 0.019 % | typical | model | met |
 | est_drift, RC drifting 1 % over the run | <= 0.1 % | 0.024 % | typical | model | met |
-| model_cases_cpu, the seven cases | <= 900 s | 842 s | typical | model | met |
+| model_cases_cpu, the seven cases | <= 900 s | 307 s | typical | model | met |
 | loop_sqnr, no calibration, test bit toggling | >= 64 dB | 67.2 to 70.5 dB | all three | model | met |
 | loop_rc_sweep, least SQNR over RC scales 0.8 to 1.35 | >= 60 dB | 66.7 to 67.0 dB | all three | model | met |
 | cal_checked, outputs compared | 581,290 | 581,290 | one run | RTL in Icarus | met |
@@ -89,13 +89,13 @@ The core is 232 x 524 um with no DRC error and an LVS match. Its crossed-corner 
 
 ### CPU time
 
-The whole CI run above took 388 CPU-minutes (`/usr/bin/time` around `.ci/run`) and 64 minutes of wall time on 8 cores. That misses both the budget of 200 CPU-minutes and the 45 minutes on 8 cores, so on a 2-core machine CI would need more than three hours. The miss is listed in `signoff/pending`.
+The whole CI run above took 388 CPU-minutes (`/usr/bin/time` around `.ci/run`, with nothing else running on the machine) and 64 minutes of wall time on 8 cores. A clean-clone `.ci/run` of commit ff5d822, measured the same way, took 376 CPU-minutes (22,328 s user and 261 s system) and 62.5 minutes, exit 0, with every figure of the table the same except the CPU times. That misses both the budget of 200 CPU-minutes and the 45 minutes on 8 cores, so on a 2-core machine CI would need more than three hours. The miss is listed in `signoff/pending`.
 
-Most of the rise over the CI run of commit 5affec5 (245 CPU-minutes, 40 minutes) is the machine. The same Python loop took 3.6 to 4.3 CPU-us a cycle in this run against 2.2 there, and the dc_p05 deck of commit e988de7, run on this machine beside the current one, took 6.42 CPU-s a cycle against 4.3 to 5.0 there. The current deck took 6.59 CPU-s a cycle with 2.6 % more timepoints, which the larger comparator latch pairs add. The three model runs at the slow corner's hot end are new in this run.
+Most of the rise over the CI run of commit 5affec5 (245 CPU-minutes, 40 minutes) is the machine. The dc_p05 deck of commit e988de7, run on this machine beside the current one, took 6.42 CPU-s a cycle against 4.3 to 5.0 there. The current deck took 6.59 CPU-s a cycle with 2.6 % more timepoints, which the larger comparator latch pairs add. The three model runs at the slow corner's hot end are new in the run of 52e72f9.
 
-The fifteen modulator runs with a cost line take 210 of those CPU-minutes, at 6.5 to 7.6 CPU-s a cycle, the tone 2,328 CPU-s for 307 cycles. Every modulator deck records ngspice's own CPU time after its analysis (ngspice's analysis times are wall-clock times). About 89 % of the analysis goes into loading the devices, most of it into the PSP model of the modulator's 965 transistors (ngspice's own counters and a perf profile of a copy of the dc_0 deck). The decks run at a reltol of 3e-4 with KLU and gear integration; the DC, wake-up and power-down decks take trtol 10, and the tone decks keep the default of 7, because trtol 10 cost their SNDR about 4 dB. A reltol of 1e-3 would take about 0.74 of the iterations but stopped with "timestep too small" at every corner. The DC means take their 32 cycles of settling from the power-down release, so the DC decks run 98 cycles instead of 115.
+The fifteen modulator runs with a cost line take about 210 of those CPU-minutes, at 6.46 to 7.84 CPU-s a cycle in the run of ff5d822, the tone 2,408 CPU-s for 307 cycles. Every modulator deck records ngspice's own CPU time after its analysis (ngspice's analysis times are wall-clock times). About 89 % of the analysis goes into loading the devices, most of it into the PSP model of the modulator's 965 transistors (ngspice's own counters and a perf profile of a copy of the dc_0 deck). The decks run at a reltol of 3e-4 with KLU and gear integration; the DC, wake-up and power-down decks take trtol 10, and the tone decks keep the default of 7, because trtol 10 cost their SNDR about 4 dB. A reltol of 1e-3 would take about 0.74 of the iterations but stopped with "timestep too small" at every corner. The DC means take their 32 cycles of settling from the power-down release, so the DC decks run 98 cycles instead of 115.
 
-A `model` run took 202 to 221 CPU-s, of which the loop and the calibration took 119 to 143 CPU-s and the block testbenches 67 to 89 CPU-s. In the CI run of commit 5affec5 the agreement of each DC run added about 60 CPU-s to its post. The OpenROAD flow of the calibration logic took 1,847 CPU-s (31 CPU-minutes) and 1,095 s of wall time on two threads.
+The loop model's cycle loop runs in C (model/loop_kernel.c), which gives the Python loop's doubles (tests/test_loop_kernel.py). In the run of ff5d822 a `model` run took 85 to 134 CPU-s, of which the loop and the calibration took 23 to 36 CPU-s (0.71 to 1.08 CPU-us a cycle, against 3.6 to 4.3 for the Python loop in the run of 52e72f9), and the seven estimate cases took 307 CPU-s with their block decks. The OpenROAD flow of the calibration logic took about 31 CPU-minutes on two threads.
 
 ## Using it
 
