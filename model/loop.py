@@ -241,6 +241,8 @@ class Loop:
             grid, offset = amp1_offset_table(params.amp1_swing, params.amp1_gain, a1)
             self.offset_grid = (float(grid[0]), float((len(grid) - 1) / (grid[-1] - grid[0])),
                                 [float(v) for v in offset])
+        # the kernel's copy of the offset table, one zero where there is none
+        self._offset_array = np.array(self.offset_grid[2] if self.offset_grid else [0.0], dtype=float)
         self.noise_rms = params.noise * math.sqrt(params.fs / 2)
 
     @staticmethod
@@ -299,12 +301,9 @@ class Loop:
         previous = ctypes.c_long(self.table_index(TEST_UNIT, 1, 8) if self.previous_index is None
                                  else self.previous_index)
         samples = np.zeros((count, 2)) if trace is not None else None
-        if self.offset_grid is not None:
-            grid_start, grid_rate, offsets = self.offset_grid
-            correct = 1
-        else:
-            grid_start, grid_rate, offsets, correct = 0.0, 0.0, [0.0], 0
-        offsets = np.asarray(offsets, dtype=float)
+        correct = int(self.offset_grid is not None)
+        grid_start, grid_rate, _ = self.offset_grid if correct else (0.0, 0.0, None)
+        offsets = self._offset_array
         failed = kernel().loop_cycles(
             count, _pointer(self.matrix), _pointer(self.offset_gain),
             _pointer(self._threshold_array),
@@ -316,7 +315,7 @@ class Loop:
             codes.ctypes.data_as(ctypes.POINTER(ctypes.c_byte)),
             _pointer(samples) if samples is not None else None)
         if failed:
-            raise FloatingPointError("op-amp 1's swing is not a number: the loop diverged")
+            raise FloatingPointError("op-amp 1's swing is not finite: the loop diverged")
         if trace is not None:
             trace.extend(map(tuple, samples.tolist()))
         self.state = state.tolist()
